@@ -1,0 +1,142 @@
+munco calibrate: the whole transmitter calibrating, then holding, then restarting
+* Needs `make cosim` (the FSM's d_cosim library). munco_tx with the bench coil and the two
+* 100 fF loads; trim code 3 and Vtune 0.9 V (the carrier's middle at tt).
+* Timeline: clock 5 MHz (rising edges at k*200 ns); rst_n rises at 0.5 us, a falling clock
+* edge (review R6); en is high from the start; calibration; done rises 43 edges after rst_n
+* (about 9.1 us); en falls at 10.5 us (so the 1 us hold after done fits for any count up to
+* 45) and rises at 11.0 us with a 40 uV differential kick; 1.5 us more.
+* Noise: a seeded trrandom current across the tank stands for the tank's thermal noise, so
+* that a trial below threshold decays to the physical floor (about kT/C, 40 uV) and the next
+* trial grows from there, not from 1e-12 V. Zero-order-hold white noise of step Ts has a
+* one-sided density 2*sigma^2*Ts; 4kT/Rp with Rp = 2.3 kOhm (tank loss at tt, the .ac bench)
+* and Ts = 0.1 ns gives sigma = sqrt(2kT/(Rp*Ts)) = 0.19 uA.
+* Threshold: thn = v(rep), thp = v(rep) + vthr (review R3); vthr is the detector's
+* env - rep at a 150 mV differential peak (envdet_curve bench, tt).
+* Figures (locked): cycles (only if fail never rose and done rose), amp_min_mv and amp_max_mv
+* (least and greatest cycle peak of v(tankp) - v(tankn) over the 1 us after done), power_uw
+* (vdd source's own power over that hold, the 6 uA bias included), startup_ns (en to the first
+* peak >= 90% of the mean peak of the last 200 ns; printed only if the tank was below 1 mV at
+* the end of the enable-low window, review R12).
+* Own figures: final_code; amp_done_m400_mv, amp_done_p200_mv: cycle peaks 400 ns before and
+* 200 ns after done (review R5); tank_off_uv: the tank at the end of the enable-low window.
+.param vthr=30m
+.include $ROOT/analog/munco_core.spice
+.include $ROOT/analog/munco_tx.spice
+.include $ROOT/benches/coil.spice
+vdd vdd 0 {vdd}
+* 6 uA bias from the vdd node, as on chip (review R12: counted once, in vdd's power)
+ib vdd ibias 6u
+vtune vtune 0 0.9
+vt2 t2 0 0
+vt1 t1 0 {vdd}
+vt0 t0 0 {vdd}
+vclk clk 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
+vrst rst_n 0 PWL(0 0 500n 0 501n {vdd})
+ven en 0 PWL(0 {vdd} 10.5u {vdd} 10.501u 0 11.0u 0 11.001u {vdd})
+Ethn thn 0 rep 0 1
+Ethp thp 0 rep 0 1
+vthr thp thp0 0
+xtx vdd 0 tankp tankn vtune ibias clk rst_n en t2 t1 t0 thp0 thn rep done fail munco_tx
+xl tankp tankn munco_coil lcoil=47n
+cl1 tankp 0 100f
+cl2 tankn 0 100f
+* tank noise and the 40 uV kick at en's second rise (Q = 2.86 pF * 40 uV in 1 ns)
+inoise tankn tankp trrandom(2 0.1n 0 0.19u 0)
+ikick tankn tankp PULSE(0 0.115u 11.001u 0.1n 0.1n 0.9n 1)
+.ic v(tankp)=1.0 v(tankn)=1.0
+.control
+save v(tankp) v(tankn) v(done) v(fail) v(en) v(clk) v(rst_n) v(vdd) i(vdd) v(xtx.d4) v(xtx.d3) v(xtx.d2) v(xtx.d1) v(xtx.d0)
+tran 40p 12.5u 0 40p
+let vd = v(tankp) - v(tankn)
+let vh = mean(v(vdd))/2
+meas tran t_rst when v(rst_n)=$&vh rise=1
+meas tran t_clk0 when v(clk)=$&vh rise=1
+meas tran vfail_max max v(fail)
+meas tran t_done when v(done)=$&vh rise=1
+let tdone = t_done
+let tend = t_done + 1u
+let cycles = floor((t_done - t_clk0)/200n) - floor((t_rst - t_clk0)/200n)
+if vfail_max < vh
+  echo "cycles = $&cycles"
+else
+  echo "calibrate: fail rose, so no cycles figure (review R7)"
+end
+let code = 16*(v(xtx.d4) gt vh) + 8*(v(xtx.d3) gt vh) + 4*(v(xtx.d2) gt vh) + 2*(v(xtx.d1) gt vh) + (v(xtx.d0) gt vh)
+meas tran codef find code at=$&tend
+echo "final_code = $&codef"
+* ---- hold: per-cycle peaks, windows one carrier period long from a rising zero crossing ----
+meas tran za when vd=0 rise=2 from=$&tdone
+meas tran zb when vd=0 rise=22 from=$&tdone
+let per = (zb - za)/20
+let ta = za
+let pmin = 1e3
+let pmax = -1e3
+let n = 0
+while n < 2000
+  let tb = ta + per
+  if tb > tend
+    break
+  end
+  meas tran pk max vd from=$&ta to=$&tb
+  if pk < pmin
+    let pmin = pk
+  end
+  if pk > pmax
+    let pmax = pk
+  end
+  let ta = tb
+  let n = n + 1
+end
+let amp_min_mv = pmin*1000
+let amp_max_mv = pmax*1000
+echo "amp_min_mv = $&amp_min_mv"
+echo "amp_max_mv = $&amp_max_mv"
+meas tran iavg avg i(vdd) from=$&tdone to=$&tend
+let power_uw = -iavg*2*vh*1e6
+echo "power_uw = $&power_uw"
+* ---- review R5: cycle peaks 400 ns before and 200 ns after done ----
+let t1 = tdone - 400n
+let t2 = t1 + 2*per
+meas tran pkm400 max vd from=$&t1 to=$&t2
+let t1 = tdone + 200n
+let t2 = t1 + 2*per
+meas tran pkp200 max vd from=$&t1 to=$&t2
+let amp_done_m400_mv = pkm400*1000
+let amp_done_p200_mv = pkp200*1000
+echo "amp_done_m400_mv = $&amp_done_m400_mv"
+echo "amp_done_p200_mv = $&amp_done_p200_mv"
+* ---- start-up from en (review R12: only from a dead tank) ----
+meas tran t_on when v(en)=$&vh rise=2
+let t1 = t_on - 50n
+meas tran voffmax max vd from=$&t1 to=$&t_on
+meas tran voffmin min vd from=$&t1 to=$&t_on
+let voff = voffmax
+if -voffmin > voff
+  let voff = -voffmin
+end
+let tank_off_uv = voff*1e6
+echo "tank_off_uv = $&tank_off_uv"
+let tstop = 12.5u
+let ta = tstop - 200n
+let psum = 0
+let n = 0
+while n < 200
+  let tb = ta + per
+  if tb > tstop
+    break
+  end
+  meas tran pk max vd from=$&ta to=$&tb
+  let psum = psum + pk
+  let ta = tb
+  let n = n + 1
+end
+let v90 = 0.9*psum/n
+meas tran t90 when vd=$&v90 rise=1 from=$&t_on
+let startup_ns = (t90 - t_on)*1e9
+if voff < 1m
+  echo "startup_ns = $&startup_ns"
+else
+  echo "calibrate: tank not below 1 mV when en rose, so no startup figure (review R12)"
+end
+.endc
+.end
