@@ -42,3 +42,49 @@ logic-test:
 	@vvp -n $(LOGIC_DIR)/tb_munco_cal.vvp > $(LOGIC_DIR)/tb_munco_cal.log; \
 	    rc=$$?; cat $(LOGIC_DIR)/tb_munco_cal.log; \
 	    test $$rc -eq 0 && grep -qx 'failures = 0' $(LOGIC_DIR)/tb_munco_cal.log
+
+# ---------------------------------------------------------------------------------------------
+# Analog: the transistor-level benches through the project's sign-off command `signoff`
+# ---------------------------------------------------------------------------------------------
+SIGNOFF ?= signoff
+CONFIG  := signoff/munco.toml
+PYTHON  ?= python3
+
+# VDD and TEMP override the typical corner's supply and temperature: make typ VDD=1.62 TEMP=-40
+VDD  ?=
+TEMP ?=
+NUMBER_RE := ^-?[0-9]+([.][0-9]+)?([eE][-+]?[0-9]+)?$$
+AT_ARGS := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: check-env
+check-env:
+	@test -n "$(PDK_ROOT)" || { echo "munco: PDK_ROOT is not set (the sky130A kit's parent folder)"; exit 2; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "munco: no sky130A kit under PDK_ROOT=$(PDK_ROOT)"; exit 2; }
+	@if [ -n "$(VDD)" ] && ! echo "$(VDD)" | grep -Eq '$(NUMBER_RE)'; then \
+	    echo "munco: VDD must be a number in volts, got '$(VDD)'"; exit 2; fi
+	@if [ -n "$(TEMP)" ] && ! echo "$(TEMP)" | grep -Eq '$(NUMBER_RE)'; then \
+	    echo "munco: TEMP must be a number in degrees C, got '$(TEMP)'"; exit 2; fi
+	@command -v $(SIGNOFF) >/dev/null || { echo "munco: the sign-off command '$(SIGNOFF)' is not on PATH"; exit 2; }
+
+# The whole transmitter at typical (or VDD/TEMP), and its waveform in docs/calibrate_typ.png
+.PHONY: typ
+typ: check-env cosim
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt $(AT_ARGS)
+	$(PYTHON) scripts/plot_calibrate.py build/signoff/munco.sim.calibrate/spec/calibrate docs/calibrate_typ.png
+
+# Every corner of the calibrate, tune and offset benches, and the review benches
+.PHONY: corners
+corners: check-env cosim
+	$(SIGNOFF) sim $(CONFIG) calibrate
+	$(SIGNOFF) sim $(CONFIG) tune
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --at vdd=1.62 --samples 50
+
+# What CI runs: build the cosim library, then the whole sign-off. Its last line is the verdict;
+# only SIGNOFF PASS is signed off, SIGNOFF OPEN means every miss is on signoff/pending.
+.PHONY: test
+test: check-env cosim
+	$(SIGNOFF) run $(CONFIG)
+
+.PHONY: clean
+clean:
+	rm -rf build

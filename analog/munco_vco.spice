@@ -10,12 +10,12 @@
 .subckt munco_vco tankp tankn tail vtune vvar vdd vss
 * NMOS pair, nfet_01v8_lvt: W = 24 um (8 fingers of 3 um), L = 0.15 um. At 20 uA a device
 * gm/Id = 23 /V (tt), Vgs = 0.56 V (tt) and 0.65 V (ss_cold); Cgs about 40 fF a device.
-XMN1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9
-XMN2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9
+XMN1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.5 ps=46.1
+XMN2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.5 ps=46.1
 * PMOS pair, pfet_01v8: W = 72 um (12 fingers of 6 um), L = 0.15 um, three times the NMOS width
 * for the hole mobility, so gm_p approaches gm_n; Vsg = 0.68 V (tt) and 0.86 V (ss_cold) at 20 uA.
-XMP1 tankp tankn vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.5 ps=88.1
-XMP2 tankn tankp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.5 ps=88.1
+XMP1 tankp tankn vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
+XMP2 tankn tankp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
 * Varactors (review R1, R2): gate AC-coupled to the tank by a MIM and biased at vvar through
 * res_high_po, so the C-V step sits near vtune = 0.9 V whatever the tank common mode; S/D on
 * vtune, body on vss. 30 fingers of 5 um x 0.5 um: Cmax about 0.63 pF, Cmin about 0.15 pF a

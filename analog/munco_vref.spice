@@ -6,7 +6,7 @@
 * PMOS source saturates against vdd; the step then sits near 0.7 V (see the tune bench).
 .subckt munco_vref ibias vvar vdd vss
 * NMOS mirror of the DAC's 6 uA reference diode (W = 16 um, L = 2 um), scaled by W to 4 uA
-XMN1 p1 ibias vss vss sky130_fd_pr__nfet_01v8 w=10.67 l=2 ad=3.09 as=3.09 pd=22.0 ps=22.0
+XMN1 p1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * PMOS 1:1 mirror, long channel for output resistance: Vsd headroom about 0.15 V
 XMP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMP2 vvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6

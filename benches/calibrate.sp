@@ -19,7 +19,8 @@ munco calibrate: the whole transmitter calibrating, then holding, then restartin
 * the end of the enable-low window, review R12).
 * Own figures: final_code; amp_done_m400_mv, amp_done_p200_mv: cycle peaks 400 ns before and
 * 200 ns after done (review R5); tank_off_uv: the tank at the end of the enable-low window.
-.param vthr=30m
+* Writes calibrate.raw (vd, code, done, en) in its run folder for scripts/plot_calibrate.py.
+.param vthr=26.7m
 .include $ROOT/analog/munco_core.spice
 .include $ROOT/analog/munco_tx.spice
 .include $ROOT/benches/coil.spice
@@ -41,7 +42,7 @@ xl tankp tankn munco_coil lcoil=47n
 cl1 tankp 0 100f
 cl2 tankn 0 100f
 * tank noise and the 40 uV kick at en's second rise (Q = 2.86 pF * 40 uV in 1 ns)
-inoise tankn tankp trrandom(2 0.1n 0 0.19u 0)
+inoise tankn tankp trrandom(2 0.1n 0.037n 0.19u 0)
 ikick tankn tankp PULSE(0 0.115u 11.001u 0.1n 0.1n 0.9n 1)
 .ic v(tankp)=1.0 v(tankn)=1.0
 .control
@@ -64,6 +65,7 @@ end
 let code = 16*(v(xtx.d4) gt vh) + 8*(v(xtx.d3) gt vh) + 4*(v(xtx.d2) gt vh) + 2*(v(xtx.d1) gt vh) + (v(xtx.d0) gt vh)
 meas tran codef find code at=$&tend
 echo "final_code = $&codef"
+write calibrate.raw vd code v(done) v(en)
 * ---- hold: per-cycle peaks, windows one carrier period long from a rising zero crossing ----
 meas tran za when vd=0 rise=2 from=$&tdone
 meas tran zb when vd=0 rise=22 from=$&tdone

@@ -1,0 +1,64 @@
+munco vtune_sweep: small-signal carrier against Vtune at trim code 3 (review R1)
+* munco_core with the bench coil and 100 fF loads at DAC code 0 (no tail current: the tank's
+* small-signal resonance without the pairs' negative conductance, which the oscillating
+* carrier of the tune bench sits a few MHz above). Vtune 0 to 1.8 V in 0.1 V steps.
+*   f_mhz_vNN  resonance at Vtune = NN/10 V
+*   span_pct   (f(1.5 V) - f(0.3 V)) / f(0.9 V), the tuning range inside 0.3-1.5 V
+*   vmid_v     the Vtune where f crosses the middle of f(0) and f(1.8 V), the C-V step's middle
+*   kvco_mhz_v the slope at 0.9 V, from 0.8 and 1.0 V
+.param vt=0.9 lcoil=47n
+.include $ROOT/analog/munco_core.spice
+.include $ROOT/benches/coil.spice
+vdd vdd 0 {vdd}
+ib vdd ibias 6u
+vtune vtune 0 {vt}
+vt2 t2 0 0
+vt1 t1 0 {vdd}
+vt0 t0 0 {vdd}
+ven en 0 {vdd}
+xc tankp tankn vtune ibias 0 0 0 0 0 t2 t1 t0 en vdd 0 munco_core
+xl tankp tankn munco_coil lcoil={lcoil}
+cl1 tankp 0 100f
+cl2 tankn 0 100f
+iinj tankn tankp dc 0 ac 1
+.control
+let fv = vector(19)
+let k = 0
+while k < 19
+  let v = k/10
+  alterparam vt = $&v
+  reset
+  ac lin 401 330e6 530e6
+  let y = 1/(v(tankp) - v(tankn))
+  let yi = imag(y)
+  meas ac f0 when yi=0
+  set f0s = "$&f0"
+  destroy all
+  setplot const
+  let fv[k] = $f0s/1e6
+  let fk = fv[k]
+  if k < 10
+    echo "f_mhz_v0$&k = $&fk"
+  else
+    echo "f_mhz_v$&k = $&fk"
+  end
+  let k = k + 1
+end
+let span_pct = 100*(fv[15] - fv[3])/fv[9]
+let kvco = (fv[10] - fv[8])/0.2
+let fmid = (fv[0] + fv[18])/2
+let vmid = -1
+let k = 0
+while k < 18
+  if fv[k] < fmid
+    if fv[k+1] >= fmid
+      let vmid = (k + (fmid - fv[k])/(fv[k+1] - fv[k]))/10
+    end
+  end
+  let k = k + 1
+end
+echo "span_pct = $&span_pct"
+echo "vmid_v = $&vmid"
+echo "kvco_mhz_v = $&kvco"
+.endc
+.end
