@@ -1,0 +1,96 @@
+offset: munco_cmp trip point against its threshold, by bisection (one decision a run)
+* The comparator at the detector's common mode with the threshold applied as the system does
+* (thn = rep, thp = rep + vthr; here rep = vcm): inn = thn = vcm, thp = vcm + vthr,
+* inp = vcm + vd. Each run is one decision from reset, on a clk pulse like the FSM's (high for
+* one 200 ns cycle); q after the decision says whether vd is above the trip point. Ten halvings
+* of vthr +- 40 mV leave an interval of 0.078 mV: offset_mv = trip point - vthr, in mV, to
+* +-0.04 mV. Both ends are checked first; if either gives the wrong q, or a run makes no
+* decision, no figure is printed and the row fails.
+* Mismatch: a run is one sample and keeps its draw across the runs of the bisection.
+*
+* vcm and vthr come from the plan (architecture.md: env, rep at 0.3-0.55 V at 1.8 V, about
+* 0.2 V lower at 1.62 V; threshold 20-40 mV) until the detector (munco_envdet) is measured;
+* the locked row runs this bench at 1.62 V, hence vcm = 0.3 V.
+.param vcm=0.3
+.param vthr=0.03
+.csparam vcm={vcm}
+.csparam vthr={vthr}
+.csparam vddc={vdd}
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+* clk low for 10 ns (reset), then high for 200 ns; the decision takes a few ns
+vclk clk 0 pulse(0 {vdd} 10n 0.2n 0.2n 200n 400n)
+vp inp 0 dc {vcm+vthr}
+vn inn 0 {vcm}
+vtp thp 0 {vcm+vthr}
+vtn thn 0 {vcm}
+xc inp inn thp thn clk en q vdd 0 munco_cmp
+
+.control
+save v(q) v(xc.armed)
+* the step is limited to 25 ps: the decision and its self-timed reset last about 1 ns, and a
+* longer step can jump over them
+setplot const
+let lo = vthr - 0.04
+let hi = vthr + 0.04
+let ok = 1
+let nodec = 0
+let qlo = 0
+let qhi = 0
+* end checks: q = 0 at the low end, 1 at the high end; armed low = a decision was made
+let vpv = vcm + lo
+alter vp dc = $&vpv
+tran 0.05n 100n 0 25p
+let const.qlo = v(q)[length(v(q))-1]
+if v(xc.armed)[length(v(q))-1] > vddc/2
+  let const.nodec = const.nodec + 1
+end
+destroy all
+setplot const
+let vpv = vcm + hi
+alter vp dc = $&vpv
+tran 0.05n 100n 0 25p
+let const.qhi = v(q)[length(v(q))-1]
+if v(xc.armed)[length(v(q))-1] > vddc/2
+  let const.nodec = const.nodec + 1
+end
+destroy all
+setplot const
+if qlo > vddc/2
+  echo "offset: q = 1 at vthr - 40 mV, trip point out of range"
+  let ok = 0
+end
+if qhi < vddc/2
+  echo "offset: q = 0 at vthr + 40 mV, trip point out of range"
+  let ok = 0
+end
+if ok > 0
+  repeat 10
+    let mid = (lo + hi)/2
+    let vpv = vcm + mid
+    alter vp dc = $&vpv
+    tran 0.05n 100n 0 25p
+    let qe = v(q)[length(v(q))-1]
+    if v(xc.armed)[length(v(q))-1] > vddc/2
+      let const.nodec = const.nodec + 1
+    end
+    if qe > vddc/2
+      let const.hi = const.mid
+    else
+      let const.lo = const.mid
+    end
+    destroy all
+    setplot const
+  end
+end
+if nodec > 0
+  echo "offset: $&nodec runs made no decision within 90 ns"
+  let ok = 0
+end
+if ok > 0
+  let off = ((lo + hi)/2 - vthr)*1000
+  echo "offset_mv = $&off"
+end
+.endc
+.end
