@@ -1,10 +1,15 @@
 munco calibrate: the whole transmitter calibrating, then holding, then restarting
 * Needs `make cosim` (the FSM's d_cosim library). munco_tx with the bench coil and the two
 * 100 fF loads; trim code 3 and Vtune 0.9 V (the carrier's middle at tt).
+* Time step: at most 31.7 ps (about 70 points a carrier period), a value that no 1 ns XSPICE
+* bridge delay divides: at exactly 40 ps an analog time point fell within 1e-22 s of a bridge
+* event and ngspice stopped (timestep too small).
 * Timeline: clock 5 MHz (rising edges at k*200 ns); rst_n rises at 0.5 us, a falling clock
-* edge (review R6); en is high from the start; calibration; done rises 43 edges after rst_n
-* (about 9.1 us); en falls at 10.5 us (so the 1 us hold after done fits for any count up to
-* 45) and rises at 11.0 us with a 40 uV differential kick; 1.5 us more.
+* edge (review R6: it rises during the clock's 500-501 ns fall); en is high from the start;
+* calibration; done rises 43 edges after rst_n (at 9.0 us); en falls at 10.55 us (so the 1 us
+* hold after done fits for any count up to 45) and rises at 11.05 us with a 40 uV
+* differential kick; 1.5 us more. en's edges sit 50 ns off the clock's so that no two
+* breakpoints coincide.
 * Noise: a seeded trrandom current across the tank stands for the tank's thermal noise, so
 * that a trial below threshold decays to the physical floor (about kT/C, 40 uV) and the next
 * trial grows from there, not from 1e-12 V. Zero-order-hold white noise of step Ts has a
@@ -19,6 +24,7 @@ munco calibrate: the whole transmitter calibrating, then holding, then restartin
 * the end of the enable-low window, review R12).
 * Own figures: final_code; amp_done_m400_mv, amp_done_p200_mv: cycle peaks 400 ns before and
 * 200 ns after done (review R5); tank_off_uv: the tank at the end of the enable-low window.
+* tank_cm_mv: the tank's mean common mode over the hold; rep_mv: v(rep) at the last decision.
 * Writes calibrate.raw (vd, code, done, en) in its run folder for scripts/plot_calibrate.py.
 .param vthr=26.7m
 .include $ROOT/analog/munco_core.spice
@@ -32,22 +38,22 @@ vt2 t2 0 0
 vt1 t1 0 {vdd}
 vt0 t0 0 {vdd}
 vclk clk 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
-vrst rst_n 0 PWL(0 0 500n 0 501n {vdd})
-ven en 0 PWL(0 {vdd} 10.5u {vdd} 10.501u 0 11.0u 0 11.001u {vdd})
+vrst rst_n 0 PWL(0 0 500.3n 0 501.3n {vdd})
+ven en 0 PWL(0 {vdd} 10.55u {vdd} 10.551u 0 11.05u 0 11.051u {vdd})
 Ethn thn 0 rep 0 1
-Ethp thp 0 rep 0 1
-vthr thp thp0 0
-xtx vdd 0 tankp tankn vtune ibias clk rst_n en t2 t1 t0 thp0 thn rep done fail munco_tx
+Ethp threp 0 rep 0 1
+vthr thp threp {vthr}
+xtx vdd 0 tankp tankn vtune ibias clk rst_n en t2 t1 t0 thp thn rep done fail munco_tx
 xl tankp tankn munco_coil lcoil=47n
 cl1 tankp 0 100f
 cl2 tankn 0 100f
 * tank noise and the 40 uV kick at en's second rise (Q = 2.86 pF * 40 uV in 1 ns)
 inoise tankn tankp trrandom(2 0.1n 0.037n 0.19u 0)
-ikick tankn tankp PULSE(0 0.115u 11.001u 0.1n 0.1n 0.9n 1)
+ikick tankn tankp PULSE(0 0.115u 11.051u 0.1n 0.1n 0.9n 1)
 .ic v(tankp)=1.0 v(tankn)=1.0
 .control
-save v(tankp) v(tankn) v(done) v(fail) v(en) v(clk) v(rst_n) v(vdd) i(vdd) v(xtx.d4) v(xtx.d3) v(xtx.d2) v(xtx.d1) v(xtx.d0)
-tran 40p 12.5u 0 40p
+save v(rep) v(tankp) v(tankn) v(done) v(fail) v(en) v(clk) v(rst_n) v(vdd) i(vdd) v(xtx.d4) v(xtx.d3) v(xtx.d2) v(xtx.d1) v(xtx.d0)
+tran 31.7p 12.55u 0 31.7p
 let vd = v(tankp) - v(tankn)
 let vh = mean(v(vdd))/2
 meas tran t_rst when v(rst_n)=$&vh rise=1
@@ -94,6 +100,14 @@ let amp_max_mv = pmax*1000
 echo "amp_min_mv = $&amp_min_mv"
 echo "amp_max_mv = $&amp_max_mv"
 meas tran iavg avg i(vdd) from=$&tdone to=$&tend
+let vcmt = (v(tankp) + v(tankn))/2
+meas tran cmavg avg vcmt from=$&tdone to=$&tend
+let tank_cm_mv = cmavg*1000
+echo "tank_cm_mv = $&tank_cm_mv"
+let t1 = tdone - 350n
+meas tran repv find v(rep) at=$&t1
+let rep_mv = repv*1000
+echo "rep_mv = $&rep_mv"
 let power_uw = -iavg*2*vh*1e6
 echo "power_uw = $&power_uw"
 * ---- review R5: cycle peaks 400 ns before and 200 ns after done ----
@@ -108,7 +122,7 @@ let amp_done_p200_mv = pkp200*1000
 echo "amp_done_m400_mv = $&amp_done_m400_mv"
 echo "amp_done_p200_mv = $&amp_done_p200_mv"
 * ---- start-up from en (review R12: only from a dead tank) ----
-meas tran t_on when v(en)=$&vh rise=2
+meas tran t_on when v(en)=$&vh rise=1
 let t1 = t_on - 50n
 meas tran voffmax max vd from=$&t1 to=$&t_on
 meas tran voffmin min vd from=$&t1 to=$&t_on
@@ -118,7 +132,7 @@ if -voffmin > voff
 end
 let tank_off_uv = voff*1e6
 echo "tank_off_uv = $&tank_off_uv"
-let tstop = 12.5u
+let tstop = 12.55u
 let ta = tstop - 200n
 let psum = 0
 let n = 0

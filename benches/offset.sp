@@ -8,11 +8,11 @@ offset: munco_cmp trip point against its threshold, by bisection (one decision a
 * decision, no figure is printed and the row fails.
 * Mismatch: a run is one sample and keeps its draw across the runs of the bisection.
 *
-* vcm and vthr come from the plan (architecture.md: env, rep at 0.3-0.55 V at 1.8 V, about
-* 0.2 V lower at 1.62 V; threshold 20-40 mV) until the detector (munco_envdet) is measured;
-* the locked row runs this bench at 1.62 V, hence vcm = 0.3 V.
-.param vcm=0.3
-.param vthr=0.03
+* vcm is the detector's common mode at 1.62 V and 27 C, where the locked row runs: calibrate at
+* tt gives rep_mv = 731 at 1.8 V and 445 at 1.5 V, so about 0.56 V at 1.62 V. vthr is the
+* threshold for a 150 mV trip at tt (envdet_curve, tt: env - rep = 26.7 mV at A = 150 mV).
+.param vcm=0.56
+.param vthr=0.0267
 .csparam vcm={vcm}
 .csparam vthr={vthr}
 .csparam vddc={vdd}

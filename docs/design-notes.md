@@ -1,0 +1,72 @@
+# munco design notes
+
+Each design failure met while building munco, with its cause and its fix. Figures name the
+bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner C`).
+
+## Issue 2: first cut of the whole transmitter
+
+### VCO, varactors, trim bank, tail DAC
+1. **The VCO had no input for the varactor bias.** The plan's port list for munco_vco
+   (tankp tankn tail vtune vdd vss) leaves the varactor gates no way to reach a reference
+   made from ibias (review R1). Fix: a small leaf block munco_vref (ibias vvar vdd vss) makes
+   vvar = I·R + Vgs(nfet_01v8 diode), and munco_vco gains the port vvar. The diode's Vgs tracks
+   the varactor's threshold, so the C–V step's middle sits at Vtune 0.83–0.99 V over the four
+   corners (vtune_sweep, small-signal, trim 3).
+2. **Carrier at 720 MHz, then at 334–395 MHz.** The first cut had no fixed capacitance: the
+   core gave about 1 pF, not the 2.49 pF differential that the plan's budget needs. The first
+   fixed capacitor then counted each crossed MIM as half its value; a MIM straight across
+   tankp–tankn adds its whole value to the differential capacitance. Fix: two crossed MIMs of
+   0.83 pF (20.4 µm square); the trim unit resized to 11.5 µm square (0.26 pF a side).
+   Carrier at tt now 416–486 MHz over trim codes 0–7 and Vtune 0.3–1.5 V (tune, tt).
+3. **Tail DAC starved at ss_cold.** With PMOS W = 72 µm, NMOS W = 24 µm and DAC units of
+   W/L = 16/2, the oscillating VCO left the tail at 89 mV at code 8 and the DAC gave 86% of
+   8 × 6 µA (dac_headroom, ss_cold). Cause: pfet_01v8's Vsg is 0.86–0.93 V at −40 C in
+   moderate inversion, so Vgs_n + Vsg_p reaches 1.5 V (review R8). Fix: PMOS W = 120 µm,
+   NMOS W = 36 µm (deeper in weak inversion), DAC units W/L = 24/2 (Vdsat about 0.08 V): tail
+   124 mV, 90% at code 8, 93% at 16, 96% at 31 (dac_headroom, ss_cold). At 1.5 V, codes 8 and
+   16 still do not start (26–44% of their current); the 1.5 V stretch row stays open.
+
+### Detector (munco_envdet)
+4. **Standard-Vt followers had no headroom for the sinks at ss_cold.** With the tank common
+   mode 0.15 V low, rep fell to 65 mV and env − rep dropped 12%; 0.25 V low, it collapsed to
+   11 mV. Fix: nfet_01v8_lvt followers (σ of env − rep about 3.1 mV against 2.4 mV).
+5. **Reset crowbar.** Grounding the hold capacitors with the followers' drains on vdd drove
+   about 350 µA into the reset switch (43 µA averaged over a trial). Fix: PMOS switches in the
+   followers' drains open during reset (1.7 µA).
+6. **A false off-current.** A transient read of the off current gave 65 nA: the hold
+   capacitor still charging toward the peak, not supply current. Fix: off current from the
+   operating point.
+
+### Comparator (munco_cmp)
+7. **pfet_01v8 inputs don't fit at −40 C.** Its |Vt| is 1.0–1.27 V at these lengths, so the
+   source sits above 1.62 V. Fix: pfet_01v8_lvt inputs.
+8. **A PMOS-input StrongARM kicked the inputs by 5–6 mV.** With lvt inputs the pair's drains
+   reach the tail before the stacked latch regenerates, the pair goes triode and its channel
+   charge kicks inp − inn (review R10's budget is 1 mV). Fix: the PMOS four-input stage only
+   integrates onto two nodes from 0 V, with a steady tail, and an NMOS StrongARM latch takes
+   those nodes; a self-timed reset follows each decision. Kick 33–40 µV (cmp_cm, all corners).
+   The block is thus a double-tail comparator rather than the plan's plain StrongARM.
+9. **A 2.5 mV systematic offset** from output loads that depended on q. Fix: equal buffers on
+   both latch outputs (nominal offset 0.04 mV, offset, tt, 1.62 V, no mismatch).
+10. **ngspice stepped over the decision.** With the default maximum step (tstop/50) the whole
+    1 ns decision and reset fell between two time points and q came out random. Fix: the
+    comparator benches limit the step to 25 ps; in the calibrate deck the VCO keeps it below
+    32 ps.
+11. **An odd count of delay inverters** inverted the self-timed reset's sense, so the
+    comparator never evaluated. Fixed.
+
+### FSM, cosim and decks
+12. **vlnggen names its library after the first `*.v` file**, so with `.sv` sources it wrote a
+    hidden `.so`. Fix: the Makefile builds in build/cosim/work and renames it.
+13. **Parallel runs of a command bench raced on one build folder** (a `.vvp` syntax error).
+    Fix: the logic bench builds under `$SIGNOFF_DIR`.
+14. **ngspice control-language traps.** `let fail = …` collides with the node vector fail;
+    vectors made after an analysis belong to that analysis's plot, so loop counters vanish
+    with `destroy`: the decks keep measured values in `set` variables and return to the const
+    plot; `{vdd}` is not defined inside `let` (the decks measure `v(vdd)`).
+15. **Timestep too small at 2.20254 µs in calibrate.** With the step held at exactly 40 ps,
+    an analog time point fell within 1e-22 s of an XSPICE bridge event (1 ns delays), and
+    ngspice aborted at the comparator's first clock, with the noise source in or out and with
+    the transistor comparator or an ideal one. Fix: a step of 31.7 ps, not commensurate with
+    the 1 ns digital delays; the trrandom noise source's steps start at 0.037 ns so that they
+    never fall on a clock edge either.

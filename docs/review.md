@@ -1,0 +1,33 @@
+# munco review table
+
+Each finding of the design review of the plan (R1–R14), and each case of the second review,
+with the test or run in this project that covers it and what that run shows now. Benches run
+with `signoff sim signoff/munco.toml BENCH --corner C`; the whole set runs in CI through
+`signoff run signoff/munco.toml`. Figures below name their bench and corner; they were taken
+on the schematic (no drawn core yet). Where a finding waits for a later issue, the row says so
+and the item stands on signoff/pending.
+
+## First review (R1–R14)
+
+| finding | test or run | result now |
+|---|---|---|
+| R1 varactor biased by the tank common mode | munco_vref (vvar = I·R + Vgs of a threshold-tracking diode) and the MIM-coupled varactors of munco_vco; bench `vtune_sweep` (carrier against Vtune 0–1.8 V at trim 3, small-signal, every corner) and `tune` | C–V middle at Vtune 0.99 V (tt), 0.83 V (ss_cold), 0.91 V (ss_hot), 0.96 V (ff_cold); span inside 0.3–1.5 V 3.6–4.4% of f (vtune_sweep) |
+| R2 trim steps against the varactor span | `tune` at every corner, both coil ends: f_lo_tK, f_hi_tK for every code and overlap_min_mhz | TUNE_R2 |
+| R3 detector and comparator common mode | PMOS-input comparator (pfet_01v8_lvt); thn = v(rep), thp = v(rep) + Vthr by E sources in every deck; bench `cmp_cm` (trip point against input common mode 0.1–0.9 V) and `offset` at the detector's common mode | trip point flat to 0.16 mV for 0.1–0.7 V at tt, ss_cold, ss_hot, ff_cold and tt 1.5 V; at 0.9 V no decision at ss_cold and at 1.5 V (outside the detector's range, which is 0.2–0.73 V over corners: envdet_curve) |
+| R4 the detector's law is logarithmic | bench `envdet_curve`: env − rep against A = 50–300 mV, at tt, −40 C, 125 C, ss_cold, ss_hot, ff_cold | at A = 150 mV: 26.7 mV (tt), 30.1 mV (−40 C), 22.3 mV (125 C); fits nUt·ln I0(A/2nUt) within 1% with n = 1.65–2.00 per corner. The calibrate deck takes Vthr = 26.7 mV, the tt value for a 150 mV trip |
+| R5 done with the final code | munco_cal applies the final code on the edge that reads the last q and raises done one edge later; asserted by `logic_reset` (Icarus) and shown by `calibrate`'s amp_done_m400_mv / amp_done_p200_mv | logic_reset: 57 passed, 0 failed. CAL_R5 |
+| R6 the 45-cycle budget and reset's phase | `logic_reset` sweeps rst_n's release over 16 phases of one period and counts as the deck does; `calibrate` releases rst_n at a falling clock edge and counts rising edges to done's | 43 edges at every phase (logic_reset); cycles = 43 (calibrate, tt) |
+| R7 a failed calibration passes the rows | the deck prints no cycles figure when fail rises; planted fault tests/faults/q_stuck_low.patch (q tied low) with fails = "spec:cal_cycles"; `logic_reset` threshold 32 (nothing clears): fail with code 31 | FAULT_R7 |
+| R8 DAC headroom at ss_cold and 1.5 V | bench `dac_headroom`: VCO with the DAC at codes 8, 16, 31, delivered current and tail voltage, at ss_cold 1.62 V and 1.5 V; the ith_ac, tune and calibrate benches drive the tail through munco_dac | DAC_R8 |
+| R9 tank loss beyond the coil | bench `ith_ac`: .ac of VCO, trim, DAC and coil, resonance and Re(Y) against code, trim 0 and 7, every corner; tune runs at code 20 from a 200 mV start | ITH_R9 |
+| R10 comparator kickback on rep | munco_envdet gives rep the same hold capacitor and bias as env; the comparator has a steady tail and integrating input stage; bench `detcmp` (detector + comparator on an ideal sine, trip amplitude by bisection, kick on the holds); `cmp_cm` kick on 1 pF holds | detcmp, tt: trip at 149.8 mV against 150 mV predicted, kick 21.5 µV; cmp_cm: 33–40 µV at every corner (budget 1 mV) |
+| R11 yield rests on unchecked model parts | the model (issue 3) is not built | open: signoff/pending rows yield and ith_error, and the project's model rows |
+| R12 benches that measure the wrong thing | power from the vdd source alone with the 6 µA bias on vdd; dac_bridge out_high = {vdd}; en gates the DAC's branches; no startup figure unless the tank is below 1 mV at the end of the enable-low window | CAL_R12 |
+| R13 supply ends missing from the carrier row | own rows tune_reach_ss_hot_1v98 and tune_reach_ff_cold_1v62 (tune at ss_hot with vdd = 1.98 V and at ff_cold with 1.62 V) | TUNE_R13 |
+| R14 CI time | calibrate at 31.7 ps steps, one ngspice process a run; the yield (later) in one process; run times below | TIMES_R14 |
+
+## Second review (issue 4)
+
+| case | test or run | result now |
+|---|---|---|
+| 1. rst_n released while en is low calibrates a dead oscillator | munco_cal has a synchronised en input: before done, en low holds the FSM at trial 0 (d = 0, detector off) and en falling restarts it; after done, en changes nothing. `logic_reset` cases: en rising 7 cycles after rst_n, en low throughout, en falling in trial 2, en falling between the final code and done, en falling after done; `calibrate` lowers and raises en after done and checks that the code holds | fixed: logic_reset 57 passed, 0 failed; calibrate keeps the code through en's fall and rise |
