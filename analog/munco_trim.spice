@@ -46,6 +46,6 @@ XU2A a2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 
 XU2B b2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ---- fixed part: 1.4 pF differential (0.7 pF each), as two crossed MIMs so that each tank side sees one
 * top plate and one bottom plate (equal parasitics); centres the carrier at trim 3-4
-XCFA tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-XCFB tankn tankp sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
+XCFA tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0
+XCFB tankn tankp sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0
 .ends munco_trim

@@ -20,11 +20,11 @@ XMP2 tankn tankp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=1
 * res_high_po, so the C-V step sits near vtune = 0.9 V whatever the tank common mode; S/D on
 * vtune, body on vss. 30 fingers of 5 um x 0.5 um: Cmax about 0.63 pF, Cmin about 0.15 pF a
 * side; L = 0.5 um keeps the channel's series resistance small (Q of the varactor > 50).
-XCVP tankp gp sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5
-XCVN tankn gn sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5
+XCVP tankp gp sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+XCVN tankn gn sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 * coupling MIM: 38 um x 38 um, about 2.9 pF, 4.6 x the varactor's Cmax (plan: >= 5x; see notes)
-XVP vtune gp vtune vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=26.1 as=27.6 pd=198 ps=209
-XVN vtune gn vtune vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=26.1 as=27.6 pd=198 ps=209
+XVP vtune gp vtune vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=35.5 pd=262 ps=272
+XVN vtune gn vtune vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=35.5 pd=262 ps=272
 * gate bias: 100 um x 0.35 um of res_high_po, about 95 kOhm a side, 74 x the tank's
 * single-ended Rp (1.28 kOhm), so the bias adds about 1.4% to the tank loss.
 XRBP gp vvar vss sky130_fd_pr__res_high_po w=0.35 l=100

@@ -2,8 +2,9 @@
 * vvar = I*R + Vgs of a diode-connected nfet_01v8 that carries the same small current. The
 * varactor's C-V step falls where vvar - vtune = Vth(nfet_01v8, Vsb = vtune), so the diode's
 * Vgs tracks the varactor's threshold over process and temperature and the step's middle sits
-* near vtune = I*R, about 0.85-0.9 V. At ss_cold (1.62 V) vvar wants about 1.75 V and the
-* PMOS source saturates against vdd; the step then sits near 0.7 V (see the tune bench).
+* near vtune = I*R + (Vgs - Vth). Where vvar would exceed vdd - 0.15 V (slow corners on
+* 1.62 V) the PMOS source saturates against vdd and clips it. Step middle over corners and
+* supplies: 0.76-1.09 V (vtune_sweep, small-signal, trim 3).
 .subckt munco_vref ibias vvar vdd vss
 * NMOS mirror of the DAC's 6 uA reference diode (W = 16 um, L = 2 um), scaled by W to 4 uA
 XMN1 p1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -12,8 +13,10 @@ XMP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16
 XMP2 vvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * threshold-tracking diode: W/L = 2/1, near weak inversion at 4 uA, so Vgs is close to Vth
 XMD vvar vvar r1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* I*R = 4 uA * 215 kOhm = 0.86 V: res_high_po 0.35 um x 235 um (about 320 Ohm/sq)
-XR1 r1 vss vss sky130_fd_pr__res_high_po w=0.35 l=235
+* I*R = 4 uA * 175 kOhm = 0.70 V: res_high_po 0.35 um x 190 um (about 320 Ohm/sq). 0.86 V put the
+* step at 1.17 V at ss_hot on 1.98 V, where vvar is not clipped, and 433.92 MHz fell between
+* two trim codes (tune, review R13); 0.70 V keeps it at 0.76-1.09 V over every corner and supply.
+XR1 r1 vss vss sky130_fd_pr__res_high_po w=0.35 l=190
 * decoupling of vvar: 20 um x 20 um MIM, 0.8 pF, keeps the tank's common-mode ripple off it
 XCD vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends munco_vref

@@ -70,3 +70,11 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     the transistor comparator or an ideal one. Fix: a step of 31.7 ps, not commensurate with
     the 1 ns digital delays; the trrandom noise source's steps start at 0.037 ns so that they
     never fall on a clock edge either.
+16. **433.92 MHz fell between two trim codes at ss_hot on 1.98 V** (tune_reach_ss_hot_1v98,
+    review R13: −0.79 MHz with the short coil; neighbouring codes overlapped by −2.6 MHz).
+    Cause: munco_vref's vvar is clipped by the PMOS source at 1.62 V but not at 1.98 V, so the
+    varactors' C–V step moved from 0.92 V to 1.17 V (vtune_sweep, ss_hot), and with the tank's
+    large swing at code 20 the carrier at Vtune 1.5 V no longer reached the top of the step:
+    each code's range fell from 18.7 to 9.0 MHz. Fix: I·R from 0.86 V to 0.70 V (res_high_po
+    235 µm to 190 µm); the step's middle now sits at 0.76–1.09 V over the four corners and
+    both supply ends.
