@@ -3,11 +3,12 @@
 * between the two bottom plates. A floating switch between the plates sees half the
 * differential current of two grounded switches, so for the same loss it has half the
 * junction capacitance in the off state.
-* Unit: cap_mim_m3_1 11 um x 11 um, about 0.25 pF a side, 0.12 pF differential when on; the off
-* state leaves about 0.03 pF differential (plate parasitics in series), so one LSB moves the
-* tank by about 0.1 pF, 1.8-2% of the carrier (architecture: about 2%).
-* Switch: nfet_01v8, W = 24 um a unit (4 fingers of 6 um), L = 0.15 um: Ron about 30 Ohm a unit
-* at 1.62 V and 125 C, so Ron/2 * Cu * w = 0.010 (budget 0.015 at ss_hot, review R9).
+* Unit: cap_mim_m3_1 11.5 um x 11.5 um, about 0.26 pF a side, 0.13 pF differential when on; the
+* off state leaves a small residue (plate and switch junctions in series), so one LSB moves the
+* carrier by 2.2-2.5% (tune: about 10-11 MHz a code).
+* Switch: nfet_01v8, W = 28 um a unit (4 fingers of 7 um), L = 0.15 um: Ron = 27 Ohm a unit at tt
+* and 42 Ohm at ss_hot (an .op at Vds = 10 mV), so Ron/2 * Cu * w = 0.017 at ss_hot with cap high,
+* over the architecture's 0.015 (review R9); the tank's loss is measured whole in ith_ac.
 * Static bias: on, two small NMOS pull the plates to vss (the switch's Vgs = vdd); off, two long
 * PMOS pull them to vdd, which reverse-biases the switch's junctions under the swing. The
 * pull-ups are about 0.4 MOhm, so they add under 0.5% to the tank's loss in the off state.
@@ -44,8 +45,8 @@ XD2A a2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 
 XD2B b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2A a2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2B b2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ---- fixed part: 1.4 pF differential (0.7 pF each), as two crossed MIMs so that each tank side sees one
-* top plate and one bottom plate (equal parasitics); centres the carrier at trim 3-4
+* ---- fixed part: 1.6 pF differential (0.8 pF each), as two crossed MIMs so that each tank
+* side sees one top plate and one bottom plate (equal parasitics); centres the carrier at trim 3-4
 XCFA tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0
 XCFB tankn tankp sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0
 .ends munco_trim

@@ -25,7 +25,32 @@ drawn layout yet.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/munco.toml` in the CI check of commit 0b2db68 (a clean clone, `bash .ci/run`, 2026-12-22); every one is from the **schematic** (no drawn core and no model yet).
+Limits are the specification's. Worst over corners unless a corner is named.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| calibration length (cycles) | ≤ 45 | 43 | 43 | 43 | 43 | met on the schematic |
+| least amplitude in the 1 µs hold (mV) | ≥ 150 | 230.9 | 221.7 | 272.1 | 237.9 | met on the schematic |
+| greatest amplitude in the hold (mV) | ≤ 600 | 235.8 | 224.5 | 279.6 | 240.7 | met on the schematic |
+| final code | | 12 | 12 | 16 | 10 | |
+| supply power after calibration (µW), tt only | ≤ 320 | 155.3 | | | | met on the schematic |
+| start-up from en to 90% (ns) | ≤ 1000 | 136.0 | 166.3 | 108.5 | 112.8 | met on the schematic |
+| 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 9.55 | 8.79 | 9.44 | 7.80 | met on the schematic |
+| comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.77 | | | | met on the schematic |
+| model Monte Carlo yield (%) | ≥ 99 | | | | | not built (signoff/pending) |
+| model Ith error (%) | ≤ 15 | | | | | not built (signoff/pending) |
+| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 264 / 267 | 720 / 724 | 271 / 279 | 258 / 260 | missed at ss_cold (code 31) |
+| stretch: amplitude spread across corners | ≤ 2 | 279.6 / 221.7 = 1.26 (signoff's amplitude_spread) | | | | met on the schematic |
+
+The project's own rows (review findings) and their figures are in docs/review.md; the datasheet
+is docs/datasheet.md. Every open item, with its reason and best figure, is in signoff/pending.
+
+![calibration at tt](docs/calibrate_typ.png)
+
+docs/calibrate_typ.png: scripts/plot_calibrate.py on the calibrate run at tt of that CI check: the
+tank's differential voltage through the five trials (codes 16, 8, 12, 10, 9), the final code,
+the hold, en low and the restart.
 
 ## Set-up
 

@@ -78,3 +78,16 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     each code's range fell from 18.7 to 9.0 MHz. Fix: I·R from 0.86 V to 0.70 V (res_high_po
     235 µm to 190 µm); the step's middle now sits at 0.76–1.09 V over the four corners and
     both supply ends.
+17. **Trim switches over their loss budget.** The architecture asks Ron·Cu·ω ≤ 0.015 at ss_hot
+    (review R9); the 28 µm unit switch has 42 Ω at ss_hot (27 Ω at tt), so Ron/2·Cu·ω = 0.017
+    with the MIM's cap-high value. Not fixed in this cut: the whole tank loss is what the
+    threshold current sees, measured in ith_ac (Rp 1.85–3.26 kΩ over trim codes and corners),
+    and calibration absorbs it (ss_hot ends at code 16). A wider switch adds off-state
+    capacitance and shrinks the trim range; the trade is left for the layout issue.
+18. **Stretch: at ss_cold on 1.5 V the calibration ends at code 31** (720–724 mV, over the
+    600 mV row; calibrate, CI check of commit 0b2db68). Cause: Vgs_n + Vsg_p at −40 C leaves the
+    tail DAC in triode at low codes (dac_headroom, ss_cold, 1.5 V: code 8 gives 60% of its
+    current and does not start, code 16 gives 87%), so the trials below code 28 never clear.
+    Not fixed in this cut (a stretch row; it gates nothing): the remedies are a lower-Vt or
+    wider PMOS pair, or a DAC whose units saturate at 50 mV; each costs tank capacitance or
+    area and belongs with the drawn core.
