@@ -5,7 +5,7 @@
 * junction capacitance in the off state.
 * Unit: cap_mim_m3_1 11.5 um x 11.5 um, about 0.26 pF a side, 0.13 pF differential when on; the
 * off state leaves a small residue (plate and switch junctions in series), so one LSB moves the
-* carrier by 2.2-2.5% (tune: about 10-11 MHz a code).
+* carrier by 1.85-2.4% (tune, tt: 7.4-10.8 MHz a code).
 * Switch: nfet_01v8, W = 28 um a unit (4 fingers of 7 um), L = 0.15 um: Ron = 27 Ohm a unit at tt
 * and 42 Ohm at ss_hot (an .op at Vds = 10 mV), so Ron/2 * Cu * w = 0.017 at ss_hot with cap high,
 * over the architecture's 0.015 (review R9); the tank's loss is measured whole in ith_ac.

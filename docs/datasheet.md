@@ -18,7 +18,7 @@ stand on signoff/pending.
 | clk | digital in | 5 MHz calibration clock |
 | rst_n | digital in | low resets the FSM; calibration starts 2 edges after its rise |
 | en | digital in | transmitter enable: gates the tail DAC; the FSM calibrates only while en is high |
-| t2 t1 t0 | digital in | static coarse trim, about 2.3% of the carrier a step, carrier falls as the code rises |
+| t2 t1 t0 | digital in | static coarse trim, 1.85–2.4% of the carrier a step, carrier falls as the code rises |
 | thp, thn | analog in | amplitude threshold as a differential level: thn = v(rep), thp = v(rep) + Vthr |
 | rep | analog out | the detector's replica level, for that threshold |
 | done, fail | digital out | calibration finished; fail: nothing cleared, code 31 |
@@ -50,7 +50,7 @@ bench is named; source: schematic, every figure.
 | tank common mode | mean over the hold | 1.18 V | 0.79 V | 1.14 V | 1.29 V | |
 | carrier reach | best trim code's margin around 433.92 MHz, Vtune 0.3–1.5 V, worse coil end | 9.6 MHz | 8.8 MHz | 9.4 MHz | 7.8 MHz | ≥ 0 |
 | carrier reach at the other supply end | ss_hot on 1.98 V / ff_cold on 1.62 V | | | 1.15 MHz | 7.6 MHz | ≥ 0 |
-| trim step | carrier change a code | 2.2–2.5% | | | | |
+| trim step | carrier change a code (tune, Vtune 0.3 V) | 1.85–2.4% | | | | |
 | tuning span, Vtune 0.3–1.5 V | trim 3, small-signal (vtune_sweep) | 5.2% | 4.8% | 4.7% | 5.4% | |
 | varactor C–V middle | trim 3, small-signal (vtune_sweep) | 0.92 V | 0.81 V | 0.89 V | 0.82 V | 0.7–1.1 V (own row) |
 | comparator offset σ | 50 mismatch samples, tt, 1.62 V | 2.77 mV | | | | ≤ 8 mV |
