@@ -47,7 +47,8 @@ xtx vdd 0 tankp tankn vtune ibias clk rst_n en t2 t1 t0 thp thn rep done fail mu
 xl tankp tankn munco_coil lcoil=47n
 cl1 tankp 0 100f
 cl2 tankn 0 100f
-* tank noise and the 40 uV kick at en's second rise (Q = 2.86 pF * 40 uV in 1 ns)
+* tank noise, and the 40 uV kick when en rises after the enable-low window (Q = 2.86 pF * 40 uV
+* in 1 ns)
 inoise tankn tankp trrandom(2 0.1n 0.037n 0.19u 0)
 ikick tankn tankp PULSE(0 0.115u 11.051u 0.1n 0.1n 0.9n 1)
 .ic v(tankp)=1.0 v(tankn)=1.0
