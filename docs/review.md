@@ -13,8 +13,8 @@ and the item stands on signoff/pending.
 |---|---|---|
 | R1 varactor biased by the tank common mode | munco_vref (vvar = I·R + Vgs of a threshold-tracking diode) and the MIM-coupled varactors of munco_vco; bench `vtune_sweep` (carrier against Vtune 0–1.8 V at trim 3, small-signal, every corner) and `tune` | C–V middle at Vtune 0.92 V (tt), 0.81 V (ss_cold), 0.89 V (ss_hot), 0.82 V (ff_cold), and 1.09 V at ss_hot on 1.98 V, 0.76 V at ff_cold on 1.62 V; span inside 0.3–1.5 V 4.7–5.4% of f (vtune_sweep, small-signal; own row varactor_mid, 0.7–1.1 V, met) (CI check of commit 0b2db68) |
 | R2 trim steps against the varactor span | `tune` at every corner, both coil ends: f_lo_tK, f_hi_tK for every code and overlap_min_mhz | reach 7.8–10.7 MHz at the four corners, both coil ends; least overlap of neighbouring codes 8.0 MHz (ss_hot) to 13.0 MHz (ff_cold); every code's f_lo and f_hi printed (CI check of commit 0b2db68) |
-| R3 detector and comparator common mode | PMOS-input comparator (pfet_01v8_lvt); thn = v(rep), thp = v(rep) + Vthr by E sources in every deck; bench `cmp_cm` (trip point against input common mode 0.1–0.9 V) and `offset` at the detector's common mode | trip point flat to 0.16 mV for 0.1–0.7 V at tt, ss_cold, ss_hot, ff_cold and tt 1.5 V; at 0.9 V no decision at ss_cold and at 1.5 V (outside the detector's range, which is 0.2–0.73 V over corners: envdet_curve) |
-| R4 the detector's law is logarithmic | bench `envdet_curve`: env − rep against A = 50–300 mV, at tt, −40 C, 125 C, ss_cold, ss_hot, ff_cold | at A = 150 mV: 26.7 mV (tt), 30.1 mV (−40 C), 22.3 mV (125 C); fits nUt·ln I0(A/2nUt) within 1% with n = 1.65–2.00 per corner. The calibrate deck takes Vthr = 26.7 mV, the tt value for a 150 mV trip |
+| R3 detector and comparator common mode | PMOS-input comparator (pfet_01v8_lvt); thn = v(rep), thp = v(rep) + Vthr by E sources in every deck; bench `cmp_cm` (trip point against input common mode 0.1–0.9 V) and `offset` at the detector's common mode | trip point flat to 0.16 mV for 0.1–0.7 V at tt, ss_cold, ss_hot, ff_cold and tt 1.5 V; at 0.9 V no decision at ss_cold and at tt on 1.5 V. The detector's level in the whole circuit (calibrate's rep_mv at the last decision) is 0.27 V at ss_cold, 0.73 V at tt, 0.75 V at ss_hot and 0.80 V at ff_cold, where cmp_cm shows correct decisions at 0.9 V; the offset bench runs at 0.56 V, the level at tt on 1.62 V (CI check of commit 0b2db68) |
+| R4 the detector's law is logarithmic | bench `envdet_curve`: env − rep against A = 50–300 mV, at tt, −40 C, 125 C, ss_cold, ss_hot, ff_cold | at A = 150 mV: 26.7 mV (tt), 30.1 mV (−40 C), 22.3 mV (125 C); fits nUt·ln I0(A/2nUt) within 1% with n = 1.65–2.00 per corner (envdet_curve at tt with --at temp=-40 and 125; the corner figures also in the CI check). The calibrate deck takes Vthr = 26.7 mV, the tt value for a 150 mV trip. The bench's tank common mode is vdd − 0.8 V at every corner; calibrate measures vdd − 0.62 V (tt), − 0.83 V (ss_cold), − 0.48 V (ss_hot), − 0.69 V (ff_cold); a 0.15 V shift moved the curve by under 1% except at 1.5 V |
 | R5 done with the final code | munco_cal applies the final code on the edge that reads the last q and raises done one edge later; asserted by `logic_reset` (Icarus) and shown by `calibrate`'s amp_done_m400_mv / amp_done_p200_mv | logic_reset: 57 passed, 0 failed. calibrate: the peak 400 ns before done (last trial, its own code) is 106 mV at tt, 122 ss_cold, 159 ss_hot, 112 ff_cold; 200 ns after done it already equals the hold's (231, 222, 273, 238 mV) (CI check of commit 0b2db68) |
 | R6 the 45-cycle budget and reset's phase | `logic_reset` sweeps rst_n's release over 16 phases of one period and counts as the deck does; `calibrate` releases rst_n at a falling clock edge and counts rising edges to done's | 43 edges at every phase (logic_reset); cycles = 43 (calibrate, tt) |
 | R7 a failed calibration passes the rows | the deck prints no cycles figure when fail rises; planted fault tests/faults/q_stuck_low.patch (q tied low) with fails = "spec:cal_cycles"; `logic_reset` threshold 32 (nothing clears): fail with code 31 | fault q_stuck_low caught: cal_cycles fails at every corner (faults check of `signoff run`, 729 s); logic_reset: threshold 32 gives fail with code 31 |
@@ -24,7 +24,7 @@ and the item stands on signoff/pending.
 | R11 yield rests on unchecked model parts | the model (issue 3) is not built | open: signoff/pending rows yield and ith_error, and the project's model rows |
 | R12 benches that measure the wrong thing | power from the vdd source alone with the 6 µA bias on vdd; dac_bridge out_high = {vdd}; en gates the DAC's branches; no startup figure unless the tank is below 1 mV at the end of the enable-low window | power 155.3 µW at tt (vdd's source, bias included); tank at the end of the enable-low window 3.1 µV (tt) to 14.6 µV (ff_cold), so start-up is measured from a dead tank: 108–166 ns (CI check of commit 0b2db68) |
 | R13 supply ends missing from the carrier row | own rows tune_reach_ss_hot_1v98 and tune_reach_ff_cold_1v62 (tune at ss_hot with vdd = 1.98 V and at ff_cold with 1.62 V) | tune_reach_ss_hot_1v98: 1.15 MHz (short coil), least overlap 1.4 MHz; tune_reach_ff_cold_1v62: 7.63 MHz (CI check of commit 0b2db68). This row found a real fault: before the fix the carrier fell between codes at ss_hot on 1.98 V (design notes, 16) |
-| R14 CI time | calibrate at 31.7 ps steps, one ngspice process a run; the yield (later) in one process; run times below | whole `signoff run` 30.5 min on 8 cores (first full run); calibrate about 6.5 min a run alone and 11–13 min with eight in parallel (12.55 µs at 31.7 ps steps); tune 3.5–4 min a run (16 transients); offset 23 s a sample (50 samples); detcmp about 6 min; envdet_curve 40 s; cmp_cm 80 s; the R7 fault 12 min (four calibrate runs). CI (.ci/run, a clean clone of commit 0b2db68 with an empty HOME): 35 min in all, signoff run's spec check 1250 s and faults 681 s |
+| R14 CI time | calibrate at 31.7 ps steps, one ngspice process a run; the yield (later) in one process; run times below | whole `signoff run` 30.5 min on 8 cores (first full run); calibrate about 6.5 min a run alone and 11–13 min with eight in parallel (12.55 µs at 31.7 ps steps); tune 3.5–4 min a run (16 transients); offset 23 s a sample (50 samples); detcmp about 6 min; envdet_curve 40 s; cmp_cm 80 s; dac_headroom about 1.5 min; vtune_sweep, ith_ac and fsm_cosim about 10 s each; logic_reset a few seconds (times of `signoff sim` runs read off the wall clock, one run of each); the R7 fault 12 min (four calibrate runs). CI (.ci/run, a clean clone of commit 0b2db68 with an empty HOME): 35 min in all, signoff run's spec check 1250 s and faults 681 s |
 
 ## Second review (issue 4)
 
