@@ -25,7 +25,7 @@ drawn layout yet.
 
 ## Results
 
-Figures from `signoff run signoff/munco.toml` in the CI check of commit 0b2db68 (a clean clone, `bash .ci/run`, 2026-12-22); every one is from the **schematic** (no drawn core and no model yet).
+Figures from `signoff run signoff/munco.toml` in the CI check of commit 0b2db68 (a clean clone, `bash .ci/run`, 2026-12-22), reproduced to the last digit by the CI check of a5711ff (same circuits, fixed seeds); every one is from the **schematic** (no drawn core and no model yet).
 Limits are the specification's. Worst over corners unless a corner is named.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |

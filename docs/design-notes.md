@@ -10,20 +10,21 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
    (tankp tankn tail vtune vdd vss) leaves the varactor gates no way to reach a reference
    made from ibias (review R1). Fix: a small leaf block munco_vref (ibias vvar vdd vss) makes
    vvar = I·R + Vgs(nfet_01v8 diode), and munco_vco gains the port vvar. The diode's Vgs tracks
-   the varactor's threshold, so the C–V step's middle sits at Vtune 0.83–0.99 V over the four
-   corners (vtune_sweep, small-signal, trim 3).
+   the varactor's threshold, so the C–V step's middle sits at Vtune 0.81–0.92 V over the four
+   corners in the final design (vtune_sweep, small-signal, trim 3, CI check of a5711ff).
 2. **Carrier at 720 MHz, then at 334–395 MHz.** The first cut had no fixed capacitance: the
    core gave about 1 pF, not the 2.49 pF differential that the plan's budget needs. The first
    fixed capacitor then counted each crossed MIM as half its value; a MIM straight across
    tankp–tankn adds its whole value to the differential capacitance. Fix: two crossed MIMs of
    0.83 pF (20.4 µm square); the trim unit resized to 11.5 µm square (0.26 pF a side).
-   Carrier at tt now 416–486 MHz over trim codes 0–7 and Vtune 0.3–1.5 V (tune, tt).
+   Carrier at tt in the final design 391–490 MHz over trim codes 0–7, Vtune 0.3–1.5 V and
+   both coil ends (tune, tt, CI check of a5711ff).
 3. **Tail DAC starved at ss_cold.** With PMOS W = 72 µm, NMOS W = 24 µm and DAC units of
    W/L = 16/2, the oscillating VCO left the tail at 89 mV at code 8 and the DAC gave 86% of
    8 × 6 µA (dac_headroom, ss_cold). Cause: pfet_01v8's Vsg is 0.86–0.93 V at −40 C in
    moderate inversion, so Vgs_n + Vsg_p reaches 1.5 V (review R8). Fix: PMOS W = 120 µm,
    NMOS W = 36 µm (deeper in weak inversion), DAC units W/L = 24/2 (Vdsat about 0.08 V): tail
-   124 mV, 90% at code 8, 93% at 16, 96% at 31 (dac_headroom, ss_cold). At 1.5 V, codes 8 and
+   126 mV, 90% at code 8, 93% at 16, 97% at 31 (dac_headroom, ss_cold, CI check of a5711ff). At 1.5 V, codes 8 and
    16 still do not start (26–44% of their current); the 1.5 V stretch row stays open.
 
 ### Detector (munco_envdet)
@@ -76,8 +77,11 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     varactors' C–V step moved from 0.92 V to 1.17 V (vtune_sweep, ss_hot), and with the tank's
     large swing at code 20 the carrier at Vtune 1.5 V no longer reached the top of the step:
     each code's range fell from 18.7 to 9.0 MHz. Fix: I·R from 0.86 V to 0.70 V (res_high_po
-    235 µm to 190 µm); the step's middle now sits at 0.76–1.09 V over the four corners and
-    both supply ends.
+    235 µm to 190 µm); the step's middle then sat at 0.76–1.09 V over the four corners and
+    both supply ends (vtune_sweep, `signoff sim` at each corner and at ss_hot 1.98 V and
+    ff_cold 1.62 V, before the varactor went from 36 to 48 fingers). That alone left 1.15 MHz
+    of reach but gaps of 0.8 MHz between codes; the 48-finger varactor closed them (least
+    overlap 1.4 MHz, tune, ss_hot, 1.98 V, CI check of a5711ff).
 17. **Trim switches over their loss budget.** The architecture asks Ron·Cu·ω ≤ 0.015 at ss_hot
     (review R9); the 28 µm unit switch has 42 Ω at ss_hot (27 Ω at tt), so Ron/2·Cu·ω = 0.017
     with the MIM's cap-high value. Not fixed in this cut: the whole tank loss is what the
