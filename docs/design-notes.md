@@ -79,8 +79,9 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     each code's range fell from 18.7 to 9.0 MHz. Fix: I·R from 0.86 V to 0.70 V (res_high_po
     235 µm to 190 µm); the step's middle then sat at 0.76–1.09 V over the four corners and
     both supply ends (vtune_sweep, `signoff sim` at each corner and at ss_hot 1.98 V and
-    ff_cold 1.62 V, before the varactor went from 36 to 48 fingers). That alone left 1.15 MHz
-    of reach but gaps of 0.8 MHz between codes; the 48-finger varactor closed them (least
+    ff_cold 1.62 V, before the varactor went from 36 to 48 fingers). That alone left 0.002 MHz
+    of reach with the short coil and gaps of 0.8 MHz between codes; the 48-finger varactor
+    closed them (reach 1.15 MHz, least
     overlap 1.4 MHz, tune, ss_hot, 1.98 V, CI check of a5711ff).
 17. **Trim switches over their loss budget.** The architecture asks Ron·Cu·ω ≤ 0.015 at ss_hot
     (review R9); the 28 µm unit switch has 42 Ω at ss_hot (27 Ω at tt), so Ron/2·Cu·ω = 0.017
