@@ -24,13 +24,20 @@ XMP2 tankn tankp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=1
 * side (an .ac C-V sweep of one 5 um finger gave 21 and 5 fF); L = 0.5 um keeps the channel's
 * series resistance small. 48 fingers, not 36: the carrier's range at each trim code must cover
 * the step to the next code even at the tank's large swing at code 20 (tune, ss_hot, 1.98 V).
-XCVP tankp gp sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-XCVN tankn gn sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-* coupling MIM: 46 um x 46 um, about 4.2 pF, 5 x the varactor's Cmax (architecture: >= 5x)
+* coupling MIM: four parallel units of 23 um x 23 um a side (2116 um^2, about 4.2 pF), 5 x the
+* varactor's Cmax (architecture: >= 5x); units, since the kit draws MIMs of at most 30 um (R23)
+XCVP1 tankp gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCVP2 tankp gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCVP3 tankp gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCVP4 tankp gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCVN1 tankn gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCVN2 tankn gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCVN3 tankn gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCVN4 tankn gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XVP vtune gp vtune vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=35.5 pd=262 ps=272
 XVN vtune gn vtune vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=35.5 pd=262 ps=272
 * gate bias: 100 um x 0.35 um of res_high_po, about 95 kOhm a side, 74 x the tank's
 * single-ended Rp (1.28 kOhm), so the bias adds about 1.4% to the tank loss.
-XRBP gp vvar vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRBN gn vvar vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRBP gp vvar vss sky130_fd_pr__res_high_po_0p35 l=100
+XRBN gn vvar vss sky130_fd_pr__res_high_po_0p35 l=100
 .ends munco_vco

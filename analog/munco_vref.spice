@@ -16,7 +16,7 @@ XMD vvar vvar r1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * I*R = 4 uA * 175 kOhm = 0.70 V: res_high_po 0.35 um x 190 um (about 320 Ohm/sq). 0.86 V put the
 * step at 1.17 V at ss_hot on 1.98 V, where vvar is not clipped, and 433.92 MHz fell between
 * two trim codes (tune, review R13); 0.70 V keeps it at 0.76-1.09 V over every corner and supply.
-XR1 r1 vss vss sky130_fd_pr__res_high_po w=0.35 l=190
+XR1 r1 vss vss sky130_fd_pr__res_high_po_0p35 l=190
 * decoupling of vvar: 20 um x 20 um MIM, 0.8 pF, keeps the tank's common-mode ripple off it
 XCD vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends munco_vref
