@@ -96,3 +96,28 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     Not fixed in this cut (a stretch row; it gates nothing): the remedies are a lower-Vt or
     wider PMOS pair, or a DAC whose units saturate at 50 mV; each costs tank capacitance or
     area and belongs with the drawn core.
+
+## Issue 6: corners and mismatch closed, the core drawn
+
+### Tail DAC and the 1.5 V stretch
+19. **Tail DAC short of its current at ss_cold** (own rows dac_ratio_c8 0.90, _c16 0.93, review
+    R8). Cause: the reference was a plain diode at Vds = Vgs = 0.65 V, while under the
+    oscillating VCO the units sit at the tail's level, 0.11–0.13 V at code 8, at the edge of
+    saturation for a unit in moderate inversion; each pair of series switches dropped 12 mV
+    more. Fix: the reference unit works at the tail's level: a wide nfet_01v8_lvt (32/1 µm,
+    gate and drain on ibias) holds its drain at 0.10–0.13 V over the corners, so a unit at the
+    same Vds copies ibias whether saturated or not; the switches are 4 µm a unit (6 mV for
+    both). Delivered current 1.013, 1.045, 1.085 of code × 6 µA at codes 8, 16, 31 with the tail
+    at 134, 232, 450 mV (dac_headroom, ss_cold, `signoff sim` on commit 490b02a, schematic);
+    the rest is drain-induced barrier lowering at L = 2 µm (a DC sweep of one unit gave 1.08 at
+    0.44 V). munco_vref's mirror of the same gate went from 16 to 15 µm to keep its 4 µA.
+20. **Stretch at 1.5 V, ss_cold, attempt 1 (the DAC above): still code 31, 817–818 mV**
+    (calibrate, ss_cold, `--at vdd=1.5`, commit 490b02a, schematic; the first cut gave 720–724 mV
+    at code 31). With a full-current DAC, trials 16 and 24 still decay from the noise floor and
+    only 28 grows (0.09 mV after six cycles at 24, 15 mV at 28). Cause, from an operating point
+    of the balanced VCO at 1.5 V, ss_cold: Vgs_n + Vsg_p = 0.64 + 0.85 V at 30–40 µA leaves the
+    tail 10–31 mV above vss, so the DAC delivers 30 µA at code 8 and only 40 µA at code 28
+    whatever its design; the small-signal threshold is 32–47 µA (ith_ac, ss_cold). Once
+    oscillating, the tail rises and code 16 sustains 388 mV (dac_headroom, ss_cold, 1.5 V): the
+    start-up from the noise floor, not the DAC, limits the search. The remedy left is the stack
+    itself (the pfet_01v8 pair's Vsg, which the specification fixes as the PMOS device).
