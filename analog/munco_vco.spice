@@ -4,10 +4,11 @@
 *   tail          NMOS pair's common source, fed by munco_dac
 *   vtune         FSK data: the varactors' source/drain; capacitance falls as vtune rises
 *   vvar          varactor gate bias from munco_vref (derived from ibias), review R1
+*   vnw           the PMOS pair's n-well, about 0.3-0.4 V below vdd (munco_vref): forward body bias
 * The PMOS sources sit on vdd, so the tank common mode is vdd - Vsg_p and the tail node is
 * vdd - Vsg_p - Vgs_n; both pairs work in weak to moderate inversion (gm/Id 17-30 /V) to keep
 * that stack low at ss_cold (review R8) and to give about equal gm_n and gm_p.
-.subckt munco_vco tankp tankn tail vtune vvar vdd vss
+.subckt munco_vco tankp tankn tail vtune vvar vnw vdd vss
 * NMOS pair, nfet_01v8_lvt: W = 36 um (12 fingers of 3 um), L = 0.15 um. At W = 24 um and 20 uA
 * a device gm/Id was 23 /V (tt) and Vgs 0.65 V (ss_cold); 36 um takes it deeper into weak
 * inversion to lower the stack at ss_cold (review R8, design notes).
@@ -16,8 +17,12 @@ XMN2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 
 * PMOS pair, pfet_01v8: W = 120 um (20 fingers of 6 um), L = 0.15 um, about three times the NMOS
 * width for the hole mobility, so gm_p approaches gm_n. At W = 72 um and 20 uA Vsg was 0.86 V at
 * ss_cold, which starved the tail DAC; 120 um lowers it (dac_headroom, ss_cold).
-XMP1 tankp tankn vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
-XMP2 tankn tankp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
+* Body on vnw, its own n-well, forward biased 0.31-0.40 V from the sources: |Vt| falls by about
+* 0.1 V, so at 1.5 V and ss_cold the balanced VCO draws 69 uA at code 16 instead of 37 uA (the
+* stack, not the DAC, had starved it; design notes, the 1.5 V stretch). The source-well
+* junction stays far from conduction at -40 and 27 C; at 125 C the bias source's 2 uA limits it.
+XMP1 tankp tankn vdd vnw sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
+XMP2 tankn tankp vdd vnw sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
 * Varactors (review R1, R2): gate AC-coupled to the tank by a MIM and biased at vvar through
 * res_high_po, so the C-V step sits near vtune = 0.9 V whatever the tank common mode; S/D on
 * vtune, body on vss. 48 fingers of 5 um x 0.5 um: Cmax about 0.84 pF, Cmin about 0.2 pF a
