@@ -1,16 +1,36 @@
-munco ith_ac: small-signal estimate of the oscillation threshold current (review R9)
-* munco_vco, munco_vref, munco_trim and munco_dac wired as in munco_core, with a 0 V source in
-* the tail to read the DAC's delivered current; the bench coil and the 100 fF loads. At each
-* DAC code the operating point sits at the balanced (not oscillating) state; a differential
-* .ac current finds the tank's resonance f0 (Im Y = 0) and its net conductance G = Re Y there.
-* G > 0: losses win; G < 0: the pairs' negative conductance wins and the tank oscillates.
+munco ith_ac: small-signal estimate of the oscillation threshold current (review R9, R17)
+* Source of every figure: munco_core measured through its ports alone, no inner node. signoff
+* simulates the core's schematic (analog/munco_core.spice and the blocks it names) until
+* signoff/munco.toml gives munco_core a layout, and the extracted core from then on.
+*
+* munco_core with the bench coil and the 100 fF loads. At each DAC code the operating point sits
+* at the balanced (not oscillating) state; a differential .ac current finds the tank's resonance
+* f0 (Im Y = 0) and its net conductance G = Re Y there. G > 0: losses win; G < 0: the pairs'
+* negative conductance wins and the tank oscillates.
+* Tail current (review R17): a 0 V source vicore feeds the core's vdd port and the 6 uA bias
+* hangs on the vdd node ahead of it. The tail current at code c is i(vicore) at that code's
+* operating point minus i(vicore) at code 0 (en high, every DAC branch off): munco_vref's two
+* 4 uA branches are the same at every code and cancel, the DAC's reference (ibias) and the
+* switches' gates are fed by the bench's own sources, and what is left is the current that
+* enters through the PMOS pair and leaves through the NMOS pair and the DAC, plus leakage.
 *   rp_ohm_tK   1/G at code 0 (no tail current): the tank's whole loss, coil, trim switches,
 *               varactors, bias resistors and the off pairs (Rp_eff of the architecture)
 *   ith_ua_tK   tail current where G crosses zero, interpolated between codes
 *   f0_mhz_tK   small-signal resonance at that code
 * for trim codes 0 and 7, Vtune 0.9 V. The corner of interest is ss_hot.
+
+* ---- Include ----
+.include $ROOT/analog/munco_core.spice
+.include $ROOT/benches/coil.spice
+
+* ---- Parameters ----
 .param code=0 trim=0 lcoil=47n
+
+* ---- Sources ----
 vdd vdd 0 {vdd}
+* the core's supply current: the probe of this bench
+vicore vdd vddc 0
+* 6 uA bias from the vdd node, ahead of the probe
 ib vdd ibias 6u
 vtune vtune 0 0.9
 vd4 d4 0 {vdd*floor(code/16)}
@@ -22,16 +42,15 @@ vt2 t2 0 {vdd*floor(trim/4)}
 vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vt0 t0 0 {vdd*(trim-2*floor(trim/2))}
 ven en 0 {vdd}
-xvco tankp tankn tailv vtune vvar vdd 0 munco_vco
-xref ibias vvar vdd 0 munco_vref
-xtrim tankp tankn t2 t1 t0 vdd 0 munco_trim
-xdac tail ibias d4 d3 d2 d1 d0 en vdd 0 munco_dac
-vitail tailv tail 0
-.include $ROOT/benches/coil.spice
+
+* ---- DUT: munco_core, the bench coil and the 100 fF loads ----
+xc tankp tankn vtune ibias d4 d3 d2 d1 d0 t2 t1 t0 en vddc 0 munco_core
 xl tankp tankn munco_coil lcoil={lcoil}
 cl1 tankp 0 100f
 cl2 tankn 0 100f
 iinj tankn tankp dc 0 ac 1
+
+* ---- Measure ----
 .control
 let kt = 0
 while kt < 2
@@ -39,6 +58,7 @@ while kt < 2
   alterparam trim = $&tr
   let gprev = 0
   let iprev = 0
+  let i0 = 0
   let ith = -1
   let fth = 0
   let c = 0
@@ -46,7 +66,7 @@ while kt < 2
     alterparam code = $&c
     reset
     op
-    let it = i(vitail)
+    let it = i(vicore)
     set itl = "$&it"
     ac lin 401 330e6 530e6
     let y = 1/(v(tankp) - v(tankn))
@@ -58,7 +78,10 @@ while kt < 2
     set g0s = "$&g0"
     destroy all
     setplot const
-    let itail = $itl
+    if c = 0
+      let i0 = $itl
+    end
+    let itail = $itl - i0
     let g0 = $g0s
     let f0 = $f0s
     if c = 0
