@@ -48,7 +48,27 @@ logic-test:
 # ---------------------------------------------------------------------------------------------
 SIGNOFF ?= signoff
 CONFIG  := signoff/munco.toml
-PYTHON  ?= python3
+
+# ---------------------------------------------------------------------------------------------
+# Python for the scripts: one venv under build/ with numpy, scipy and matplotlib, made once and
+# reused (its stamp file marks a finished install). `make typ`, `make test` and .ci/run all use
+# it; `rm -rf build/venv` makes it afresh. PYTHON_BASE is the interpreter that makes the venv.
+# ---------------------------------------------------------------------------------------------
+PYTHON_BASE ?= /usr/bin/python3
+VENV        := $(BUILD)/venv
+VENV_STAMP  := $(VENV)/.munco-installed
+PY_PACKAGES := numpy scipy matplotlib
+PYTHON      := $(VENV)/bin/python
+
+.PHONY: venv
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP):
+	@command -v $(PYTHON_BASE) >/dev/null || { echo "munco: no $(PYTHON_BASE) to make the venv"; exit 2; }
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PY_PACKAGES)
+	$(PYTHON) -c 'import numpy, scipy, matplotlib'
+	@touch $@
 
 # VDD and TEMP override the typical corner's supply and temperature: make typ VDD=1.62 TEMP=-40
 VDD  ?=
@@ -66,11 +86,26 @@ check-env:
 	    echo "munco: TEMP must be a number in degrees C, got '$(TEMP)'"; exit 2; fi
 	@command -v $(SIGNOFF) >/dev/null || { echo "munco: the sign-off command '$(SIGNOFF)' is not on PATH"; exit 2; }
 
-# The whole transmitter at typical (or VDD/TEMP), and its waveform in docs/calibrate_typ.png
+# The whole transmitter at typical (or VDD/TEMP): the run in build/typ, its waveform in
+# build/calibrate_typ.png. Nothing under docs/ changes (docs-plots does that).
+TYP_OUT := $(BUILD)/typ
+
 .PHONY: typ
-typ: check-env cosim
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt $(AT_ARGS)
-	$(PYTHON) scripts/plot_calibrate.py build/signoff/munco.sim.calibrate/spec/calibrate docs/calibrate_typ.png
+typ: check-env cosim venv
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt $(AT_ARGS) --out $(TYP_OUT)
+	$(PYTHON) scripts/plot_calibrate.py $(TYP_OUT)/spec/calibrate $(BUILD)/calibrate_typ.png
+
+# The committed plots under docs/, each from its generator. docs/calibrate_typ.png: the
+# calibrate run of `make typ` at typical with no VDD or TEMP override (build/typ/spec/calibrate/tt),
+# made first if it is not there.
+TYP_NOMINAL := $(TYP_OUT)/spec/calibrate/tt
+
+.PHONY: docs-plots
+docs-plots: venv
+	@if [ -n "$(VDD)$(TEMP)" ]; then \
+	    echo "munco: docs-plots draws the typical run only; leave VDD and TEMP unset"; exit 2; fi
+	@test -f $(TYP_NOMINAL)/calibrate.raw || $(MAKE) typ VDD= TEMP=
+	$(PYTHON) scripts/plot_calibrate.py $(TYP_NOMINAL) docs/calibrate_typ.png
 
 # Every corner of the calibrate, tune and offset benches, and the review benches
 .PHONY: corners
@@ -82,8 +117,8 @@ corners: check-env cosim
 # What CI runs: build the cosim library, then the whole sign-off. Its last line is the verdict;
 # only SIGNOFF PASS is signed off, SIGNOFF OPEN means every miss is on signoff/pending.
 .PHONY: test
-test: check-env cosim
-	$(SIGNOFF) run $(CONFIG)
+test: check-env cosim venv
+	PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CONFIG)
 
 .PHONY: clean
 clean:
