@@ -70,11 +70,16 @@ $(VENV_STAMP):
 	$(PYTHON) -c 'import numpy, scipy, matplotlib'
 	@touch $@
 
-# VDD and TEMP override the typical corner's supply and temperature: make typ VDD=1.62 TEMP=-40
+# VDD and TEMP override the typical corner's supply and temperature: make typ VDD=1.62 TEMP=-40.
+# TT_VDD and TT_TEMP are the tt corner's own (signoff/munco.limits.toml). `make typ` always names
+# both with --at: `signoff sim --corner tt` with no --at would also run every own row's supply
+# (the 1.5 V stretch rows and the supply-end rows) at tt, four calibrate runs instead of one.
 VDD  ?=
 TEMP ?=
+TT_VDD  := 1.8
+TT_TEMP := 27
 NUMBER_RE := ^-?[0-9]+([.][0-9]+)?([eE][-+]?[0-9]+)?$$
-AT_ARGS := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+TYP_AT := --at vdd=$(or $(VDD),$(TT_VDD)) --at temp=$(or $(TEMP),$(TT_TEMP))
 
 .PHONY: check-env
 check-env:
@@ -86,26 +91,30 @@ check-env:
 	    echo "munco: TEMP must be a number in degrees C, got '$(TEMP)'"; exit 2; fi
 	@command -v $(SIGNOFF) >/dev/null || { echo "munco: the sign-off command '$(SIGNOFF)' is not on PATH"; exit 2; }
 
-# The whole transmitter at typical (or VDD/TEMP): the run in build/typ, its waveform in
-# build/calibrate_typ.png. Nothing under docs/ changes (docs-plots does that).
-TYP_OUT := $(BUILD)/typ
+# The whole transmitter at typical (or VDD/TEMP), one calibrate run: the run in build/typ, its
+# waveform in build/calibrate_typ.png. Nothing under docs/ changes (docs-plots does that).
+# build/typ.point names the point of the last finished run, for docs-plots.
+TYP_OUT   := $(BUILD)/typ
+TYP_POINT := $(BUILD)/typ.point
 
 .PHONY: typ
 typ: check-env cosim venv
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt $(AT_ARGS) --out $(TYP_OUT)
+	@rm -f $(TYP_POINT)
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt $(TYP_AT) --out $(TYP_OUT)
 	$(PYTHON) scripts/plot_calibrate.py $(TYP_OUT)/spec/calibrate $(BUILD)/calibrate_typ.png
+	@echo "tt $(TYP_AT)" > $(TYP_POINT)
 
 # The committed plots under docs/, each from its generator. docs/calibrate_typ.png: the
-# calibrate run of `make typ` at typical with no VDD or TEMP override (build/typ/spec/calibrate/tt),
-# made first if it is not there.
-TYP_NOMINAL := $(TYP_OUT)/spec/calibrate/tt
+# calibrate run of `make typ` at the typical corner's own supply and temperature; when the last
+# finished `make typ` ran elsewhere (VDD or TEMP) or not at all, the typical run is made first.
+TYP_NOMINAL := tt --at vdd=$(TT_VDD) --at temp=$(TT_TEMP)
 
 .PHONY: docs-plots
 docs-plots: venv
 	@if [ -n "$(VDD)$(TEMP)" ]; then \
 	    echo "munco: docs-plots draws the typical run only; leave VDD and TEMP unset"; exit 2; fi
-	@test -f $(TYP_NOMINAL)/calibrate.raw || $(MAKE) typ VDD= TEMP=
-	$(PYTHON) scripts/plot_calibrate.py $(TYP_NOMINAL) docs/calibrate_typ.png
+	@grep -qxF -- "$(TYP_NOMINAL)" $(TYP_POINT) 2>/dev/null || $(MAKE) typ VDD= TEMP=
+	$(PYTHON) scripts/plot_calibrate.py $(TYP_OUT)/spec/calibrate docs/calibrate_typ.png
 
 # Every corner of the calibrate, tune and offset benches, and the review benches
 .PHONY: corners
