@@ -10,20 +10,29 @@ munco dac_headroom: the tail DAC's delivered current under the oscillating VCO (
 * the last 100 ns. The difference i(vicore, code c) - i(vicore, code 0) holds:
 *   - the DAC's delivered tail current at code c: it enters at vdd through the PMOS pair and
 *     leaves through the NMOS pair, the tail and the DAC's branches (code 0: every branch off);
-*   - not munco_vref's two 4 uA branches, mirrored from ibias at every code alike;
+*   - not munco_vref's two 4 uA branches: mirrored from ibias, the same at every code, they
+*     cancel;
 *   - not the DAC's reference (ibias, from the bench source), nor the gate drive of the
 *     switches (d4..d0, en, t2..t0, from their own sources);
-*   - what else moves with the code only as leakage: the junctions on the tank and the trim
-*     plates, and the displacement current of the tank's capacitance to vdd over 100 ns that
-*     is not a whole number of periods.
+*   - charge that still moves in the window, the only part that is not tail current: the
+*     tank's common mode settles from the 0.9 V start (the varactor gates follow it through
+*     their 95 kOhm bias against the coupling MIM, about 0.5 us), and at code 0 the off pairs
+*     still charge the tank towards vdd; that charge reaches vss through the loads and
+*     junctions, not through the tail. On the schematic at ss_cold it left the difference 0.10,
+*     0.19 and 0.36 uA below the tail current read through a 0 V source inside the core at
+*     codes 8, 16 and 31 (ratios 0.002 lower), and 0.12, 0.07 and 0.13 uA below in a 1200 ns
+*     variant of both decks (mean over 1100-1200 ns) (signoff sim, ss_cold, commit 490b02a). A
+*     one-off deck with each block on its own supply (same corner and commit) showed the path:
+*     from code 0 to code 8 munco_vref's current rose 0.83 uA, which flowed through vvar into
+*     the varactor gates and the tank, and the VCO's supply current fell 0.82 uA short of the
+*     tail current; the core's whole vdd current counts both.
 * Figures at codes N = 8, 16, 31:
 *   ratio_cN     (i(vicore, N) - i(vicore, 0)) / (N x 6 uA), 1 = ideal (own rows dac_ratio_cN)
 *   itail_ua_cN  that difference in uA
 *   amp_mv_cN    peak of v(tankp) - v(tankn) over the last 100 ns
 *   idd0_ua      the core's vdd current at code 0 (munco_vref and leakage)
 * On the schematic these ratios came within 0.004 of the tail current read through a 0 V source
-* inside the core (this deck before review R17), at ss_cold on 1.62 V and on 1.5 V (signoff sim,
-* commit 490b02a).
+* inside the core (this deck before review R17), at ss_cold on 1.62 V and on 1.5 V.
 * The tail node is inside the core and the drawn core has no probe on it, so this deck gives no
 * tail voltage (the schematic deck before review R17 printed vtail_mv_cN).
 * Run at ss_cold (own rows), and at ss_cold with vdd = 1.5 V (the stretch supply).
