@@ -121,3 +121,19 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     oscillating, the tail rises and code 16 sustains 388 mV (dac_headroom, ss_cold, 1.5 V): the
     start-up from the noise floor, not the DAC, limits the search. The remedy left is the stack
     itself (the pfet_01v8 pair's Vsg, which the specification fixes as the PMOS device).
+21. **Stretch at 1.5 V, attempt 2: forward body bias of the PMOS pair — met at every corner on
+    the schematic.** An ideal well source 0.3 V under vdd first showed the way (calibrate,
+    ss_cold, 1.5 V: code 11, 225–228 mV). munco_vref now makes vnw = vdd − 2 µA × 150 kΩ
+    (0.31–0.40 V of forward bias over the corners and 1.5–1.98 V), and the pair's n-well sits on
+    it: at 1.5 V and ss_cold the balanced VCO draws 69 µA at code 16 instead of 37 µA. The
+    source-well junction takes its current from the same 2 µA, so at 125 C the bias falls back
+    by itself (0.34 V at ss_hot, 0.4 µA through the junction). Calibrate on the schematic
+    (`signoff sim signoff/munco.toml calibrate --corner tt,ss_cold,ss_hot,ff_cold`, commit
+    2a4fd5e): at 1.5 V codes 12, 11, 14, 10 with 272–277, 228–230, 259–269, 262–265 mV at tt,
+    ss_cold, ss_hot, ff_cold; at each corner's own supply codes 12, 11, 14, 10 with 272–277,
+    233–234, 260–270, 277–280 mV, power 174 µW at tt, start-up 101–136 ns. The cost: the tank's
+    common mode rises by about 0.1 V (1.28 V at tt), and with it the detector's level (rep at
+    0.83–0.87 V, 1.20 V at ss_hot on 1.98 V); the vertical PNP that a forward-biased source
+    forms with the substrate is not in the kit's MOSFET model: by hand (β 16, Is of the pair's
+    38 µm² of source) it carries about 1 µA to the substrate at 125 C and nothing measurable at
+    27 C.
