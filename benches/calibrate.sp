@@ -26,7 +26,7 @@ munco calibrate: the whole transmitter calibrating, then holding, then restartin
 * 200 ns after done (review R5); tank_off_uv: the tank at the end of the enable-low window.
 * tank_cm_mv: the tank's mean common mode over the hold; rep_mv: v(rep) at the last decision.
 * Writes calibrate.raw (vd, code, done, en) in its run folder for scripts/plot_calibrate.py.
-.param vthr=26.7m
+.include $ROOT/benches/vthr.spice
 .include $ROOT/analog/munco_core.spice
 .include $ROOT/analog/munco_tx.spice
 .include $ROOT/benches/coil.spice

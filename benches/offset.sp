@@ -10,11 +10,11 @@ offset: munco_cmp trip point against its threshold, by bisection (one decision a
 *
 * vcm is the detector's common mode at 1.62 V and 27 C, where the locked row runs: calibrate at
 * tt gives rep_mv = 731 at 1.8 V and 445 at 1.5 V, so about 0.56 V at 1.62 V. vthr is the
-* threshold for a 150 mV trip at tt (envdet_curve, tt: env - rep = 26.7 mV at A = 150 mV).
+* threshold, from benches/vthr.spice (its one definition, review R15).
 .param vcm=0.56
-.param vthr=0.0267
+.include $ROOT/benches/vthr.spice
 .csparam vcm={vcm}
-.csparam vthr={vthr}
+.csparam thr={vthr}
 .csparam vddc={vdd}
 
 vdd vdd 0 {vdd}
@@ -32,8 +32,8 @@ save v(q) v(xc.armed)
 * the step is limited to 25 ps: the decision and its self-timed reset last about 1 ns, and a
 * longer step can jump over them
 setplot const
-let lo = vthr - 0.04
-let hi = vthr + 0.04
+let lo = thr - 0.04
+let hi = thr + 0.04
 let ok = 1
 let nodec = 0
 let qlo = 0
@@ -89,7 +89,7 @@ if nodec > 0
   let ok = 0
 end
 if ok > 0
-  let off = ((lo + hi)/2 - vthr)*1000
+  let off = ((lo + hi)/2 - thr)*1000
   echo "offset_mv = $&off"
 end
 .endc
