@@ -72,12 +72,14 @@ typ: check-env cosim
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt $(AT_ARGS)
 	$(PYTHON) scripts/plot_calibrate.py build/signoff/munco.sim.calibrate/spec/calibrate docs/calibrate_typ.png
 
-# Every corner of the calibrate, tune and offset benches, and the review benches
+# Every corner of the calibrate and tune benches, and the mismatch benches with 50 samples at
+# their rows' corners: offset (tt, ss_cold, ss_hot on 1.62 V, each at its detector level),
+# envdet_mm (tt, ss_cold, ss_hot), dac_mm (ss_cold)
 .PHONY: corners
 corners: check-env cosim
 	$(SIGNOFF) sim $(CONFIG) calibrate
 	$(SIGNOFF) sim $(CONFIG) tune
-	$(SIGNOFF) sim $(CONFIG) offset --corner tt --at vdd=1.62 --samples 50
+	$(SIGNOFF) sim $(CONFIG) offset envdet_mm dac_mm --samples 50
 
 # What CI runs: build the cosim library, then the whole sign-off. Its last line is the verdict;
 # only SIGNOFF PASS is signed off, SIGNOFF OPEN means every miss is on signoff/pending.
