@@ -1,12 +1,16 @@
 cmp_cm: munco_cmp trip point against input common mode, kickback, current with en low
 * (review R3, R10) At the corner's supply:
 * 1. trip point of inp - inn, in mV, with thn = inn = cm and thp = cm + vthr, for cm = 0.1, 0.2,
-*    0.3, 0.4, 0.55, 0.7 and 0.9 V: trip_mv_cm100 ... trip_mv_cm900 (the threshold is vthr =
-*    30 mV, so trip - 30 is the systematic offset there; 0.1 V is the plan's lowest common mode,
-*    at 1.62 V). Bisection as in offset.sp: one decision a run (within 50 ns of clk's rise),
-*    nine halvings of vthr +- 40 mV (0.16 mV). A common mode where an end gives the wrong q or
-*    a run makes no decision prints a line without a figure, saying so. The input resistors are
-*    set to 1 Ohm here, so that the sources are ideal.
+*    0.3, 0.4, 0.55, 0.7, 0.9, 1.0 and 1.1 V: trip_mv_cm100 ... trip_mv_cm1100 (vthr from
+*    benches/vthr.spice, so trip - vthr is the systematic offset there). 0.1 V is the plan's
+*    lowest common mode, at 1.62 V; 1.1 V is the highest the whole circuit holds: calibrate at
+*    ss_hot on 1.98 V gives rep_mv = 1096 at the last decision (signoff sim, commit bc1d2d6). Bisection as in offset.sp: one decision a run (within 50 ns of clk's
+*    rise; stricter than the circuit, where cmp_clk stays high for one 200 ns clock cycle),
+*    nine halvings of vthr +- 40 mV (0.16 mV). A common mode where an end gives the wrong
+*    q or a run makes no decision prints a line without a figure, saying so.
+*    cm_nodecide: how many of these common modes gave no trip point; trip_span_mv: the greatest
+*    less the least trip point over those that did. The input resistors are set to 1 Ohm here,
+*    so that the sources are ideal.
 * 2. kick_uv: inp and inn fed from ideal sources through 100 kOhm, each held by 1 pF to ground
 *    (the detector's hold capacitors); the largest change of v(inp) - v(inn) from its value
 *    before clk rises (the operating point), over the clk pulse and 100 ns after it, in uV; at cm = vcm, with
@@ -16,9 +20,9 @@ cmp_cm: munco_cmp trip point against input common mode, kickback, current with e
 *    an operating point). ion_ua: the same with en high and clk low (the tail current, which
 *    flows whenever en is high).
 .param vcm=0.3
-.param vthr=0.03
+.include $ROOT/benches/vthr.spice
 .csparam vcm={vcm}
-.csparam vthr={vthr}
+.csparam thr={vthr}
 .csparam vddc={vdd}
 
 vdd vdd 0 {vdd}
@@ -41,15 +45,18 @@ xc inp inn thp thn clk en q vdd 0 munco_cmp
 save v(q) v(xc.armed)
 setplot const
 let ncm = 0
-foreach cm 0.1 0.2 0.3 0.4 0.55 0.7 0.9
+let nnod = 0
+let trlo = 1e9
+let trhi = -1e9
+foreach cm 0.1 0.2 0.3 0.4 0.55 0.7 0.9 1.0 1.1
   setplot const
   let c = $cm
   let tag = floor(c*1000 + 0.5)
-  let lo = vthr - 0.04
-  let hi = vthr + 0.04
+  let lo = thr - 0.04
+  let hi = thr + 0.04
   let ok = 1
   let nodec = 0
-  let vthp = c + vthr
+  let vthp = c + thr
   alter vn dc = $&c
   alter vtn dc = $&c
   alter vtp dc = $&vthp
@@ -101,9 +108,22 @@ foreach cm 0.1 0.2 0.3 0.4 0.55 0.7 0.9
   if ok > 0
     let trip = (lo + hi)/2*1000
     echo "trip_mv_cm$&tag = $&trip"
+    if trip < const.trlo
+      let const.trlo = trip
+    end
+    if trip > const.trhi
+      let const.trhi = trip
+    end
   else
     echo "cm $cm V: no trip point (an end of vthr +- 40 mV gave the wrong q, or no decision)"
+    let const.nnod = const.nnod + 1
   end
+end
+setplot const
+echo "cm_nodecide = $&nnod"
+if trhi >= trlo
+  let tspan = trhi - trlo
+  echo "trip_span_mv = $&tspan"
 end
 
 * ---- 2. kickback on 1 pF holds, at vcm, 1 mV either side of the threshold ----
@@ -112,14 +132,14 @@ alter rp = 100k
 alter rn = 100k
 alter vn dc = $&vcm
 alter vtn dc = $&vcm
-let vthp = vcm + vthr
+let vthp = vcm + thr
 alter vtp dc = $&vthp
 let vh = vddc/2
 let kmax = 0
 let tmax = 0
 foreach dmv -1 1
   setplot const
-  let vpv = vcm + vthr + $dmv/1000
+  let vpv = vcm + thr + $dmv/1000
   alter vp dc = $&vpv
   save v(inp) v(inn) v(xc.armed)
   tran 0.05n 320n 0 25p
