@@ -15,8 +15,8 @@ munco calibrate: the whole transmitter calibrating, then holding, then restartin
 * trial grows from there, not from 1e-12 V. Zero-order-hold white noise of step Ts has a
 * one-sided density 2*sigma^2*Ts; 4kT/Rp with Rp = 2.3 kOhm (tank loss at tt, the .ac bench)
 * and Ts = 0.1 ns gives sigma = sqrt(2kT/(Rp*Ts)) = 0.19 uA.
-* Threshold: thn = v(rep), thp = v(rep) + vthr (review R3); vthr is the detector's
-* env - rep at a 150 mV differential peak (envdet_curve bench, tt).
+* Threshold: thn = v(rep), thp = v(rep) + vthr (review R3); vthr comes from benches/vthr.spice,
+* the threshold's one definition (review R15).
 * Figures (locked): cycles (only if fail never rose and done rose), amp_min_mv and amp_max_mv
 * (least and greatest cycle peak of v(tankp) - v(tankn) over the 1 us after done), power_uw
 * (vdd source's own power over that hold, the 6 uA bias included), startup_ns (en to the first

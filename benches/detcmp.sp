@@ -4,7 +4,8 @@ munco detcmp: detector and comparator together on an ideal tank sine (review R10
 * common mode vcmt. One trial as the FSM runs it: det_rst high for the first 200 ns cycle,
 * six cycles of settling, cmp_clk high in the eighth; q read after it. The amplitude A is
 * bisected (8 halvings of 100-200 mV: 0.4 mV) for the trip amplitude, which the offset bench
-* and the detector curve predict at 150 mV at tt with vthr = 26.7 mV (envdet_curve, tt).
+* and the detector curve predict at 150 mV at tt with vthr from benches/vthr.spice (the
+* threshold's one definition, review R15).
 *   trip_amp_mv   the differential peak at which q turns to 1
 *   kick_uv       the largest change of env - rep within 5 ns after cmp_clk rises, less its
 *                 change over the 5 ns before (the comparator's kickback on the holds)
