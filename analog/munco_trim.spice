@@ -45,8 +45,9 @@ XD2A a2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 
 XD2B b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2A a2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2B b2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ---- fixed part: 1.6 pF differential (0.8 pF each), as two crossed MIMs so that each tank
-* side sees one top plate and one bottom plate (equal parasitics); centres the carrier at trim 3-4
-XCFA tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0
-XCFB tankn tankp sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0
+* ---- fixed part: 1.5 pF differential (two 19.4 um squares, 0.75 pF each), as two crossed MIMs so that each tank
+* side sees one top plate and one bottom plate (equal parasitics); centres the carrier at trim 3-4;
+* trimmed from 20 um for the 64-finger varactors (their mean capacitance, about 0.09 pF differential)
+XCFA tankp tankn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XCFB tankn tankp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 .ends munco_trim

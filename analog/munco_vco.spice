@@ -25,22 +25,24 @@ XMP1 tankp tankn vdd vnw sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=1
 XMP2 tankn tankp vdd vnw sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
 * Varactors (review R1, R2): gate AC-coupled to the tank by a MIM and biased at vvar through
 * res_high_po, so the C-V step sits near vtune = 0.9 V whatever the tank common mode; S/D on
-* vtune, body on vss. 48 fingers of 5 um x 0.5 um: Cmax about 0.84 pF, Cmin about 0.2 pF a
+* vtune, body on vss. 64 fingers of 5 um x 0.5 um: Cmax about 1.12 pF, Cmin about 0.27 pF a
 * side (an .ac C-V sweep of one 5 um finger gave 21 and 5 fF); L = 0.5 um keeps the channel's
-* series resistance small. 48 fingers, not 36: the carrier's range at each trim code must cover
-* the step to the next code even at the tank's large swing at code 20 (tune, ss_hot, 1.98 V).
-* coupling MIM: four parallel units of 23 um x 23 um a side (2116 um^2, about 4.2 pF), 5 x the
-* varactor's Cmax (architecture: >= 5x); units, since the kit draws MIMs of at most 30 um (R23)
-XCVP1 tankp gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCVP2 tankp gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCVP3 tankp gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCVP4 tankp gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCVN1 tankn gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCVN2 tankn gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCVN3 tankn gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCVN4 tankn gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XVP vtune gp vtune vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=35.5 pd=262 ps=272
-XVN vtune gn vtune vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=35.5 pd=262 ps=272
+* series resistance small. 64 fingers, not 48: with the PMOS pair's forward body bias the tank
+* swings harder at the tune bench's code 20, each code's range shrank, and at ss_hot on 1.98 V
+* neighbouring codes left gaps of 1.3 MHz (reach 0.02 MHz, long coil); 64 fingers gave 2.5 MHz
+* there (tune, ss_hot, 1.98 V, design notes).
+* coupling MIM: four parallel units of 26.5 um x 26.5 um a side (2809 um^2, about 5.6 pF), 5 x
+* the varactor's Cmax (architecture: >= 5x); units, since the kit draws MIMs of at most 30 um (R23)
+XCVP1 tankp gp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVP2 tankp gp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVP3 tankp gp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVP4 tankp gp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVN1 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVN2 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVN3 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVN4 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XVP vtune gp vtune vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=349 ps=359
+XVN vtune gn vtune vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=349 ps=359
 * gate bias: 100 um x 0.35 um of res_high_po, about 95 kOhm a side, 74 x the tank's
 * single-ended Rp (1.28 kOhm), so the bias adds about 1.4% to the tank loss.
 XRBP gp vvar vss sky130_fd_pr__res_high_po_0p35 l=100
