@@ -1,10 +1,12 @@
 cmp_cm: munco_cmp trip point against input common mode, kickback, current with en low
 * (review R3, R10) At the corner's supply:
 * 1. trip point of inp - inn, in mV, with thn = inn = cm and thp = cm + vthr, for cm = 0.1, 0.2,
-*    0.3, 0.4, 0.55, 0.7, 0.9, 1.0 and 1.1 V: trip_mv_cm100 ... trip_mv_cm1100 (vthr from
+*    0.3, 0.4, 0.55, 0.7, 0.9, 1.0, 1.1 and 1.2 V: trip_mv_cm100 ... trip_mv_cm1200 (vthr from
 *    benches/vthr.spice, so trip - vthr is the systematic offset there). 0.1 V is the plan's
-*    lowest common mode, at 1.62 V; 1.1 V is the highest the whole circuit holds: calibrate at
-*    ss_hot on 1.98 V gives rep_mv = 1096 at the last decision (signoff sim, commit bc1d2d6). Bisection as in offset.sp: one decision a run (within 50 ns of clk's
+*    lowest common mode, at 1.62 V; 1.2 V is the highest the whole circuit holds: calibrate at
+*    ss_hot on 1.98 V gives rep_mv = 1096 at the last decision before the PMOS pair's forward
+*    body bias (signoff sim, commit bc1d2d6) and 1204 with it (commit 2a4fd5e's circuit with an
+*    ideal well source, design notes). Bisection as in offset.sp: one decision a run (within 50 ns of clk's
 *    rise; stricter than the circuit, where cmp_clk stays high for one 200 ns clock cycle),
 *    nine halvings of vthr +- 40 mV (0.16 mV). A common mode where an end gives the wrong
 *    q or a run makes no decision prints a line without a figure, saying so.
@@ -48,7 +50,7 @@ let ncm = 0
 let nnod = 0
 let trlo = 1e9
 let trhi = -1e9
-foreach cm 0.1 0.2 0.3 0.4 0.55 0.7 0.9 1.0 1.1
+foreach cm 0.1 0.2 0.3 0.4 0.55 0.7 0.9 1.0 1.1 1.2
   setplot const
   let c = $cm
   let tag = floor(c*1000 + 0.5)

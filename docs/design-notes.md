@@ -137,3 +137,16 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     forms with the substrate is not in the kit's MOSFET model: by hand (β 16, Is of the pair's
     38 µm² of source) it carries about 1 µA to the substrate at 125 C and nothing measurable at
     27 C.
+22. **The carrier fell between trim codes at ss_hot on 1.98 V with the body-biased pair**
+    (tune_reach_ss_hot_1v98: 0.02 MHz with the long coil; neighbouring codes left gaps of
+    1.3 MHz). Cause: the forward body bias lets the pair swing harder at the tune bench's code
+    20, and the larger swing smears the varactors' C–V step, so each code's range fell from
+    12.3 to 10.6 MHz at code 0 (tune, ss_hot, 1.98 V, schematic, commits 490b02a and 2a4fd5e).
+    Fix: varactors of 64 fingers instead of 48 behind coupling MIMs of four 26.5 µm units a
+    side (5.6 pF, still 5 × Cmax), the fixed MIM from 20 to 19.4 µm for their added mean
+    capacitance: reach 4.28 / 2.46 MHz with the short / long coil, least overlap 0.46 MHz there;
+    11.4–13.8 MHz at every other corner and supply end (tune, every row, `signoff sim` on the schematic of
+    commit b6fb71a's VCO and trim bank, run from a scratch configuration just before that
+    commit; calibrate at tt the same way: code 12, 272–277 mV, 174.3 µW). Tried on the way (same bench): 56 fingers behind 25 µm units, 3.19 / 1.31 MHz
+    with gaps of 0.42 MHz; 64 fingers behind the old 23 µm units (3.75 × Cmax), 2.09 / 1.47 MHz.
+    The issue's goal of 3 MHz at every corner and supply end is not met at ss_hot on 1.98 V.
