@@ -1,0 +1,714 @@
+# munco_core: the drawn core of munco (analog/munco_core.spice): VCO pairs and varactors,
+# the varactor bias reference, the trim bank and the tail DAC. Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/munco_core.tcl
+# Devices come from the kit's generators (sky130::*_draw); the wiring is painted here. Writes
+# build/core/munco_core.gds (and the device cells as .mag under build/core/mag).
+#
+# Floor plan (x = 0 is the tank's axis; tankp on the left, tankn on the right, mirrored):
+#   upper    trim MIMs (bit 2's units above bits 1 and 0), the trim switches on the axis
+#            between them, their static pull-ups and pull-downs along the top edge
+#   middle   coupling MIMs 2 x 2 a side, the crossed fixed MIMs on the axis
+#   lower    PMOS and NMOS cross-coupled pairs on the axis, varactors XVP | XVN beside them
+#            (under their coupling MIMs), the bias resistors outside, vvar and vtune lines
+#   bottom   the tail DAC: 31 units and the reference unit in a common-centroid array with a
+#            ring of dummies, its XMC and switches to the right; the varactor reference
+#            (munco_vref) in the lower right corner
+# The tank nodes run on metal4 (the MIM top plates' layer) down two trunks beside the axis.
+
+set root  [pwd]
+set out   $root/build/core
+set magdir $out/mag
+file delete -force $magdir
+file mkdir $magdir
+cd $magdir
+snap internal
+drc off
+
+# ---------------------------------------------------------------------------------------------
+# Painting helpers: coordinates in um
+# ---------------------------------------------------------------------------------------------
+proc r {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
+    set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+# horizontal and vertical wires of width w
+proc hw {layer y x1 x2 {w 0.36}} { r $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+proc vw {layer x y1 y2 {w 0.36}} { r $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
+# vias with their landing pads (kit rules: via1 0.26, via2 0.28, via3 0.32 drawn)
+proc via1 {x y} {
+    r m1 [expr {$x-.13}] [expr {$y-.18}] [expr {$x+.13}] [expr {$y+.18}]
+    r m2 [expr {$x-.18}] [expr {$y-.13}] [expr {$x+.18}] [expr {$y+.13}]
+    r via1 [expr {$x-.13}] [expr {$y-.13}] [expr {$x+.13}] [expr {$y+.13}]
+}
+proc via2 {x y} {
+    r m2 [expr {$x-.19}] [expr {$y-.19}] [expr {$x+.19}] [expr {$y+.19}]
+    r m3 [expr {$x-.25}] [expr {$y-.25}] [expr {$x+.25}] [expr {$y+.25}]
+    r via2 [expr {$x-.14}] [expr {$y-.14}] [expr {$x+.14}] [expr {$y+.14}]
+}
+proc via3 {x y} {
+    r m3 [expr {$x-.25}] [expr {$y-.25}] [expr {$x+.25}] [expr {$y+.25}]
+    r m4 [expr {$x-.25}] [expr {$y-.25}] [expr {$x+.25}] [expr {$y+.25}]
+    r via3 [expr {$x-.16}] [expr {$y-.16}] [expr {$x+.16}] [expr {$y+.16}]
+}
+proc mcon {x y} {
+    r m1 [expr {$x-.145}] [expr {$y-.145}] [expr {$x+.145}] [expr {$y+.145}]
+    r viali [expr {$x-.085}] [expr {$y-.085}] [expr {$x+.085}] [expr {$y+.085}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Devices: each generator call draws one device cell; place puts it with its origin at x y
+# ---------------------------------------------------------------------------------------------
+proc device {cell type args} {
+    load $cell
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    foreach {k v} $args { dict set p $k $v }
+    sky130::sky130_fd_pr__${type}_draw $p
+    save $cell
+}
+proc place {cell x y {orient {}}} {
+    load munco_core
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell {*}$orient child 0 0
+    set ::at($cell) [list $x $y]
+}
+# rectangles of one layer in a device cell, um, in the cell's own coordinates
+proc rects {cell layer} {
+    set f [open $cell.mag]
+    set on 0
+    set rl {}
+    while {[gets $f line] >= 0} {
+        if {[string match "<< *" $line]} { set on [expr {[lindex $line 1] eq $layer}]; continue }
+        if {$on && [lindex $line 0] eq "rect"} {
+            lappend rl [lmap v [lrange $line 1 4] {expr {$v*0.005}}]
+        }
+    }
+    close $f
+    return $rl
+}
+proc bbox {cell layer} {
+    set b {1e9 1e9 -1e9 -1e9}
+    foreach q [rects $cell $layer] {
+        lassign $q x1 y1 x2 y2
+        set b [list [expr {min([lindex $b 0],$x1)}] [expr {min([lindex $b 1],$y1)}] \
+                    [expr {max([lindex $b 2],$x2)}] [expr {max([lindex $b 3],$y2)}]]
+    }
+    return $b
+}
+
+# ---------------------------------------------------------------------------------------------
+# fingers: the wiring of one placed multi-finger MOS. snets names the net of each source/drain
+# strip (nf + 1, left to right), gnets the gate net of each finger ("<" ties a dummy's gate to
+# the strip on its left, "-" leaves it). Strip nets get metal2 tracks across the diffusion
+# (or, on a narrow device, levels below it); gate nets get metal2 levels above the top and
+# below the bottom poly contacts. Every line runs from xl to xr, where the vertical metal3
+# collectors join them. Returns a list: net y net y ...
+# ---------------------------------------------------------------------------------------------
+proc fingers {cell snets gnets xl xr {order {}}} {
+    lassign $::at($cell) x0 y0
+    set dc [rects $cell ndiffc]
+    if {$dc eq {}} { set dc [rects $cell pdiffc] }
+    set sx {}
+    foreach q [lsort -real -index 0 $dc] { lappend sx [expr {$x0 + ([lindex $q 0]+[lindex $q 2])/2}] }
+    set sy1 [expr {$y0 + [lindex [lindex $dc 0] 1]}]
+    set sy2 [expr {$y0 + [lindex [lindex $dc 0] 3]}]
+    if {[llength $sx] != [llength $snets]} { error "$cell: [llength $sx] strips, [llength $snets] nets" }
+    set lines {}
+    # strip nets
+    set nets $order
+    foreach n $snets { if {$n ne "-" && [lsearch $nets $n] < 0} { lappend nets $n } }
+    set nt [llength $nets]
+    set h [expr {$sy2 - $sy1}]
+    if {$nt == 1 || $h - 0.6 >= ($nt - 1) * 0.62} {
+        for {set i 0} {$i < $nt} {incr i} {
+            set y [expr {$nt == 1 ? ($sy1+$sy2)/2 : $sy1 + 0.3 + $i*($h-0.6)/($nt-1)}]
+            set n [lindex $nets $i]
+            hw m2 $y $xl $xr
+            foreach x $sx s $snets { if {$s eq $n} { via1 $x $y } }
+            lappend lines $n $y
+        }
+    } else {
+        # narrow device (no bottom gate contact): strips run down to levels below
+        for {set i 0} {$i < $nt} {incr i} {
+            set y [expr {$sy1 - 0.75 - $i*0.7}]
+            set n [lindex $nets $i]
+            hw m2 $y $xl $xr
+            foreach x $sx s $snets {
+                if {$s eq $n} { vw m1 $x $y [expr {$sy1+0.1}] 0.23; via1 $x $y }
+            }
+            lappend lines $n $y
+        }
+    }
+    # gate contacts: top (above the strips) and bottom
+    foreach side {top bot} {
+        set pads {}
+        foreach q [rects $cell polycont] {
+            lassign $q x1 y1 x2 y2
+            set cy [expr {$y0 + ($y1+$y2)/2}]
+            if {($side eq "top") != ($cy > $sy2)} continue
+            lappend pads [list [expr {$x0 + ($x1+$x2)/2}] $cy [expr {$x0+$x1}] [expr {$x0+$x2}]]
+        }
+        set lev {}
+        set dum {}
+        foreach p [lsort -real -index 0 $pads] {
+            lassign $p px py pa pb
+            set k 0
+            while {$k < [llength $sx] - 1 && [lindex $sx [expr {$k+1}]] < $px} { incr k }
+            set n [lindex $gnets $k]
+            if {$n eq "-"} continue
+            if {$n eq "<"} { lappend dum [list $k $py $pa $pb]; continue }
+            set i [lsearch $lev $n]
+            if {$i < 0} { lappend lev $n; set i [expr {[llength $lev]-1}] }
+            set d [expr {0.6 + $i*0.7}]
+            set ly [expr {$side eq "top" ? $py + $d : $py - $d}]
+            vw m1 $px $py $ly 0.23
+            via1 $px $ly
+            dict lappend gl $n $ly
+        }
+        # dummies at the row's ends: a metal1 bar over their gate contacts, joined to the end strip
+        set nf [expr {[llength $sx] - 1}]
+        foreach end {0 1} {
+            set grp {}
+            foreach q $dum {
+                set k [lindex $q 0]
+                if {($end == 0 && $k < $nf/2) || ($end == 1 && $k >= $nf/2)} { lappend grp $q }
+            }
+            if {$grp eq {}} continue
+            set py [lindex $grp 0 1]
+            set xa [expr {[tcl::mathfunc::min {*}[lmap q $grp {lindex $q 2}]] - 0.06}]
+            set xb [expr {[tcl::mathfunc::max {*}[lmap q $grp {lindex $q 3}]] + 0.06}]
+            set xs [lindex $sx [expr {$end ? $nf : 0}]]
+            r m1 [expr {min($xa,$xs-.115)}] [expr {$py-.115}] [expr {max($xb,$xs+.115)}] [expr {$py+.115}]
+            if {$side eq "top"} {
+                r m1 [expr {$xs-.115}] $sy2 [expr {$xs+.115}] $py
+            } else {
+                r m1 [expr {$xs-.115}] $py [expr {$xs+.115}] $sy1
+            }
+        }
+        foreach n $lev {
+            set ly [lindex [dict get $gl $n] 0]
+            hw m2 $ly $xl $xr
+            lappend lines $n $ly
+        }
+        unset -nocomplain gl
+    }
+    return $lines
+}
+# y of net n's lines from a fingers list
+proc ys {lines n} {
+    set l {}
+    foreach {a y} $lines { if {$a eq $n} { lappend l $y } }
+    return $l
+}
+# collector: a vertical metal3 wire at x through the given y, a via2 at each, running on to
+# the extra y given after them (where a via3 or another wire meets it)
+proc col {x ys args} {
+    set ext [concat {*}$args]
+    set lo [tcl::mathfunc::min {*}$ys {*}$ext]
+    set hi [tcl::mathfunc::max {*}$ys {*}$ext]
+    vw m3 $x [expr {$lo-.25}] [expr {$hi+.25}] 0.5
+    foreach y $ys { via2 $x $y }
+}
+
+# =============================================================================================
+# Floor plan constants (um)
+# =============================================================================================
+set trunk 13.3          ;# tank trunks (metal4, 2 um wide) at x = -trunk (tankp) and +trunk (tankn)
+set ypp   67.4          ;# PMOS pair's centre
+set ynp   58.0          ;# NMOS pair's centre
+set yvar  63.0          ;# varactors' centre, at x = -+xvar
+set xvar  36.5
+set ycv2  85.7          ;# coupling MIM rows
+set ycv1  110.7
+set yt2   129.5         ;# trim MIM rows
+set yt1   142.55
+set ytail 52.6          ;# tail line (metal2) from the DAC switches to the NMOS pair
+set yvt   53.4          ;# vtune line (metal2) between the varactors
+set yvv   72.6          ;# vvar line (metal2) to the varactors' bias resistors
+set yvdd  73.3          ;# vdd line (metal2) across the core
+set xdac  -27.0         ;# DAC array's centre
+set ydac   5.0          ;# DAC array's bottom row (dummies)
+set pdac   8.6          ;# DAC row pitch
+
+load munco_core
+
+# =============================================================================================
+# Cross-coupled pairs (munco_vco XMN1/XMN2, XMP1/XMP2) on the axis. Each pair is one row of
+# fingers: the two devices' finger pairs (two fingers about a shared drain) alternate in a
+# pattern mirrored about the row's middle (common centroid), with a dummy finger at each end.
+# Device A (XMN1, XMP1): drain tankp, gate tankn; device B (XMN2, XMP2): drain tankn, gate tankp.
+# =============================================================================================
+proc pair_nets {npairs pattern common} {
+    set s [list $common]
+    set g [list "<"]
+    for {set q 0} {$q < $npairs} {incr q} {
+        set dev [lindex $pattern $q]
+        set d [expr {$dev eq "A" ? "tankp" : "tankn"}]
+        set gn [expr {$dev eq "A" ? "tankn" : "tankp"}]
+        lappend s $common $d
+        lappend g $gn $gn
+    }
+    lappend s $common $common
+    lappend g "<"
+    return [list $s $g]
+}
+# NMOS: nfet_01v8_lvt 12 fingers of 3 um a device (W = 36 um), L = 0.15 um, 2 dummies
+device npair nfet_01v8_lvt w 3 l 0.15 nf 26 guard 1
+place npair 0 $ynp
+lassign [pair_nets 12 {A B A B A B B A B A B A} tail] s g
+set nl [fingers npair $s $g [expr {-$trunk-0.4}] [expr {$trunk+0.4}] {tankp tail tankn}]
+# PMOS: pfet_01v8 20 fingers of 6 um a device (W = 120 um), L = 0.15 um, 2 dummies; the n-well
+# ring (metal on its sides) is tied to the outer vdd strips along the vdd track
+device ppair pfet_01v8 w 6 l 0.15 nf 42 guard 1 viagl 100 viagr 100
+place ppair 0 $ypp
+lassign [pair_nets 20 {A B A B A B A B A B B A B A B A B A B A} vdd] s g
+set pl [fingers ppair $s $g [expr {-$trunk-0.4}] [expr {$trunk+0.4}] {tankp vdd tankn}]
+set nb [bbox ppair nsubdiffcont]
+set db [bbox ppair pdiffc]
+set y [ys $pl vdd]
+r m1 [expr {[lindex $nb 0]+.085}] [expr {$y-.13}] [expr {[lindex $db 0]+.085}] [expr {$y+.13}]
+r m1 [expr {[lindex $db 2]-.085}] [expr {$y-.13}] [expr {[lindex $nb 2]-.085}] [expr {$y+.13}]
+# tank collectors under the trunks
+col -$trunk [concat [ys $nl tankp] [ys $pl tankp]]
+col  $trunk [concat [ys $nl tankn] [ys $pl tankn]]
+
+# =============================================================================================
+# Tail DAC (munco_dac). Units: nfet_01v8 W = 24 um as 4 fingers of 6 um, L = 2 um. Six rows of
+# ten units; the outer ring (rows 0 and 5, units 0 and 9 of each row) are dummies with gate,
+# drain and source on vss. The 32 inner places hold bit k's 2^k units and the reference XMR
+# in a map symmetric about the array's centre (each bit's centroid at the centre; b0 and R
+# are the centre pair). Each unit is source-drain-source-drain-source, the sources shared with
+# its neighbours, so the rows are continuous diffusion.
+# =============================================================================================
+set dacmap {
+    {4 3 4 4 4 4 3 4}
+    {3 4 2 0 1 2 4 3}
+    {3 4 2 1 R 2 4 3}
+    {4 3 4 4 4 4 3 4}
+}
+set dacl  [expr {$xdac - 47.0}]         ;# lines' left end
+set dcol  [expr {$xdac + 47.6}]         ;# first collector right of the array
+set dnets {vss ibias r n0 n1 n2 n3 n4}
+foreach n $dnets { set cx($n) [expr {$dcol + 0.9*[lsearch $dnets $n]}] }
+set swl [expr {$cx(n4) + 1.0}]          ;# switch rows from here
+set dlines {}
+for {set row 0} {$row < 6} {incr row} {
+    set cell dac_r$row
+    device $cell nfet_01v8 w 6 l 2 nf 40 guard 1 botc 0 viagl 100
+    place $cell $xdac [expr {$ydac + $row*$pdac}]
+    set s {}
+    set g {}
+    for {set u 0} {$u < 10} {incr u} {
+        set d vss
+        set gn "<"
+        if {$row >= 1 && $row <= 4 && $u >= 1 && $u <= 8} {
+            set b [lindex $dacmap [expr {$row-1}] [expr {$u-1}]]
+            set d [expr {$b eq "R" ? "r" : "n$b"}]
+            set gn ibias
+        }
+        lappend s vss $d vss $d
+        lappend g $gn $gn $gn $gn
+    }
+    lappend s vss
+    lappend dlines {*}[fingers $cell $s $g $dacl [expr {$cx(n4)+0.4}] {vss}]
+}
+# each row's substrate ring (latch-up: every n-diffusion within 15 um of a tap) has metal1 on its
+# left side, joined there to the row's vss track
+set rb [bbox dac_r0 psubdiffcont]
+set gx [expr {$xdac + [lindex $rb 0] + 0.085}]
+foreach {n y} $dlines { if {$n eq "vss"} { via1 $gx $y } }
+
+# XMC: nfet_01v8_lvt W = 32 um as 4 fingers of 8 um, L = 1 um; drain and gate on ibias, source r
+device xmc nfet_01v8_lvt w 8 l 1 nf 4 guard 1 botc 0
+set xxmc 53.0
+place xmc $xxmc 47.0
+set xl [fingers xmc {ibias r ibias r ibias} {ibias ibias ibias ibias} [expr {$xxmc-4.6}] [expr {$xxmc+4.6}] {ibias r}]
+# XMC's own collectors; its ibias and r hop on metal4 to the array's collectors
+set xi [expr {$xxmc-4.2}]
+set xr_ [expr {$xxmc+4.2}]
+col $xi [ys $xl ibias]
+col $xr_ [ys $xl r]
+foreach {n x} [list ibias $xi r $xr_] {
+    set y [lindex [ys $xl $n] 0]
+    via3 $x $y
+    via3 $cx($n) $y
+    hw m4 $y $cx($n) $x 0.5
+    lappend dlines hop_$n $y
+}
+
+# Switches: bit k's en and dk switches (4/0.15 um a unit, 2^k units each) as one row of 2^(k+1)
+# fingers n e tail e n ...: finger pairs alternate the en and dk gates.
+set swr [expr {$swl + 18.5}]            ;# switch lines' right end
+set snets {tail en d0 d1 d2 d3 d4}
+foreach n $snets { set cx($n) [expr {$swr - 0.4 - 0.9*[lsearch $snets $n]}] }
+set swlines {}
+for {set k 0} {$k < 5} {incr k} {
+    set m [expr {1 << $k}]
+    set cell dsw$k
+    device $cell nfet_01v8 w 4 l 0.15 nf [expr {2*$m}] guard 1
+    place $cell [expr {$swl + 8.0}] [expr {$ydac - 0.3 + $k*8.0}]
+    set s {}
+    set g {}
+    for {set f 0} {$f <= 2*$m} {incr f} { lappend s [lindex [list n$k e$k tail e$k] [expr {$f % 4}]] }
+    for {set f 0} {$f < 2*$m} {incr f} { lappend g [lindex [list en d$k d$k en] [expr {$f % 4}]] }
+    set l [fingers $cell $s $g $swl $swr [list n$k e$k tail]]
+    lappend swlines {*}$l
+    # the n_k track hops over the array's lines on metal4 to the array's n_k collector
+    set y [ys $l n$k]
+    via2 [expr {$swl+0.3}] $y
+    via3 [expr {$swl+0.3}] $y
+    via3 $cx(n$k) $y
+    hw m4 $y $cx(n$k) [expr {$swl+0.3}] 0.5
+    lappend swlines hop$k $y
+}
+foreach n {vss ibias r n0 n1 n2 n3 n4} {
+    col $cx($n) [ys $dlines $n] [concat [ys $swlines [string map {n hop} $n]] [ys $dlines hop_$n]]
+}
+foreach n $snets { col $cx($n) [ys $swlines $n] }
+# tail: the DAC switches' tail collector joins the NMOS pair's tail track along the tail line
+set ytl [ys $nl tail]
+hw m2 $ytail 0 $cx(tail)
+col 0 [list $ytail $ytl]
+col $cx(tail) [concat [ys $swlines tail] $ytail]
+
+# =============================================================================================
+# MIMs. Unit cells from the kit's generator (top plate on metal4 over the cap, bottom plate on
+# metal3 with a via3 strip on one side). Left-side units are drawn as generated, right-side
+# units mirrored, so each side's strip faces the axis.
+# =============================================================================================
+foreach {c w} {cv 23 tu 11.5 fx 20} {
+    load $c
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $w
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    save $c
+    set tp($c) [bbox $c mimcapcontact]
+    set st($c) [bbox $c via3]
+    set cm($c) [bbox $c mimcap]
+    set m3b($c) [bbox $c metal3]
+}
+set nmim 0
+# place a unit; s = -1 on the left (as drawn), +1 on the right (mirrored). Returns the top
+# plate's x range and y range, the bottom plate's margin x (between cap and strip) and m3 box.
+proc mim {c x y s} {
+    global tp st cm m3b nmim
+    set name ${c}_[incr nmim]
+    load munco_core
+    box values ${x}um ${y}um ${x}um ${y}um
+    if {$s < 0} { getcell $c child 0 0 } else { getcell $c h child 0 0 }
+    set f [expr {-$s}]
+    lassign $tp($c) a b c2 d
+    set tx [lsort -real [list [expr {$x + $f*$a}] [expr {$x + $f*$c2}]]]
+    set mx [expr {$x + $f*([lindex $cm($c) 2] + [lindex $st($c) 0])/2}]
+    lassign $m3b($c) a b c2 d
+    set m3x [lsort -real [list [expr {$x + $f*$a}] [expr {$x + $f*$c2}]]]
+    return [list $tx [list [expr {$y+$b+0.2}] [expr {$y+$d-0.2}]] $mx $m3x [list [expr {$y+$b}] [expr {$y+$d}]]]
+}
+# metal4 stub from a unit's top plate (x range tx, plate y range ty) to a bar at y
+proc stub {tx ty y {hw 2.0}} {
+    set xc [expr {([lindex $tx 0]+[lindex $tx 1])/2}]
+    set yp [expr {$y < [lindex $ty 0] ? [lindex $ty 0] + 0.5 : [lindex $ty 1] - 0.5}]
+    r m4 [expr {$xc-$hw}] $yp [expr {$xc+$hw}] $y
+}
+
+# ---- coupling MIMs (munco_vco XCVP1-4, XCVN1-4): 2 x 2 units of 23 um a side; top plates on
+# the tank, bottom plates (gp, gn) joined on metal3 and taken down to the varactors' gates.
+# A metal4 bar in the gap between the two rows joins the top plates to the tank trunk.
+set ybar [expr {($ycv1 + $ycv2)/2}]
+foreach s {-1 1} {
+    set t [expr {$s < 0 ? "tankp" : "tankn"}]
+    foreach xu {27.5 54.0} {
+        foreach yu [list $ycv1 $ycv2] {
+            lassign [mim cv [expr {$s*$xu}] $yu $s] tx ty mx m3x m3y
+            stub $tx $ty [expr {$ybar + ($yu > $ybar ? 0.4 : -0.4)}]
+            # bottom plates: bridges across the gaps to the neighbours
+            r m3 [expr {$s*$xu-3}] [expr {$ybar-1}] [expr {$s*$xu+3}] [expr {$ybar+1}]
+        }
+        r m3 [expr {$s*40.75-0.9}] [expr {$ycv1-3}] [expr {$s*40.75+0.9}] [expr {$ycv1+3}]
+        r m3 [expr {$s*40.75-0.9}] [expr {$ycv2-3}] [expr {$s*40.75+0.9}] [expr {$ycv2+3}]
+    }
+    hw m4 $ybar [expr {$s*$trunk}] [expr {$s*66.0}] 0.8
+}
+
+# ---- fixed trim MIMs (munco_trim XCFA, XCFB) on the axis, crossed: XCFA's top plate on tankp,
+# XCFB's on tankn, each bottom plate (its via3 strip) facing the other trunk.
+lassign [mim fx 0 $ycv1 -1] tx ty mx m3x m3y
+hw m4 $ycv1 [expr {-$trunk}] [expr {[lindex $tx 0]+1.0}] 1.0
+set sx [expr {[lindex $st(fx) 0]}]
+hw m4 $ycv1 $sx $trunk 1.0
+lassign [mim fx 0 $ycv2 1] tx ty mx m3x m3y
+hw m4 $ycv2 [expr {[lindex $tx 1]-1.0}] $trunk 1.0
+hw m4 $ycv2 [expr {-$trunk}] [expr {-$sx}] 1.0
+
+# ---- switched trim MIMs (munco_trim): 11.5 um units, top plates on the tank. Upper row: bit 2's
+# four units; lower row: bit 1's two units and bit 0's unit, inner to outer. Bottom plates go down
+# by via2 at the margin between cap and strip onto metal2 lines that run to the switches on the
+# axis, each at its switch's track.
+set tbar [expr {($yt1 + $yt2)/2}]
+set txs {21.3 35.8 50.3 64.8}
+set tbits1 {2 2 2 2}
+set tbits2 {1 1 0}
+# switches XS2, XS1, XS0 on the axis: nfet_01v8 in fingers of 3.5 um (28 um a unit), L = 0.15 um,
+# strips alternating a_k (left) and b_k (right), gates t_k
+set swy {2 143.2 1 136.6 0 130.0}
+set tcol {0 0.8 1 0.0 2 -0.8}
+foreach {k yc} $swy {
+    set m [expr {1 << $k}]
+    set cell xs$k
+    device $cell nfet_01v8 w 3.5 l 0.15 nf [expr {8*$m}] guard 1
+    place $cell 0 $yc
+    set s {}
+    set g {}
+    for {set j 0} {$j <= 8*$m} {incr j} { lappend s [expr {$j % 2 ? "b$k" : "a$k"}] }
+    for {set j 0} {$j < 8*$m} {incr j} { lappend g t$k }
+    set l [fingers $cell $s $g -10.0 10.0 [list a$k b$k]]
+    set ya($k) [ys $l a$k]
+    set yb($k) [ys $l b$k]
+    set tl($k) [ys $l t$k]
+}
+foreach s {-1 1} {
+    set net [expr {$s < 0 ? "a" : "b"}]
+    set yl [expr {$s < 0 ? "ya" : "yb"}]
+    # upper row: bit 2
+    set xo {}
+    foreach xu $txs {
+        lassign [mim tu [expr {$s*$xu}] $yt1 $s] tx ty mx m3x m3y
+        stub $tx $ty [expr {$tbar + 0.3}] 1.5
+        via2 $mx [set ${yl}(2)]
+        lappend xo $mx
+    }
+    set xend($net,2) [lindex $xo end]
+    # lower row: bit 1, bit 1, bit 0
+    foreach xu [lrange $txs 0 2] k $tbits2 {
+        lassign [mim tu [expr {$s*$xu}] $yt2 $s] tx ty mx m3x m3y
+        stub $tx $ty [expr {$tbar - 0.3}] 1.5
+        set y [set ${yl}($k)]
+        if {$k == 1} {
+            via2 $mx 134.6
+            vw m2 $mx 134.6 $y
+        } else {
+            via2 $mx $y
+        }
+        set xend($net,$k) $mx
+    }
+    hw m4 $tbar [expr {$s*$trunk}] [expr {$s*71.0}] 0.6
+}
+# bottom-plate lines on metal2 from the outer units to the switches' tracks
+foreach s {-1 1} net {a b} yl {ya yb} {
+    foreach k {0 1 2} { hw m2 [set ${yl}($k)] [expr {$s*9.8}] $xend($net,$k) }
+}
+
+# =============================================================================================
+# Supply and control lines. The lines t0 t1 t2 vdd vss (metal2) run across the core under the
+# trim MIMs, in the gaps between the trim switches; the trim's static pulls (munco_trim XDkA/B
+# nfet 0.42/1, XUkA/B pfet 0.42/8) stand above the upper trim row, a side each, and reach the
+# lines on metal1; edge lines (metal3) take vdd and vss down to the lines at yvdd, yvss.
+# =============================================================================================
+set ypd   150.25
+set ytop  {t0 133.3 t1 139.9 t2 146.4 vdd 147.1 vss 147.8}
+set yvss  74.0
+foreach {n y} $ytop { hw m2 $y -74.15 74.15; set yt($n) $y }
+hw m2 $yvdd -74.15 74.15
+hw m2 $yvss -74.15 74.15
+hw m2 $yvv -66.0 70.0
+set xe(vdd) 73.9
+set xe(vss) 73.1
+foreach s {-1 1} {
+    foreach n {vdd vss} {
+        set x [expr {$s*$xe($n)}]
+        col $x [list $yt($n) [set ::y$n]]
+    }
+}
+# the trim switches' gates up to the t lines
+foreach k {0 1 2} { col [dict get $tcol $k] [concat $tl($k) $yt(t$k)] }
+# static pulls: per side from outer to inner pfet a2/b2, nfet a2/b2, then bits 1 and 0
+device pu pfet_01v8 w 0.42 l 8 nf 1 guard 1 botc 0 viagr 100
+device pd nfet_01v8 w 0.42 l 1 nf 1 guard 1 botc 0
+set npl 0
+proc pull {cell x k s} {
+    global ypd yt npl
+    set net [expr {$s < 0 ? "a$k" : "b$k"}]
+    set sup [expr {$cell eq "pu" ? "vdd" : "vss"}]
+    set hwid [expr {$cell eq "pu" ? 5.1 : 1.6}]
+    set name ${cell}_[incr npl]
+    load munco_core
+    box values ${x}um ${ypd}um ${x}um ${ypd}um
+    getcell $cell child 0 0
+    set ::at($cell) [list $x $ypd]
+    set xl [expr {$x-$hwid}]
+    set xr [expr {$x+$hwid}]
+    set l [fingers $cell [list $net $sup] [list t$k] $xl $xr]
+    # gate to its t line, supply to its line (the pfet's on along its n-well ring's metal1
+    # side), the switched plate down to its metal2 line
+    set y [ys $l t$k]
+    via1 [expr {$xl+0.3}] $y
+    vw m1 [expr {$xl+0.3}] $y $yt(t$k) 0.26
+    via1 [expr {$xl+0.3}] $yt(t$k)
+    set y [ys $l $sup]
+    via1 [expr {$xr-0.3}] $y
+    vw m1 [expr {$xr-0.3}] [expr {$cell eq "pu" ? $ypd : $y}] $yt($sup) 0.26
+    via1 [expr {$xr-0.3}] $yt($sup)
+    set y [ys $l $net]
+    return [list $x $y]
+}
+foreach s {-1 1} net {a b} yl {ya yb} {
+    foreach k {2 1 0} xp {66.0 51.0 36.0} xn {58.5 43.5 28.5} {
+        foreach {cell xc} [list pu $xp pd $xn] {
+            lassign [pull $cell [expr {$s*$xc}] $k $s] x y
+            set yline [set ${yl}($k)]
+            via1 $x $y
+            vw m1 $x $y $yline 0.3
+            via1 $x $yline
+            hw m2 $yline $x $xend($net,$k)
+        }
+    }
+}
+
+# =============================================================================================
+# Varactors (munco_vco XVP, XVN): nfet_01v8 48 fingers of 5 um x 0.5 um a side, source and
+# drain on vtune, gate on gp / gn (the coupling MIMs' bottom plates, straight above), body vss.
+# Bias resistors (XRBP, XRBN): res_high_po_0p35, 100 um as 8 segments of 12.5 um, gp/gn to vvar.
+# =============================================================================================
+device var nfet_01v8 w 5 l 0.5 nf 48 guard 1 botc 0
+device rb res_high_po_0p35 l 12.905 nx 8 snake 1
+set rt [rects rb xpolycontact]
+foreach s {-1 1} g {gp gn} {
+    set xc [expr {$s*$xvar}]
+    load munco_core
+    box values ${xc}um ${yvar}um ${xc}um ${yvar}um
+    getcell var child 0 0
+    set ::at(var) [list $xc $yvar]
+    set xin [expr {$s*15.6}]
+    set xout [expr {$s*57.0}]
+    set l [fingers var [lrepeat 49 vtune] [lrepeat 48 $g] $xout $xin]
+    set yg [ys $l $g]
+    # gate line up to the coupling MIMs' bottom plates
+    col [expr {$s*16.0}] $yg [expr {$ycv2 - 11.0}]
+    r m3 [expr {$s*16.0-0.25}] [expr {$ycv2-11.5}] [expr {$s*27.5}] [expr {$ycv2-11.0}]
+    # vtune down to the vtune line
+    col [expr {$s*56.6}] [concat [ys $l vtune] $yvt]
+    # bias resistor outside the varactor
+    set xrb [expr {$s*63.0}]
+    load munco_core
+    box values ${xrb}um ${yvar}um ${xrb}um ${yvar}um
+    getcell rb child 0 0
+    foreach q $rt n [list $g vvar] {
+        lassign $q x1 y1 x2 y2
+        set x [expr {$xrb + ($x1+$x2)/2}]
+        set y [expr {$yvar + ($y1+$y2)/2}]
+        r viali [expr {$x-.085}] [expr {$y-.5}] [expr {$x+.085}] [expr {$y+.5}]
+        r m1 [expr {$x-.145}] [expr {$y-.56}] [expr {$x+.145}] [expr {$y+.56}]
+        via1 $x $y
+        via2 $x $y
+        if {$n eq "vvar"} { col $x [list $y $yvv] } else { col $x [list $y $yg]; hw m2 $yg $xout $x }
+    }
+}
+hw m2 $yvt -56.6 56.6
+
+# =============================================================================================
+# Varactor reference (munco_vref) in the lower right corner: XCD (20 um MIM, vvar over vss), R1
+# (res_high_po_0p35 190 um as 12 segments), MN1 (nfet 15/2 as 3 fingers of 5 um), the PMOS
+# mirror MP1/MP2 (pfet 8/2 each, one row p1 vdd vvar vdd p1: MP1's fingers outside, MP2's
+# inside), the diode MD (nfet 2/1). Edge lines: vss (x = 73.4, down to the DAC's vss at the
+# bottom), vdd (x = 74.2), vvar (x = 70.0, up to the vvar line).
+# =============================================================================================
+set xv(vvar) 70.0
+set xv(p1) 60.3
+set xv(r1) 61.1
+set xv(ibias) 61.9
+# XCD: top plate to vvar, bottom plate to the vss edge line
+lassign [mim fx 58.5 11.0 -1] tx ty mx m3x m3y
+r m3 [lindex $m3x 1] 10.0 [expr {$xe(vss)+0.25}] 12.0
+r m4 [expr {[lindex $tx 1]-3.0}] [expr {[lindex $ty 1]-0.6}] [expr {[lindex $tx 1]-1.0}] 23.05
+r m4 [expr {[lindex $tx 1]-3.0}] 22.55 [expr {$xv(vvar)+0.25}] 23.05
+via3 $xv(vvar) 22.8
+# R1: r1 to vss
+device r1 res_high_po_0p35 l 15.975 nx 12 snake 1
+set xr1 53.5
+set yr1 32.0
+load munco_core
+box values ${xr1}um ${yr1}um ${xr1}um ${yr1}um
+getcell r1 child 0 0
+foreach q [rects r1 xpolycontact] n {r1 vss} y2 {23.6 22.8} x2 [list $xv(r1) $xe(vss)] {
+    lassign $q x1 y1 xq yq
+    set x [expr {$xr1 + ($x1+$xq)/2}]
+    set y [expr {$yr1 + ($y1+$yq)/2}]
+    r viali [expr {$x-.085}] [expr {$y-.5}] [expr {$x+.085}] [expr {$y+.5}]
+    r m1 [expr {$x-.145}] [expr {$y-.56}] [expr {$x+.145}] [expr {$y+.56}]
+    via1 $x $y
+    col $x [list $y $y2]
+    hw m2 $y2 $x $x2
+}
+via2 $xe(vss) 22.8
+# MN1
+device mn1 nfet_01v8 w 5 l 2 nf 3 guard 1 botc 0
+place mn1 65.0 27.0
+set l [fingers mn1 {p1 vss p1 vss} {ibias ibias ibias} 59.9 [expr {$xe(vss)+0.3}] {p1 vss}]
+set vl $l
+# MP1/MP2 row; its n-well ring tied to vdd where the vdd track crosses its sides
+device mps pfet_01v8 w 4 l 2 nf 4 guard 1 botc 0 viagl 100 viagr 100
+place mps 65.0 36.5
+set l [fingers mps {p1 vdd vvar vdd p1} {p1 p1 p1 p1} 59.9 [expr {$xe(vdd)+0.25}] {p1 vdd vvar}]
+lappend vl {*}$l
+set nb [bbox mps nsubdiffcont]
+foreach x [list [expr {65.0+[lindex $nb 0]+.085}] [expr {65.0+[lindex $nb 2]-.085}]] { via1 $x [ys $l vdd] }
+# MD
+device md nfet_01v8 w 2 l 1 nf 1 guard 1 botc 0
+place md 65.0 46.0
+set l [fingers md {vvar r1} {vvar} 59.9 70.3 {r1 vvar}]
+lappend vl {*}$l
+col $xv(p1) [ys $vl p1]
+col $xv(r1) [concat [ys $vl r1] 23.6]
+col $xv(ibias) [ys $vl ibias] [lindex [ys $dlines hop_ibias] 0]
+via3 $xv(ibias) [lindex [ys $dlines hop_ibias] 0]
+hw m4 [lindex [ys $dlines hop_ibias] 0] $xi $xv(ibias) 0.5
+col $xv(vvar) [concat [ys $vl vvar] $yvv] 22.8
+foreach y [ys $vl vss] { via2 $xe(vss) $y }
+foreach y [ys $vl vdd] { via2 $xe(vdd) $y }
+# edge lines of the vref: vss down to the bottom, vdd down to the PMOS mirror
+col $xe(vss) [list 0.3 $yvss]
+col $xe(vdd) [list [lindex [ys $vl vdd] 0] $yvdd]
+# the DAC's vss joins the vss edge line along the bottom
+hw m2 0.3 $cx(vss) $xe(vss)
+col $cx(vss) [list 0.3 [lindex [ys $dlines vss] 0]]
+# the PMOS pair's vdd up to the vdd line
+col 0 [list [ys $pl vdd] $yvdd]
+# tank trunks (metal4, 2 um) from the pairs' collectors to the upper trim row
+foreach s {-1 1} {
+    set x [expr {$s*$trunk}]
+    r m4 [expr {$x-1}] [expr {$ynp-4.0}] [expr {$x+1}] [expr {$yt1+1.0}]
+    foreach y [concat [ys $nl [expr {$s<0?"tankp":"tankn"}]] [ys $pl [expr {$s<0?"tankp":"tankn"}]]] { via3 $x $y }
+}
+
+# =============================================================================================
+# Port labels on metal, in the top cell
+# =============================================================================================
+proc pin {name layer x y} {
+    box values [expr {$x-0.1}]um [expr {$y-0.1}]um [expr {$x+0.1}]um [expr {$y+0.1}]um
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+}
+load munco_core
+pin tankp metal4 [expr {-$trunk}] [expr {$ynp+10}]
+pin tankn metal4 $trunk [expr {$ynp+10}]
+pin vtune metal2 0 $yvt
+pin ibias metal3 $cx(ibias) [lindex [ys $dlines ibias] 0]
+pin d4 metal3 $cx(d4) [lindex [ys $swlines d4] 0]
+pin d3 metal3 $cx(d3) [lindex [ys $swlines d3] 0]
+pin d2 metal3 $cx(d2) [lindex [ys $swlines d2] 0]
+pin d1 metal3 $cx(d1) [lindex [ys $swlines d1] 0]
+pin d0 metal3 $cx(d0) [lindex [ys $swlines d0] 0]
+pin t2 metal2 0 $yt(t2)
+pin t1 metal2 0 $yt(t1)
+pin t0 metal2 0 $yt(t0)
+pin en metal3 $cx(en) [lindex [ys $swlines en] 0]
+pin vdd metal2 0 $yvdd
+pin vss metal2 0 $yvss
+
+save munco_core
+gds write $out/munco_core.gds
+puts "munco_core: [file normalize $out/munco_core.gds]"
