@@ -79,11 +79,42 @@ corners: check-env cosim
 	$(SIGNOFF) sim $(CONFIG) tune
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --at vdd=1.62 --samples 50
 
-# What CI runs: build the cosim library, then the whole sign-off. Its last line is the verdict;
-# only SIGNOFF PASS is signed off, SIGNOFF OPEN means every miss is on signoff/pending.
+# ---------------------------------------------------------------------------------------------
+# Layout: munco_core drawn by layout/munco_core.tcl in Magic with the kit's device generators
+# ---------------------------------------------------------------------------------------------
+MAGIC    ?= magic
+PYTHON_EXE ?= python3
+CORE_GDS := $(BUILD)/core/munco_core.gds
+CORE_CONFIG := signoff/core.toml
+
+.PHONY: core-gds
+core-gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/munco_core.tcl | check-env
+	@mkdir -p $(BUILD)/core
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/munco_core.tcl > $(BUILD)/core-gds.log 2>&1 || { cat $(BUILD)/core-gds.log; exit 1; }
+	@test -f $@ || { cat $(BUILD)/core-gds.log; echo "core-gds: Magic wrote no GDS"; exit 1; }
+
+# The core's own sign-off (DRC, LVS, extraction, area), then the calibrate and tune benches on
+# its extracted netlist at the typical corner
+.PHONY: core
+core: check-env cosim core-gds
+	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) sim $(CONFIG) calibrate tune --corner tt
+
+# The layout's picture for the docs (build/core/munco_core.png)
+.PHONY: layout-png
+layout-png: core-gds
+	$(PYTHON_EXE) scripts/plot_layout.py $(CORE_GDS) $(BUILD)/core/munco_core.png
+
+# What CI runs: build the cosim library and the core's GDS, then the whole sign-off and the
+# core's own (both run; either failing fails the target). Each ends in its verdict line; only
+# SIGNOFF PASS is signed off, SIGNOFF OPEN means every miss is on signoff/pending.
 .PHONY: test
-test: check-env cosim
-	$(SIGNOFF) run $(CONFIG)
+test: check-env cosim core-gds
+	@$(SIGNOFF) run $(CONFIG); a=$$?; $(SIGNOFF) run $(CORE_CONFIG); b=$$?; \
+	    test $$a -eq 0 && test $$b -eq 0
 
 .PHONY: clean
 clean:
