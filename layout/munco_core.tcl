@@ -9,7 +9,7 @@
 #            between them, their static pull-ups and pull-downs along the top edge
 #   middle   coupling MIMs 2 x 2 a side, the crossed fixed MIMs on the axis
 #   lower    PMOS and NMOS cross-coupled pairs on the axis, varactors XVP | XVN beside them
-#            (under their coupling MIMs), the bias resistors outside, vvar and vtune lines
+#            (below their coupling MIMs), the bias resistors outside, vvar and vtune lines
 #   bottom   the tail DAC: 31 units and the reference unit in a common-centroid array with a
 #            ring of dummies, its XMC and switches to the right; the varactor reference
 #            (munco_vref) in the lower right corner
@@ -100,11 +100,11 @@ proc bbox {cell layer} {
 
 # ---------------------------------------------------------------------------------------------
 # fingers: the wiring of one placed multi-finger MOS. snets names the net of each source/drain
-# strip (nf + 1, left to right), gnets the gate net of each finger ("<" ties a dummy's gate to
-# the strip on its left, "-" leaves it). Strip nets get metal2 tracks across the diffusion
-# (or, on a narrow device, levels below it); gate nets get metal2 levels above the top and
-# below the bottom poly contacts. Every line runs from xl to xr, where the vertical metal3
-# collectors join them. Returns a list: net y net y ...
+# strip (nf + 1, left to right), gnets the gate net of each finger ("<" marks a dummy at the
+# row's end: a metal1 bar joins its gate contacts to the end strip; "-" leaves the gate).
+# Strip nets get metal2 tracks across the diffusion (or, on a narrow device, levels below it);
+# gate nets get metal2 levels above the top and below the bottom poly contacts. Every line runs
+# from xl to xr, where the vertical metal3 collectors join them. Returns: net y net y ...
 # ---------------------------------------------------------------------------------------------
 proc fingers {cell snets gnets xl xr {order {}}} {
     lassign $::at($cell) x0 y0
@@ -571,7 +571,8 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 # =============================================================================================
 # Varactors (munco_vco XVP, XVN): nfet_01v8 48 fingers of 5 um x 0.5 um a side, source and
 # drain on vtune, gate on gp / gn (the coupling MIMs' bottom plates, straight above), body vss.
-# Bias resistors (XRBP, XRBN): res_high_po_0p35, 100 um as 8 segments of 12.5 um, gp/gn to vvar.
+# Bias resistors (XRBP, XRBN): res_high_po_0p35, 8 segments of 12.905 um (Magic extracts 100.7 um
+# with the bends, for the schematic's 100 um), gp/gn to vvar.
 # =============================================================================================
 device var nfet_01v8 w 5 l 0.5 nf 48 guard 1 botc 0
 device rb res_high_po_0p35 l 12.905 nx 8 snake 1
@@ -611,10 +612,10 @@ hw m2 $yvt -56.6 56.6
 
 # =============================================================================================
 # Varactor reference (munco_vref) in the lower right corner: XCD (20 um MIM, vvar over vss), R1
-# (res_high_po_0p35 190 um as 12 segments), MN1 (nfet 15/2 as 3 fingers of 5 um), the PMOS
-# mirror MP1/MP2 (pfet 8/2 each, one row p1 vdd vvar vdd p1: MP1's fingers outside, MP2's
-# inside), the diode MD (nfet 2/1). Edge lines: vss (x = 73.4, down to the DAC's vss at the
-# bottom), vdd (x = 74.2), vvar (x = 70.0, up to the vvar line).
+# (res_high_po_0p35, 12 segments of 15.975 um: Magic extracts 190.0 um), MN1 (nfet 15/2 as
+# 3 fingers of 5 um), the PMOS mirror MP1/MP2 (pfet 8/2 each, one row p1 vdd vvar vdd p1:
+# MP1's fingers outside, MP2's inside), the diode MD (nfet 2/1). Edge lines: vss (x = 73.1,
+# down to the DAC's vss at the bottom), vdd (x = 73.9), vvar (x = 70.0, up to the vvar line).
 # =============================================================================================
 set xv(vvar) 70.0
 set xv(p1) 60.3
