@@ -16,14 +16,15 @@ munco envdet_mm: the detector's env - rep at A = 150 mV under mismatch, and its 
 *   atrip_mv        A_trip above (mV)
 *   v_rep_mv        v(rep) at the decision, A = 150 mV (mV)
 * vcmt is the tank common mode as the whole circuit holds it, calibrate's tank_cm_mv over the
-* hold (CI check of commit 0b2db68): 1.18 V at tt (the default here), 0.79 V at ss_cold and
-* 1.14 V at ss_hot (the rows at those corners set it).
+* hold (`signoff sim` of calibrate at each corner on the schematic of commit 2a4fd5e, the PMOS
+* pair body-biased): 1.28 V at tt (the default here), 0.89 V at ss_cold and 1.24 V at ss_hot
+* (the rows at those corners set it).
 
 * ---- Include ----
 .include $ROOT/benches/vthr.spice
 
 * ---- Parameters ----
-.param vcmt=1.18 amp=0.150
+.param vcmt=1.28 amp=0.150
 .param fc=433.92meg
 .csparam thr={vthr}
 

@@ -9,12 +9,13 @@ offset: munco_cmp trip point against its threshold, by bisection (one decision a
 * Mismatch: a run is one sample and keeps its draw across the runs of the bisection.
 *
 * vcm is a parameter; its default is the detector's common mode at 1.62 V and 27 C, where the
-* locked row cmp_offset runs: calibrate at tt gives rep_mv = 731 at 1.8 V and 445 at 1.5 V, so
-* about 0.56 V at 1.62 V. The project's rows at the slow corners set it with at = {vcm = ...}:
-* 0.27 V at ss_cold and 0.75 V at ss_hot, calibrate's rep_mv at the last decision there (CI
-* check of commit 0b2db68). vthr is the threshold, from benches/vthr.spice (its one
+* locked row cmp_offset runs: calibrate at tt gives rep_mv = 827 at 1.8 V and 537 at 1.5 V, so
+* about 0.65 V at 1.62 V. The project's rows at the slow corners set it with at = {vcm = ...}:
+* 0.37 V at ss_cold and 0.86 V at ss_hot, calibrate's rep_mv at the last decision there
+* (`signoff sim` of calibrate at each corner on the schematic of commit 2a4fd5e, the PMOS pair
+* body-biased; before that bias, 0.56, 0.27 and 0.75 V). vthr is the threshold, from benches/vthr.spice (its one
 * definition, review R15).
-.param vcm=0.56
+.param vcm=0.65
 .include $ROOT/benches/vthr.spice
 .csparam vcm={vcm}
 .csparam thr={vthr}
