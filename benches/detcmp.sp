@@ -9,9 +9,10 @@ munco detcmp: detector and comparator together on an ideal tank sine (review R10
 *   trip_amp_mv   the differential peak at which q turns to 1
 *   kick_uv       the largest change of env - rep within 5 ns after cmp_clk rises, less its
 *                 change over the 5 ns before (the comparator's kickback on the holds)
-* vcmt is the tank common mode measured in the calibrate deck at tt (its figure tank_cm_mv).
+* vcmt is the tank common mode measured in the calibrate deck at tt (its figure tank_cm_mv:
+* 1.28 V with the PMOS pair body-biased, `signoff sim` on the schematic of commit 2a4fd5e).
 .include $ROOT/benches/vthr.spice
-.param vcmt=1.18 amp=0.15
+.param vcmt=1.28 amp=0.15
 vdd vdd 0 {vdd}
 vtp tankp 0 dc 0 sin({vcmt} {amp/2} 433.92e6 0 0 0)
 vtn tankn 0 dc 0 sin({vcmt} {amp/2} 433.92e6 0 0 180)
