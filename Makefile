@@ -142,12 +142,26 @@ $(CORE_GDS): layout/munco_core.tcl | check-env
 	    layout/munco_core.tcl > $(BUILD)/core-gds.log 2>&1 || { cat $(BUILD)/core-gds.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/core-gds.log; echo "core-gds: Magic wrote no GDS"; exit 1; }
 
+# The benches' netlist of the drawn core: Magic's extraction with parallel fingers merged
+# (layout/extract_core.tcl), named as munco_core's `extracted` netlist in signoff/munco.toml.
+CORE_EXT := $(BUILD)/core/ext/munco_core.spice
+
+.PHONY: core-ext
+core-ext: $(CORE_EXT)
+
+$(CORE_EXT): $(CORE_GDS) layout/extract_core.tcl
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/extract_core.tcl > $(BUILD)/core-ext.log 2>&1 || { cat $(BUILD)/core-ext.log; exit 1; }
+	@grep -q '^.subckt munco_core tankp tankn vtune ibias d4 d3 d2 d1 d0 t2 t1 t0 en vdd vss' $@ \
+	    || { cat $(BUILD)/core-ext.log; echo "core-ext: no munco_core netlist with its ports"; exit 1; }
+
 # The core's own sign-off (DRC, LVS, extraction, area), then the calibrate and tune benches on
 # its extracted netlist at the typical corner
 .PHONY: core
-core: check-env cosim core-gds
+core: check-env cosim venv core-ext
 	$(SIGNOFF) run $(CORE_CONFIG)
-	$(SIGNOFF) sim $(CONFIG) calibrate tune --corner tt
+	PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) calibrate --corner tt --at vdd=$(TT_VDD) --at temp=$(TT_TEMP)
+	PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) tune --corner tt --at vdd=$(TT_VDD) --at lcoil=46.06n,47.94n
 
 # The layout's picture for the docs (build/core/munco_core.png)
 .PHONY: layout-png
@@ -158,7 +172,7 @@ layout-png: core-gds
 # core's own (both run; either failing fails the target). Each ends in its verdict line; only
 # SIGNOFF PASS is signed off, SIGNOFF OPEN means every miss is on signoff/pending.
 .PHONY: test
-test: check-env cosim venv core-gds
+test: check-env cosim venv core-ext
 	@PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CORE_CONFIG); a=$$?; \
 	    PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CONFIG); b=$$?; \
 	    test $$a -eq 0 && test $$b -eq 0
