@@ -220,14 +220,18 @@ set ypp   67.4          ;# PMOS pair's centre
 set ynp   58.0          ;# NMOS pair's centre
 set yvar  63.0          ;# varactors' centre, at x = -+xvar
 set xvar  36.5
-set ycv2  85.7          ;# coupling MIM rows
-set ycv1  110.7
-set yt2   129.5         ;# trim MIM rows
-set yt1   142.55
+set ycv2  86.2          ;# coupling MIM rows (26.5 um units: 26.9 um cells, 1.6 um apart)
+set ycv1  114.7
+set yf1   118.25        ;# fixed MIMs on the axis, the upper row's top edge, the XRNW under them
+set yf2   96.85
+set dy    5.75          ;# the trim rows and lines above, raised with the coupling rows
+set yt2   [expr {129.5 + $dy}]  ;# trim MIM rows
+set yt1   [expr {142.55 + $dy}]
 set ytail 52.6          ;# tail line (metal2) from the DAC switches to the NMOS pair
 set yvt   53.4          ;# vtune line (metal2) between the varactors
-set yvv   72.6          ;# vvar line (metal2) to the varactors' bias resistors
-set yvdd  73.3          ;# vdd line (metal2) across the core
+set yvn   72.6          ;# vnw line (metal2) from the vref's XMNW and XRNW to the PMOS pair's ring
+set yvv   54.2          ;# vvar line (metal2) to the varactors' bias resistors, under them
+set yvdd  73.2          ;# vdd line (metal2) across the core
 set xdac  -27.0         ;# DAC array's centre
 set ydac   5.0          ;# DAC array's bottom row (dummies)
 set pdac   8.6          ;# DAC row pitch
@@ -259,17 +263,18 @@ device npair nfet_01v8_lvt w 3 l 0.15 nf 26 guard 1
 place npair 0 $ynp
 lassign [pair_nets 12 {A B A B A B B A B A B A} tail] s g
 set nl [fingers npair $s $g [expr {-$trunk-0.4}] [expr {$trunk+0.4}] {tankp tail tankn}]
-# PMOS: pfet_01v8 20 fingers of 6 um a device (W = 120 um), L = 0.15 um, 2 dummies; the n-well
-# ring (metal on its sides) is tied to the outer vdd strips along the vdd track
+# PMOS: pfet_01v8 20 fingers of 6 um a device (W = 120 um), L = 0.15 um, 2 dummies. Body on
+# vnw (forward body bias): the pair's n-well is its own, and its ring (metal on its sides) goes
+# up on metal1 to the vnw line above the pair
 device ppair pfet_01v8 w 6 l 0.15 nf 42 guard 1 viagl 100 viagr 100
 place ppair 0 $ypp
 lassign [pair_nets 20 {A B A B A B A B A B B A B A B A B A B A} vdd] s g
 set pl [fingers ppair $s $g [expr {-$trunk-0.4}] [expr {$trunk+0.4}] {tankp vdd tankn}]
 set nb [bbox ppair nsubdiffcont]
-set db [bbox ppair pdiffc]
-set y [ys $pl vdd]
-r m1 [expr {[lindex $nb 0]+.085}] [expr {$y-.13}] [expr {[lindex $db 0]+.085}] [expr {$y+.13}]
-r m1 [expr {[lindex $db 2]-.085}] [expr {$y-.13}] [expr {[lindex $nb 2]-.085}] [expr {$y+.13}]
+foreach x [list [expr {[lindex $nb 0]+.085}] [expr {[lindex $nb 2]-.085}]] {
+    vw m1 $x $ypp $yvn 0.26
+    via1 $x $yvn
+}
 # tank collectors under the trunks
 col -$trunk [concat [ys $nl tankp] [ys $pl tankp]]
 col  $trunk [concat [ys $nl tankn] [ys $pl tankn]]
@@ -378,7 +383,7 @@ col $cx(tail) [concat [ys $swlines tail] $ytail]
 # metal3 with a via3 strip on one side). Left-side units are drawn as generated, right-side
 # units mirrored, so each side's strip faces the axis.
 # =============================================================================================
-foreach {c w} {cv 23 tu 11.5 fx 20} {
+foreach {c w} {cv 26.5 tu 11.5 fx 19.4 cd 20} {
     load $c
     box values 0 0 0 0
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -415,34 +420,35 @@ proc stub {tx ty y {hw 2.0}} {
     r m4 [expr {$xc-$hw}] $yp [expr {$xc+$hw}] $y
 }
 
-# ---- coupling MIMs (munco_vco XCVP1-4, XCVN1-4): 2 x 2 units of 23 um a side; top plates on
+# ---- coupling MIMs (munco_vco XCVP1-4, XCVN1-4): 2 x 2 units of 26.5 um a side; top plates on
 # the tank, bottom plates (gp, gn) joined on metal3 and taken down to the varactors' gates.
 # A metal4 bar in the gap between the two rows joins the top plates to the tank trunk.
 set ybar [expr {($ycv1 + $ycv2)/2}]
 foreach s {-1 1} {
     set t [expr {$s < 0 ? "tankp" : "tankn"}]
-    foreach xu {27.5 54.0} {
+    foreach xu {28.85 58.45} {
         foreach yu [list $ycv1 $ycv2] {
             lassign [mim cv [expr {$s*$xu}] $yu $s] tx ty mx m3x m3y
             stub $tx $ty [expr {$ybar + ($yu > $ybar ? 0.4 : -0.4)}]
             # bottom plates: bridges across the gaps to the neighbours
             r m3 [expr {$s*$xu-3}] [expr {$ybar-1}] [expr {$s*$xu+3}] [expr {$ybar+1}]
         }
-        r m3 [expr {$s*40.75-0.9}] [expr {$ycv1-3}] [expr {$s*40.75+0.9}] [expr {$ycv1+3}]
-        r m3 [expr {$s*40.75-0.9}] [expr {$ycv2-3}] [expr {$s*40.75+0.9}] [expr {$ycv2+3}]
+        r m3 [expr {$s*43.65-0.9}] [expr {$ycv1-3}] [expr {$s*43.65+0.9}] [expr {$ycv1+3}]
+        r m3 [expr {$s*43.65-0.9}] [expr {$ycv2-3}] [expr {$s*43.65+0.9}] [expr {$ycv2+3}]
     }
     hw m4 $ybar [expr {$s*$trunk}] [expr {$s*66.0}] 0.8
 }
 
 # ---- fixed trim MIMs (munco_trim XCFA, XCFB) on the axis, crossed: XCFA's top plate on tankp,
-# XCFB's on tankn, each bottom plate (its via3 strip) facing the other trunk.
-lassign [mim fx 0 $ycv1 -1] tx ty mx m3x m3y
-hw m4 $ycv1 [expr {-$trunk}] [expr {[lindex $tx 0]+1.0}] 1.0
+# XCFB's on tankn, each bottom plate (its via3 strip) facing the other trunk. Both stand in the
+# upper part of the axis column, the n-well bias resistor XRNW under them.
+lassign [mim fx 0 $yf1 -1] tx ty mx m3x m3y
+hw m4 $yf1 [expr {-$trunk}] [expr {[lindex $tx 0]+1.0}] 1.0
 set sx [expr {[lindex $st(fx) 0]}]
-hw m4 $ycv1 $sx $trunk 1.0
-lassign [mim fx 0 $ycv2 1] tx ty mx m3x m3y
-hw m4 $ycv2 [expr {[lindex $tx 1]-1.0}] $trunk 1.0
-hw m4 $ycv2 [expr {-$trunk}] [expr {-$sx}] 1.0
+hw m4 $yf1 $sx $trunk 1.0
+lassign [mim fx 0 $yf2 1] tx ty mx m3x m3y
+hw m4 $yf2 [expr {[lindex $tx 1]-1.0}] $trunk 1.0
+hw m4 $yf2 [expr {-$trunk}] [expr {-$sx}] 1.0
 
 # ---- switched trim MIMs (munco_trim): 11.5 um units, top plates on the tank. Upper row: bit 2's
 # four units; lower row: bit 1's two units and bit 0's unit, inner to outer. Bottom plates go down
@@ -454,7 +460,7 @@ set tbits1 {2 2 2 2}
 set tbits2 {1 1 0}
 # switches XS2, XS1, XS0 on the axis: nfet_01v8 in fingers of 3.5 um (28 um a unit), L = 0.15 um,
 # strips alternating a_k (left) and b_k (right), gates t_k
-set swy {2 143.2 1 136.6 0 130.0}
+set swy [list 2 [expr {143.2+$dy}] 1 [expr {136.6+$dy}] 0 [expr {130.0+$dy}]]
 set tcol {0 0.8 1 0.0 2 -0.8}
 foreach {k yc} $swy {
     set m [expr {1 << $k}]
@@ -488,8 +494,8 @@ foreach s {-1 1} {
         stub $tx $ty [expr {$tbar - 0.3}] 1.5
         set y [set ${yl}($k)]
         if {$k == 1} {
-            via2 $mx 134.6
-            vw m2 $mx 134.6 $y
+            via2 $mx [expr {134.6+$dy}]
+            vw m2 $mx [expr {134.6+$dy}] $y
         } else {
             via2 $mx $y
         }
@@ -506,21 +512,29 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 # Supply and control lines. The lines t0 t1 t2 vdd vss (metal2) run across the core under the
 # trim MIMs, in the gaps between the trim switches; the trim's static pulls (munco_trim XDkA/B
 # nfet 0.42/1, XUkA/B pfet 0.42/8) stand above the upper trim row, a side each, and reach the
-# lines on metal1; edge lines (metal3) take vdd and vss down to the lines at yvdd, yvss.
+# lines on metal1; edge lines (metal1, under the outer MIMs) take vdd and vss down to the lines
+# at yvdd, yvss.
 # =============================================================================================
-set ypd   150.25
-set ytop  {t0 133.3 t1 139.9 t2 146.4 vdd 147.1 vss 147.8}
-set yvss  74.0
+set ypd   [expr {150.25+$dy}]
+set ytop  [lmap {n y} {t0 133.3 t1 139.9 t2 146.4 vdd 147.1 vss 147.8} {list $n [expr {$y+$dy}]}]
+set ytop  [concat {*}$ytop]
+set yvss  73.8
 foreach {n y} $ytop { hw m2 $y -74.15 74.15; set yt($n) $y }
 hw m2 $yvdd -74.15 74.15
 hw m2 $yvss -74.15 74.15
-hw m2 $yvv -66.0 70.0
+hw m2 $yvv -20.0 70.2
 set xe(vdd) 73.9
+# a vertical metal1 line between two metal2 lines
+proc m1line {x y1 y2} {
+    vw m1 $x $y1 $y2 0.4
+    via1 $x $y1
+    via1 $x $y2
+}
 set xe(vss) 73.1
 foreach s {-1 1} {
     foreach n {vdd vss} {
         set x [expr {$s*$xe($n)}]
-        col $x [list $yt($n) [set ::y$n]]
+        m1line $x $yt($n) [set ::y$n]
     }
 }
 # the trim switches' gates up to the t lines
@@ -569,14 +583,32 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 }
 
 # =============================================================================================
-# Varactors (munco_vco XVP, XVN): nfet_01v8 48 fingers of 5 um x 0.5 um a side, source and
+# Varactors (munco_vco XVP, XVN): nfet_01v8 64 fingers of 5 um x 0.5 um a side, source and
 # drain on vtune, gate on gp / gn (the coupling MIMs' bottom plates, straight above), body vss.
-# Bias resistors (XRBP, XRBN): res_high_po_0p35, 8 segments of 12.905 um (Magic extracts 100.7 um
-# with the bends, for the schematic's 100 um), gp/gn to vvar.
+# Bias resistors (XRBP, XRBN): res_high_po_0p35, 4 segments of 26.0 um laid across under the
+# varactors (the row's width leaves no room beside them), gp/gn to vvar; their gp ends join
+# the gate collectors, their vvar ends go up to the vvar line.
 # =============================================================================================
-device var nfet_01v8 w 5 l 0.5 nf 48 guard 1 botc 0
-device rb res_high_po_0p35 l 12.905 nx 8 snake 1
+proc cellbox {cell} {
+    set b {1e9 1e9 -1e9 -1e9}
+    set f [open $cell.mag]
+    while {[gets $f line] >= 0} {
+        if {[lindex $line 0] ne "rect"} continue
+        lassign [lmap v [lrange $line 1 4] {expr {$v*0.005}}] x1 y1 x2 y2
+        set b [list [expr {min([lindex $b 0],$x1)}] [expr {min([lindex $b 1],$y1)}] \
+                    [expr {max([lindex $b 2],$x2)}] [expr {max([lindex $b 3],$y2)}]]
+    }
+    close $f
+    return $b
+}
+device var nfet_01v8 w 5 l 0.5 nf 64 guard 1 botc 0
+device rb res_high_po_0p35 l 26.0 nx 4 snake 1
+set vb [cellbox var]
+set xvar [expr {68.4 - [lindex $vb 2]}]
+set xvo [expr {68.4 + 0.3}]             ;# vtune collectors outside the varactors
+set rbb [cellbox rb]
 set rt [rects rb xpolycontact]
+set yrb 56.5
 foreach s {-1 1} g {gp gn} {
     set xc [expr {$s*$xvar}]
     load munco_core
@@ -584,31 +616,44 @@ foreach s {-1 1} g {gp gn} {
     getcell var child 0 0
     set ::at(var) [list $xc $yvar]
     set xin [expr {$s*15.6}]
-    set xout [expr {$s*57.0}]
-    set l [fingers var [lrepeat 49 vtune] [lrepeat 48 $g] $xout $xin]
+    set xout [expr {$s*($xvo+0.4)}]
+    set l [fingers var [lrepeat 65 vtune] [lrepeat 64 $g] $xout $xin]
     set yg [ys $l $g]
-    # gate line up to the coupling MIMs' bottom plates
-    col [expr {$s*16.0}] $yg [expr {$ycv2 - 11.0}]
-    r m3 [expr {$s*16.0-0.25}] [expr {$ycv2-11.5}] [expr {$s*27.5}] [expr {$ycv2-11.0}]
     # vtune down to the vtune line
-    col [expr {$s*56.6}] [concat [ys $l vtune] $yvt]
-    # bias resistor outside the varactor
-    set xrb [expr {$s*63.0}]
+    col [expr {$s*$xvo}] [concat [ys $l vtune] $yvt]
+    # bias resistor under the varactor, turned a quarter so that its ends face the axis:
+    # orientation 90 maps (x, y) to (y, -x), 270 to (-y, x)
+    set o [expr {$s > 0 ? 90 : 270}]
+    set xrb [expr {$s*(17.2 - [lindex $rbb 1])}]
     load munco_core
-    box values ${xrb}um ${yvar}um ${xrb}um ${yvar}um
-    getcell rb child 0 0
-    foreach q $rt n [list $g vvar] {
+    box values ${xrb}um ${yrb}um ${xrb}um ${yrb}um
+    getcell rb $o child 0 0
+    set ends {}
+    foreach q $rt {
         lassign $q x1 y1 x2 y2
-        set x [expr {$xrb + ($x1+$x2)/2}]
-        set y [expr {$yvar + ($y1+$y2)/2}]
-        r viali [expr {$x-.085}] [expr {$y-.5}] [expr {$x+.085}] [expr {$y+.5}]
-        r m1 [expr {$x-.145}] [expr {$y-.56}] [expr {$x+.145}] [expr {$y+.56}]
-        via1 $x $y
-        via2 $x $y
-        if {$n eq "vvar"} { col $x [list $y $yvv] } else { col $x [list $y $yg]; hw m2 $yg $xout $x }
+        set cx_ [expr {($x1+$x2)/2}]
+        set cy_ [expr {($y1+$y2)/2}]
+        if {$s > 0} { lappend ends [list [expr {$xrb+$cy_}] [expr {$yrb-$cx_}]] } \
+        else        { lappend ends [list [expr {$xrb-$cy_}] [expr {$yrb+$cx_}]] }
     }
+    set ends [lsort -real -index 1 $ends]
+    foreach e $ends n [list vvar $g] {
+        lassign $e x y
+        r viali [expr {$x-.5}] [expr {$y-.085}] [expr {$x+.5}] [expr {$y+.085}]
+        r m1 [expr {$x-.56}] [expr {$y-.145}] [expr {$x+.56}] [expr {$y+.145}]
+        via1 $x $y
+        if {$n eq "vvar"} {
+            col $x [list $y $yvv]
+        } else {
+            hw m2 $y $x [expr {$s*16.0}]
+            set ygl $y
+        }
+    }
+    # gate collector from the resistor's end up to the coupling MIMs' bottom plates
+    col [expr {$s*16.0}] [concat $ygl $yg] [expr {$ycv2 - 12.8}]
+    r m3 [expr {$s*16.0-0.25}] [expr {$ycv2-13.3}] [expr {$s*28.85}] [expr {$ycv2-12.8}]
 }
-hw m2 $yvt -56.6 56.6
+hw m2 $yvt [expr {-$xvo}] $xvo
 
 # =============================================================================================
 # Varactor reference (munco_vref) in the lower right corner: XCD (20 um MIM, vvar over vss), R1
@@ -621,8 +666,9 @@ set xv(vvar) 70.0
 set xv(p1) 60.3
 set xv(r1) 61.1
 set xv(ibias) 61.9
+set xv(vnw) 62.7
 # XCD: top plate to vvar, bottom plate to the vss edge line
-lassign [mim fx 58.5 11.0 -1] tx ty mx m3x m3y
+lassign [mim cd 58.5 11.0 -1] tx ty mx m3x m3y
 r m3 [lindex $m3x 1] 10.0 [expr {$xe(vss)+0.25}] 12.0
 r m4 [expr {[lindex $tx 1]-3.0}] [expr {[lindex $ty 1]-0.6}] [expr {[lindex $tx 1]-1.0}] 23.05
 r m4 [expr {[lindex $tx 1]-3.0}] 22.55 [expr {$xv(vvar)+0.25}] 23.05
@@ -645,10 +691,10 @@ foreach q [rects r1 xpolycontact] n {r1 vss} y2 {23.6 22.8} x2 [list $xv(r1) $xe
     hw m2 $y2 $x $x2
 }
 via2 $xe(vss) 22.8
-# MN1
-device mn1 nfet_01v8 w 5 l 2 nf 3 guard 1 botc 0
-place mn1 65.0 27.0
-set l [fingers mn1 {p1 vss p1 vss} {ibias ibias ibias} 59.9 [expr {$xe(vss)+0.3}] {p1 vss}]
+# MN1 (two fingers of 7.5 um) and XMNW (one finger of 7.5 um) in one row: vss p1 vss vnw
+device mn1 nfet_01v8 w 7.5 l 2 nf 3 guard 1 botc 0
+place mn1 65.0 28.25
+set l [fingers mn1 {vss p1 vss vnw} {ibias ibias ibias} 59.9 [expr {$xe(vss)+0.3}] {p1 vss vnw}]
 set vl $l
 # MP1/MP2 row; its n-well ring tied to vdd where the vdd track crosses its sides
 device mps pfet_01v8 w 4 l 2 nf 4 guard 1 botc 0 viagl 100 viagr 100
@@ -668,16 +714,45 @@ col $xv(ibias) [ys $vl ibias] [lindex [ys $dlines hop_ibias] 0]
 via3 $xv(ibias) [lindex [ys $dlines hop_ibias] 0]
 hw m4 [lindex [ys $dlines hop_ibias] 0] $xi $xv(ibias) 0.5
 col $xv(vvar) [concat [ys $vl vvar] $yvv] 22.8
+# vnw: from XMNW up to the vnw line, which runs to the PMOS pair's ring and XRNW
+# vnw: from XMNW up to a metal4 line under the tankn trunk's end, along it to the axis, where it
+# meets XRNW's end; the vnw line above the PMOS pair takes it to the pair's ring
+set yvm 53.0
+col $xv(vnw) [ys $vl vnw] $yvm
+via3 $xv(vnw) $yvm
+hw m4 $yvm 5.395 $xv(vnw) 0.5
+via3 5.395 $yvm
+hw m2 $yvn -11.0 11.0
 foreach y [ys $vl vss] { via2 $xe(vss) $y }
 foreach y [ys $vl vdd] { via2 $xe(vdd) $y }
 # edge lines of the vref: vss down to the bottom, vdd down to the PMOS mirror
-col $xe(vss) [list 0.3 $yvss]
-col $xe(vdd) [list [lindex [ys $vl vdd] 0] $yvdd]
+# (metal3, and metal1 for their last stretch beside the lower coupling MIMs)
+col $xe(vss) [list 0.3 70.5]
+col $xe(vdd) [list [lindex [ys $vl vdd] 0] 70.5]
+foreach n {vss vdd} { m1line $xe($n) 70.5 [set y$n] }
 # the DAC's vss joins the vss edge line along the bottom
 hw m2 0.3 $cx(vss) $xe(vss)
 col $cx(vss) [list 0.3 [lindex [ys $dlines vss] 0]]
 # the PMOS pair's vdd up to the vdd line
 col 0 [list [ys $pl vdd] $yvdd]
+# XRNW (munco_vref): res_high_po_0p35, 14 segments of 11.75 um from vdd to vnw, in the axis
+# column under the fixed MIMs; its ends at the bottom: the left one down to the vdd line, the
+# right one to the vnw line
+device rnw res_high_po_0p35 l 11.75 nx 14 snake 1
+set rnb [cellbox rnw]
+set yrn [expr {74.2 - [lindex $rnb 1]}]
+load munco_core
+box values 0um ${yrn}um 0um ${yrn}um
+getcell rnw child 0 0
+foreach q [lsort -real -index 0 [rects rnw xpolycontact]] n {vdd vnw} {
+    lassign $q x1 y1 x2 y2
+    set x [expr {($x1+$x2)/2}]
+    set y [expr {$yrn + ($y1+$y2)/2}]
+    r viali [expr {$x-.085}] [expr {$y-.5}] [expr {$x+.085}] [expr {$y+.5}]
+    r m1 [expr {$x-.145}] [expr {$y-.56}] [expr {$x+.145}] [expr {$y+.56}]
+    via1 $x $y
+    if {$n eq "vdd"} { col $x [list $y $yvdd] } else { col $x [list $y $yvn] $yvm }
+}
 # tank trunks (metal4, 2 um) from the pairs' collectors to the upper trim row
 foreach s {-1 1} {
     set x [expr {$s*$trunk}]
