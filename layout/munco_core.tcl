@@ -7,12 +7,14 @@
 # Floor plan (x = 0 is the tank's axis; tankp on the left, tankn on the right, mirrored):
 #   upper    trim MIMs (bit 2's units above bits 1 and 0), the trim switches on the axis
 #            between them, their static pull-ups and pull-downs along the top edge
-#   middle   coupling MIMs 2 x 2 a side, the crossed fixed MIMs on the axis
-#   lower    PMOS and NMOS cross-coupled pairs on the axis, varactors XVP | XVN beside them
-#            (below their coupling MIMs), the bias resistors outside, vvar and vtune lines
+#   middle   coupling MIMs 2 x 2 a side, the crossed fixed MIMs on the axis, the n-well bias
+#            resistor XRNW under them
+#   lower    PMOS and NMOS cross-coupled pairs on the axis (the PMOS pair in its own n-well on
+#            vnw), varactors XVP | XVN beside them (below their coupling MIMs), the bias
+#            resistors under the varactors, the vtune, vvar and vnw lines
 #   bottom   the tail DAC: 31 units and the reference unit in a common-centroid array with a
-#            ring of dummies, its XMC and switches to the right; the varactor reference
-#            (munco_vref) in the lower right corner
+#            ring of dummies, its switches to the right and XMC above them; the bias
+#            references (munco_vref) in the lower right corner
 # The tank nodes run on metal4 (the MIM top plates' layer) down two trunks beside the axis.
 
 set root  [pwd]
@@ -95,6 +97,19 @@ proc bbox {cell layer} {
         set b [list [expr {min([lindex $b 0],$x1)}] [expr {min([lindex $b 1],$y1)}] \
                     [expr {max([lindex $b 2],$x2)}] [expr {max([lindex $b 3],$y2)}]]
     }
+    return $b
+}
+
+proc cellbox {cell} {
+    set b {1e9 1e9 -1e9 -1e9}
+    set f [open $cell.mag]
+    while {[gets $f line] >= 0} {
+        if {[lindex $line 0] ne "rect"} continue
+        lassign [lmap v [lrange $line 1 4] {expr {$v*0.005}}] x1 y1 x2 y2
+        set b [list [expr {min([lindex $b 0],$x1)}] [expr {min([lindex $b 1],$y1)}] \
+                    [expr {max([lindex $b 2],$x2)}] [expr {max([lindex $b 3],$y2)}]]
+    }
+    close $f
     return $b
 }
 
@@ -216,25 +231,26 @@ proc col {x ys args} {
 # Floor plan constants (um)
 # =============================================================================================
 set trunk 13.3          ;# tank trunks (metal4, 2 um wide) at x = -trunk (tankp) and +trunk (tankn)
-set ypp   67.4          ;# PMOS pair's centre
-set ynp   58.0          ;# NMOS pair's centre
-set yvar  63.0          ;# varactors' centre, at x = -+xvar
-set xvar  36.5
-set ycv2  86.2          ;# coupling MIM rows (26.5 um units: 26.9 um cells, 1.6 um apart)
-set ycv1  114.7
-set yf1   118.25        ;# fixed MIMs on the axis, the upper row's top edge, the XRNW under them
-set yf2   96.85
-set dy    5.75          ;# the trim rows and lines above, raised with the coupling rows
+set sh    7.3           ;# the VCO and all above it stand this much lower than the numbers
+                        ;# below (the DAC rows abut, XMC sits above the switches)
+set ypp   [expr {67.4 - $sh}]   ;# PMOS pair's centre
+set ynp   [expr {58.0 - $sh}]   ;# NMOS pair's centre
+set yvar  [expr {63.0 - $sh}]   ;# varactors' centre
+set ycv2  [expr {86.2 - $sh}]   ;# coupling MIM rows (26.5 um units: 26.9 um cells, 1.6 um apart)
+set ycv1  [expr {114.7 - $sh}]
+set yf1   [expr {118.25 - $sh}] ;# fixed MIMs on the axis, at the top of the coupling rows;
+set yf2   [expr {96.85 - $sh}]  ;# XRNW under them
+set dy    [expr {5.75 - $sh}]   ;# the trim rows and lines above, against the numbers below
 set yt2   [expr {129.5 + $dy}]  ;# trim MIM rows
 set yt1   [expr {142.55 + $dy}]
-set ytail 52.6          ;# tail line (metal2) from the DAC switches to the NMOS pair
-set yvt   53.4          ;# vtune line (metal2) between the varactors
-set yvn   72.6          ;# vnw line (metal2) from the vref's XMNW and XRNW to the PMOS pair's ring
-set yvv   54.2          ;# vvar line (metal2) to the varactors' bias resistors, under them
-set yvdd  73.2          ;# vdd line (metal2) across the core
+set ytail [expr {52.6 - $sh}]   ;# tail line (metal2) from the DAC switches to the NMOS pair
+set yvt   [expr {53.4 - $sh}]   ;# vtune line (metal2) between the varactors
+set yvv   [expr {54.2 - $sh}]   ;# vvar line (metal2) to the varactors' bias resistors, under them
+set yvn   [expr {72.6 - $sh}]   ;# vnw line (metal2) over the PMOS pair: its ring and XRNW
+set yvdd  [expr {73.2 - $sh}]   ;# vdd line (metal2) across the core
 set xdac  -27.0         ;# DAC array's centre
-set ydac   5.0          ;# DAC array's bottom row (dummies)
-set pdac   8.6          ;# DAC row pitch
+set ydac   4.0          ;# DAC array's bottom row (dummies)
+set pdac   7.26         ;# DAC row pitch
 
 load munco_core
 
@@ -281,8 +297,8 @@ col  $trunk [concat [ys $nl tankn] [ys $pl tankn]]
 
 # =============================================================================================
 # Tail DAC (munco_dac). Units: nfet_01v8 W = 24 um as 4 fingers of 6 um, L = 2 um. Six rows of
-# ten units; the outer ring (rows 0 and 5, units 0 and 9 of each row) are dummies with gate,
-# drain and source on vss. The 32 inner places hold bit k's 2^k units and the reference XMR
+# ten units, the rows abutting on shared substrate rings; the outer ring (rows 0 and 5, units
+# 0 and 9 of each row) are dummies with gate, drain and source on vss. The 32 inner places hold bit k's 2^k units and the reference XMR
 # in a map symmetric about the array's centre (each bit's centroid at the centre; b0 and R
 # are the centre pair). Each unit is source-drain-source-drain-source, the sources shared with
 # its neighbours, so the rows are continuous diffusion.
@@ -324,15 +340,19 @@ for {set row 0} {$row < 6} {incr row} {
 set rb [bbox dac_r0 psubdiffcont]
 set gx [expr {$xdac + [lindex $rb 0] + 0.085}]
 foreach {n y} $dlines { if {$n eq "vss"} { via1 $gx $y } }
+# the rows abut on their shared rings: their metal1 sides are joined into one
+r m1 [expr {$gx-.115}] [expr {$ydac-3.5}] [expr {$gx+.115}] [expr {$ydac+5*$pdac+3.5}]
 
-# XMC: nfet_01v8_lvt W = 32 um as 4 fingers of 8 um, L = 1 um; drain and gate on ibias, source r
-device xmc nfet_01v8_lvt w 8 l 1 nf 4 guard 1 botc 0
-set xxmc 53.0
-place xmc $xxmc 47.0
-set xl [fingers xmc {ibias r ibias r ibias} {ibias ibias ibias ibias} [expr {$xxmc-4.6}] [expr {$xxmc+4.6}] {ibias r}]
+# XMC: nfet_01v8_lvt W = 32 um as 8 fingers of 4 um, L = 1 um (low, to fit above the switches);
+# drain and gate on ibias, source r
+device xmc nfet_01v8_lvt w 4 l 1 nf 8 guard 1 botc 0
+set xhw [lindex [cellbox xmc] 2]
+set xxmc 36.0
+place xmc $xxmc 42.0
+set xl [fingers xmc {ibias r ibias r ibias r ibias r ibias} [lrepeat 8 ibias] [expr {$xxmc-$xhw-1.2}] [expr {$xxmc+$xhw+1.2}] {ibias r}]
 # XMC's own collectors; its ibias and r hop on metal4 to the array's collectors
-set xi [expr {$xxmc-4.2}]
-set xr_ [expr {$xxmc+4.2}]
+set xi [expr {$xxmc-$xhw-0.8}]
+set xr_ [expr {$xxmc+$xhw+0.8}]
 col $xi [ys $xl ibias]
 col $xr_ [ys $xl r]
 foreach {n x} [list ibias $xi r $xr_] {
@@ -518,7 +538,7 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 set ypd   [expr {150.25+$dy}]
 set ytop  [lmap {n y} {t0 133.3 t1 139.9 t2 146.4 vdd 147.1 vss 147.8} {list $n [expr {$y+$dy}]}]
 set ytop  [concat {*}$ytop]
-set yvss  73.8
+set yvss [expr {73.8 - $sh}]
 foreach {n y} $ytop { hw m2 $y -74.15 74.15; set yt($n) $y }
 hw m2 $yvdd -74.15 74.15
 hw m2 $yvss -74.15 74.15
@@ -589,18 +609,6 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 # varactors (the row's width leaves no room beside them), gp/gn to vvar; their gp ends join
 # the gate collectors, their vvar ends go up to the vvar line.
 # =============================================================================================
-proc cellbox {cell} {
-    set b {1e9 1e9 -1e9 -1e9}
-    set f [open $cell.mag]
-    while {[gets $f line] >= 0} {
-        if {[lindex $line 0] ne "rect"} continue
-        lassign [lmap v [lrange $line 1 4] {expr {$v*0.005}}] x1 y1 x2 y2
-        set b [list [expr {min([lindex $b 0],$x1)}] [expr {min([lindex $b 1],$y1)}] \
-                    [expr {max([lindex $b 2],$x2)}] [expr {max([lindex $b 3],$y2)}]]
-    }
-    close $f
-    return $b
-}
 device var nfet_01v8 w 5 l 0.5 nf 64 guard 1 botc 0
 device rb res_high_po_0p35 l 26.0 nx 4 snake 1
 set vb [cellbox var]
@@ -608,7 +616,7 @@ set xvar [expr {68.4 - [lindex $vb 2]}]
 set xvo [expr {68.4 + 0.3}]             ;# vtune collectors outside the varactors
 set rbb [cellbox rb]
 set rt [rects rb xpolycontact]
-set yrb 56.5
+set yrb [expr {56.5 - $sh}]
 foreach s {-1 1} g {gp gn} {
     set xc [expr {$s*$xvar}]
     load munco_core
@@ -656,11 +664,12 @@ foreach s {-1 1} g {gp gn} {
 hw m2 $yvt [expr {-$xvo}] $xvo
 
 # =============================================================================================
-# Varactor reference (munco_vref) in the lower right corner: XCD (20 um MIM, vvar over vss), R1
+# Bias references (munco_vref) in the lower right corner: XCD (20 um MIM, vvar over vss), R1
 # (res_high_po_0p35, 12 segments of 15.975 um: Magic extracts 190.0 um), MN1 (nfet 15/2 as
-# 3 fingers of 5 um), the PMOS mirror MP1/MP2 (pfet 8/2 each, one row p1 vdd vvar vdd p1:
-# MP1's fingers outside, MP2's inside), the diode MD (nfet 2/1). Edge lines: vss (x = 73.1,
-# down to the DAC's vss at the bottom), vdd (x = 73.9), vvar (x = 70.0, up to the vvar line).
+# 2 fingers of 7.5 um) and XMNW (nfet 7.5/2) in one row, the PMOS mirror MP1/MP2 (pfet 8/2
+# each, one row p1 vdd vvar vdd p1: MP1's fingers outside, MP2's inside), the diode MD
+# (nfet 2/1) above R1. Edge lines: vss (x = 73.1, down to the DAC's vss at the bottom), vdd
+# (x = 73.9), vvar (x = 70.0, up to the vvar line). XRNW stands on the axis (see below).
 # =============================================================================================
 set xv(vvar) 70.0
 set xv(p1) 60.3
@@ -705,8 +714,8 @@ set nb [bbox mps nsubdiffcont]
 foreach x [list [expr {65.0+[lindex $nb 0]+.085}] [expr {65.0+[lindex $nb 2]-.085}]] { via1 $x [ys $l vdd] }
 # MD
 device md nfet_01v8 w 2 l 1 nf 1 guard 1 botc 0
-place md 65.0 46.0
-set l [fingers md {vvar r1} {vvar} 59.9 70.3 {r1 vvar}]
+place md 54.0 43.5
+set l [fingers md {vvar r1} {vvar} 52.5 70.3 {r1 vvar}]
 lappend vl {*}$l
 col $xv(p1) [ys $vl p1]
 col $xv(r1) [concat [ys $vl r1] 23.6]
@@ -717,7 +726,7 @@ col $xv(vvar) [concat [ys $vl vvar] $yvv] 22.8
 # vnw: from XMNW up to the vnw line, which runs to the PMOS pair's ring and XRNW
 # vnw: from XMNW up to a metal4 line under the tankn trunk's end, along it to the axis, where it
 # meets XRNW's end; the vnw line above the PMOS pair takes it to the pair's ring
-set yvm 53.0
+set yvm [expr {53.0 - $sh}]
 col $xv(vnw) [ys $vl vnw] $yvm
 via3 $xv(vnw) $yvm
 hw m4 $yvm 5.395 $xv(vnw) 0.5
@@ -727,9 +736,9 @@ foreach y [ys $vl vss] { via2 $xe(vss) $y }
 foreach y [ys $vl vdd] { via2 $xe(vdd) $y }
 # edge lines of the vref: vss down to the bottom, vdd down to the PMOS mirror
 # (metal3, and metal1 for their last stretch beside the lower coupling MIMs)
-col $xe(vss) [list 0.3 70.5]
-col $xe(vdd) [list [lindex [ys $vl vdd] 0] 70.5]
-foreach n {vss vdd} { m1line $xe($n) 70.5 [set y$n] }
+col $xe(vss) [list 0.3 [expr {70.5 - $sh}]]
+col $xe(vdd) [list [lindex [ys $vl vdd] 0] [expr {70.5 - $sh}]]
+foreach n {vss vdd} { m1line $xe($n) [expr {70.5 - $sh}] [set y$n] }
 # the DAC's vss joins the vss edge line along the bottom
 hw m2 0.3 $cx(vss) $xe(vss)
 col $cx(vss) [list 0.3 [lindex [ys $dlines vss] 0]]
@@ -740,7 +749,7 @@ col 0 [list [ys $pl vdd] $yvdd]
 # right one to the vnw line
 device rnw res_high_po_0p35 l 11.75 nx 14 snake 1
 set rnb [cellbox rnw]
-set yrn [expr {74.2 - [lindex $rnb 1]}]
+set yrn [expr {74.2 - $sh - [lindex $rnb 1]}]
 load munco_core
 box values 0um ${yrn}um 0um ${yrn}um
 getcell rnw child 0 0
