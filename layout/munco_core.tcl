@@ -605,9 +605,9 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 # =============================================================================================
 # Varactors (munco_vco XVP, XVN): nfet_01v8 64 fingers of 5 um x 0.5 um a side, source and
 # drain on vtune, gate on gp / gn (the coupling MIMs' bottom plates, straight above), body vss.
-# Bias resistors (XRBP, XRBN): res_high_po_0p35, 4 segments of 26.0 um laid across under the
-# varactors (the row's width leaves no room beside them), gp/gn to vvar; their gp ends join
-# the gate collectors, their vvar ends go up to the vvar line.
+# Bias resistors (XRBP, XRBN): res_high_po_0p35, 4 segments of 26.0 um (Magic extracts 100.2 um)
+# laid across under the varactors (the row's width leaves no room beside them), gp/gn to vvar;
+# their gp ends join the gate collectors, their vvar ends go down to the vvar line.
 # =============================================================================================
 device var nfet_01v8 w 5 l 0.5 nf 64 guard 1 botc 0
 device rb res_high_po_0p35 l 26.0 nx 4 snake 1
@@ -744,10 +744,10 @@ hw m2 0.3 $cx(vss) $xe(vss)
 col $cx(vss) [list 0.3 [lindex [ys $dlines vss] 0]]
 # the PMOS pair's vdd up to the vdd line
 col 0 [list [ys $pl vdd] $yvdd]
-# XRNW (munco_vref): res_high_po_0p35, 14 segments of 11.75 um from vdd to vnw, in the axis
-# column under the fixed MIMs; its ends at the bottom: the left one down to the vdd line, the
-# right one to the vnw line
-device rnw res_high_po_0p35 l 11.75 nx 14 snake 1
+# XRNW (munco_vref): res_high_po_0p35, 14 segments of 11.82 um (Magic extracts 163.0 um) from
+# vdd to vnw, in the axis column under the fixed MIMs; its ends at the bottom: the left one down
+# to the vdd line, the right one to the vnw line (which also comes up from XMNW on metal4)
+device rnw res_high_po_0p35 l 11.82 nx 14 snake 1
 set rnb [cellbox rnw]
 set yrn [expr {74.2 - $sh - [lindex $rnb 1]}]
 load munco_core
