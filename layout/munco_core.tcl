@@ -7,12 +7,14 @@
 # Floor plan (x = 0 is the tank's axis; tankp on the left, tankn on the right, mirrored):
 #   upper    trim MIMs (bit 2's units above bits 1 and 0), the trim switches on the axis
 #            between them, their static pull-ups and pull-downs along the top edge
-#   middle   coupling MIMs 2 x 2 a side, the crossed fixed MIMs on the axis
-#   lower    PMOS and NMOS cross-coupled pairs on the axis, varactors XVP | XVN beside them
-#            (below their coupling MIMs), the bias resistors outside, vvar and vtune lines
+#   middle   coupling MIMs 2 x 2 a side, the crossed fixed MIMs on the axis, the n-well bias
+#            resistor XRNW under them
+#   lower    PMOS and NMOS cross-coupled pairs on the axis (the PMOS pair in its own n-well on
+#            vnw), varactors XVP | XVN beside them (below their coupling MIMs), the bias
+#            resistors under the varactors, the vtune, vvar and vnw lines
 #   bottom   the tail DAC: 31 units and the reference unit in a common-centroid array with a
-#            ring of dummies, its XMC and switches to the right; the varactor reference
-#            (munco_vref) in the lower right corner
+#            ring of dummies, its switches to the right and XMC above them; the bias
+#            references (munco_vref) in the lower right corner
 # The tank nodes run on metal4 (the MIM top plates' layer) down two trunks beside the axis.
 
 set root  [pwd]
@@ -95,6 +97,19 @@ proc bbox {cell layer} {
         set b [list [expr {min([lindex $b 0],$x1)}] [expr {min([lindex $b 1],$y1)}] \
                     [expr {max([lindex $b 2],$x2)}] [expr {max([lindex $b 3],$y2)}]]
     }
+    return $b
+}
+
+proc cellbox {cell} {
+    set b {1e9 1e9 -1e9 -1e9}
+    set f [open $cell.mag]
+    while {[gets $f line] >= 0} {
+        if {[lindex $line 0] ne "rect"} continue
+        lassign [lmap v [lrange $line 1 4] {expr {$v*0.005}}] x1 y1 x2 y2
+        set b [list [expr {min([lindex $b 0],$x1)}] [expr {min([lindex $b 1],$y1)}] \
+                    [expr {max([lindex $b 2],$x2)}] [expr {max([lindex $b 3],$y2)}]]
+    }
+    close $f
     return $b
 }
 
@@ -216,21 +231,26 @@ proc col {x ys args} {
 # Floor plan constants (um)
 # =============================================================================================
 set trunk 13.3          ;# tank trunks (metal4, 2 um wide) at x = -trunk (tankp) and +trunk (tankn)
-set ypp   67.4          ;# PMOS pair's centre
-set ynp   58.0          ;# NMOS pair's centre
-set yvar  63.0          ;# varactors' centre, at x = -+xvar
-set xvar  36.5
-set ycv2  85.7          ;# coupling MIM rows
-set ycv1  110.7
-set yt2   129.5         ;# trim MIM rows
-set yt1   142.55
-set ytail 52.6          ;# tail line (metal2) from the DAC switches to the NMOS pair
-set yvt   53.4          ;# vtune line (metal2) between the varactors
-set yvv   72.6          ;# vvar line (metal2) to the varactors' bias resistors
-set yvdd  73.3          ;# vdd line (metal2) across the core
+set sh    7.3           ;# the VCO and all above it stand this much lower than the numbers
+                        ;# below (the DAC rows abut, XMC sits above the switches)
+set ypp   [expr {67.4 - $sh}]   ;# PMOS pair's centre
+set ynp   [expr {58.0 - $sh}]   ;# NMOS pair's centre
+set yvar  [expr {63.0 - $sh}]   ;# varactors' centre
+set ycv2  [expr {86.2 - $sh}]   ;# coupling MIM rows (26.5 um units: 26.9 um cells, 1.6 um apart)
+set ycv1  [expr {114.7 - $sh}]
+set yf1   [expr {118.25 - $sh}] ;# fixed MIMs on the axis, at the top of the coupling rows;
+set yf2   [expr {96.85 - $sh}]  ;# XRNW under them
+set dy    [expr {5.75 - $sh}]   ;# the trim rows and lines above, against the numbers below
+set yt2   [expr {129.5 + $dy}]  ;# trim MIM rows
+set yt1   [expr {142.55 + $dy}]
+set ytail [expr {52.6 - $sh}]   ;# tail line (metal2) from the DAC switches to the NMOS pair
+set yvt   [expr {53.4 - $sh}]   ;# vtune line (metal2) between the varactors
+set yvv   [expr {54.2 - $sh}]   ;# vvar line (metal2) to the varactors' bias resistors, under them
+set yvn   [expr {72.6 - $sh}]   ;# vnw line (metal2) over the PMOS pair: its ring and XRNW
+set yvdd  [expr {73.2 - $sh}]   ;# vdd line (metal2) across the core
 set xdac  -27.0         ;# DAC array's centre
-set ydac   5.0          ;# DAC array's bottom row (dummies)
-set pdac   8.6          ;# DAC row pitch
+set ydac   4.0          ;# DAC array's bottom row (dummies)
+set pdac   7.26         ;# DAC row pitch
 
 load munco_core
 
@@ -259,25 +279,26 @@ device npair nfet_01v8_lvt w 3 l 0.15 nf 26 guard 1
 place npair 0 $ynp
 lassign [pair_nets 12 {A B A B A B B A B A B A} tail] s g
 set nl [fingers npair $s $g [expr {-$trunk-0.4}] [expr {$trunk+0.4}] {tankp tail tankn}]
-# PMOS: pfet_01v8 20 fingers of 6 um a device (W = 120 um), L = 0.15 um, 2 dummies; the n-well
-# ring (metal on its sides) is tied to the outer vdd strips along the vdd track
+# PMOS: pfet_01v8 20 fingers of 6 um a device (W = 120 um), L = 0.15 um, 2 dummies. Body on
+# vnw (forward body bias): the pair's n-well is its own, and its ring (metal on its sides) goes
+# up on metal1 to the vnw line above the pair
 device ppair pfet_01v8 w 6 l 0.15 nf 42 guard 1 viagl 100 viagr 100
 place ppair 0 $ypp
 lassign [pair_nets 20 {A B A B A B A B A B B A B A B A B A B A} vdd] s g
 set pl [fingers ppair $s $g [expr {-$trunk-0.4}] [expr {$trunk+0.4}] {tankp vdd tankn}]
 set nb [bbox ppair nsubdiffcont]
-set db [bbox ppair pdiffc]
-set y [ys $pl vdd]
-r m1 [expr {[lindex $nb 0]+.085}] [expr {$y-.13}] [expr {[lindex $db 0]+.085}] [expr {$y+.13}]
-r m1 [expr {[lindex $db 2]-.085}] [expr {$y-.13}] [expr {[lindex $nb 2]-.085}] [expr {$y+.13}]
+foreach x [list [expr {[lindex $nb 0]+.085}] [expr {[lindex $nb 2]-.085}]] {
+    vw m1 $x $ypp $yvn 0.26
+    via1 $x $yvn
+}
 # tank collectors under the trunks
 col -$trunk [concat [ys $nl tankp] [ys $pl tankp]]
 col  $trunk [concat [ys $nl tankn] [ys $pl tankn]]
 
 # =============================================================================================
 # Tail DAC (munco_dac). Units: nfet_01v8 W = 24 um as 4 fingers of 6 um, L = 2 um. Six rows of
-# ten units; the outer ring (rows 0 and 5, units 0 and 9 of each row) are dummies with gate,
-# drain and source on vss. The 32 inner places hold bit k's 2^k units and the reference XMR
+# ten units, the rows abutting on shared substrate rings; the outer ring (rows 0 and 5, units
+# 0 and 9 of each row) are dummies with gate, drain and source on vss. The 32 inner places hold bit k's 2^k units and the reference XMR
 # in a map symmetric about the array's centre (each bit's centroid at the centre; b0 and R
 # are the centre pair). Each unit is source-drain-source-drain-source, the sources shared with
 # its neighbours, so the rows are continuous diffusion.
@@ -319,15 +340,19 @@ for {set row 0} {$row < 6} {incr row} {
 set rb [bbox dac_r0 psubdiffcont]
 set gx [expr {$xdac + [lindex $rb 0] + 0.085}]
 foreach {n y} $dlines { if {$n eq "vss"} { via1 $gx $y } }
+# the rows abut on their shared rings: their metal1 sides are joined into one
+r m1 [expr {$gx-.115}] [expr {$ydac-3.5}] [expr {$gx+.115}] [expr {$ydac+5*$pdac+3.5}]
 
-# XMC: nfet_01v8_lvt W = 32 um as 4 fingers of 8 um, L = 1 um; drain and gate on ibias, source r
-device xmc nfet_01v8_lvt w 8 l 1 nf 4 guard 1 botc 0
-set xxmc 53.0
-place xmc $xxmc 47.0
-set xl [fingers xmc {ibias r ibias r ibias} {ibias ibias ibias ibias} [expr {$xxmc-4.6}] [expr {$xxmc+4.6}] {ibias r}]
+# XMC: nfet_01v8_lvt W = 32 um as 8 fingers of 4 um, L = 1 um (low, to fit above the switches);
+# drain and gate on ibias, source r
+device xmc nfet_01v8_lvt w 4 l 1 nf 8 guard 1 botc 0
+set xhw [lindex [cellbox xmc] 2]
+set xxmc 36.0
+place xmc $xxmc 42.0
+set xl [fingers xmc {ibias r ibias r ibias r ibias r ibias} [lrepeat 8 ibias] [expr {$xxmc-$xhw-1.2}] [expr {$xxmc+$xhw+1.2}] {ibias r}]
 # XMC's own collectors; its ibias and r hop on metal4 to the array's collectors
-set xi [expr {$xxmc-4.2}]
-set xr_ [expr {$xxmc+4.2}]
+set xi [expr {$xxmc-$xhw-0.8}]
+set xr_ [expr {$xxmc+$xhw+0.8}]
 col $xi [ys $xl ibias]
 col $xr_ [ys $xl r]
 foreach {n x} [list ibias $xi r $xr_] {
@@ -378,7 +403,7 @@ col $cx(tail) [concat [ys $swlines tail] $ytail]
 # metal3 with a via3 strip on one side). Left-side units are drawn as generated, right-side
 # units mirrored, so each side's strip faces the axis.
 # =============================================================================================
-foreach {c w} {cv 23 tu 11.5 fx 20} {
+foreach {c w} {cv 26.5 tu 11.5 fx 19.4 cd 20} {
     load $c
     box values 0 0 0 0
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -415,34 +440,35 @@ proc stub {tx ty y {hw 2.0}} {
     r m4 [expr {$xc-$hw}] $yp [expr {$xc+$hw}] $y
 }
 
-# ---- coupling MIMs (munco_vco XCVP1-4, XCVN1-4): 2 x 2 units of 23 um a side; top plates on
+# ---- coupling MIMs (munco_vco XCVP1-4, XCVN1-4): 2 x 2 units of 26.5 um a side; top plates on
 # the tank, bottom plates (gp, gn) joined on metal3 and taken down to the varactors' gates.
 # A metal4 bar in the gap between the two rows joins the top plates to the tank trunk.
 set ybar [expr {($ycv1 + $ycv2)/2}]
 foreach s {-1 1} {
     set t [expr {$s < 0 ? "tankp" : "tankn"}]
-    foreach xu {27.5 54.0} {
+    foreach xu {28.85 58.45} {
         foreach yu [list $ycv1 $ycv2] {
             lassign [mim cv [expr {$s*$xu}] $yu $s] tx ty mx m3x m3y
             stub $tx $ty [expr {$ybar + ($yu > $ybar ? 0.4 : -0.4)}]
             # bottom plates: bridges across the gaps to the neighbours
             r m3 [expr {$s*$xu-3}] [expr {$ybar-1}] [expr {$s*$xu+3}] [expr {$ybar+1}]
         }
-        r m3 [expr {$s*40.75-0.9}] [expr {$ycv1-3}] [expr {$s*40.75+0.9}] [expr {$ycv1+3}]
-        r m3 [expr {$s*40.75-0.9}] [expr {$ycv2-3}] [expr {$s*40.75+0.9}] [expr {$ycv2+3}]
+        r m3 [expr {$s*43.65-0.9}] [expr {$ycv1-3}] [expr {$s*43.65+0.9}] [expr {$ycv1+3}]
+        r m3 [expr {$s*43.65-0.9}] [expr {$ycv2-3}] [expr {$s*43.65+0.9}] [expr {$ycv2+3}]
     }
     hw m4 $ybar [expr {$s*$trunk}] [expr {$s*66.0}] 0.8
 }
 
 # ---- fixed trim MIMs (munco_trim XCFA, XCFB) on the axis, crossed: XCFA's top plate on tankp,
-# XCFB's on tankn, each bottom plate (its via3 strip) facing the other trunk.
-lassign [mim fx 0 $ycv1 -1] tx ty mx m3x m3y
-hw m4 $ycv1 [expr {-$trunk}] [expr {[lindex $tx 0]+1.0}] 1.0
+# XCFB's on tankn, each bottom plate (its via3 strip) facing the other trunk. Both stand in the
+# upper part of the axis column, the n-well bias resistor XRNW under them.
+lassign [mim fx 0 $yf1 -1] tx ty mx m3x m3y
+hw m4 $yf1 [expr {-$trunk}] [expr {[lindex $tx 0]+1.0}] 1.0
 set sx [expr {[lindex $st(fx) 0]}]
-hw m4 $ycv1 $sx $trunk 1.0
-lassign [mim fx 0 $ycv2 1] tx ty mx m3x m3y
-hw m4 $ycv2 [expr {[lindex $tx 1]-1.0}] $trunk 1.0
-hw m4 $ycv2 [expr {-$trunk}] [expr {-$sx}] 1.0
+hw m4 $yf1 $sx $trunk 1.0
+lassign [mim fx 0 $yf2 1] tx ty mx m3x m3y
+hw m4 $yf2 [expr {[lindex $tx 1]-1.0}] $trunk 1.0
+hw m4 $yf2 [expr {-$trunk}] [expr {-$sx}] 1.0
 
 # ---- switched trim MIMs (munco_trim): 11.5 um units, top plates on the tank. Upper row: bit 2's
 # four units; lower row: bit 1's two units and bit 0's unit, inner to outer. Bottom plates go down
@@ -454,7 +480,7 @@ set tbits1 {2 2 2 2}
 set tbits2 {1 1 0}
 # switches XS2, XS1, XS0 on the axis: nfet_01v8 in fingers of 3.5 um (28 um a unit), L = 0.15 um,
 # strips alternating a_k (left) and b_k (right), gates t_k
-set swy {2 143.2 1 136.6 0 130.0}
+set swy [list 2 [expr {143.2+$dy}] 1 [expr {136.6+$dy}] 0 [expr {130.0+$dy}]]
 set tcol {0 0.8 1 0.0 2 -0.8}
 foreach {k yc} $swy {
     set m [expr {1 << $k}]
@@ -488,8 +514,8 @@ foreach s {-1 1} {
         stub $tx $ty [expr {$tbar - 0.3}] 1.5
         set y [set ${yl}($k)]
         if {$k == 1} {
-            via2 $mx 134.6
-            vw m2 $mx 134.6 $y
+            via2 $mx [expr {134.6+$dy}]
+            vw m2 $mx [expr {134.6+$dy}] $y
         } else {
             via2 $mx $y
         }
@@ -506,21 +532,29 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 # Supply and control lines. The lines t0 t1 t2 vdd vss (metal2) run across the core under the
 # trim MIMs, in the gaps between the trim switches; the trim's static pulls (munco_trim XDkA/B
 # nfet 0.42/1, XUkA/B pfet 0.42/8) stand above the upper trim row, a side each, and reach the
-# lines on metal1; edge lines (metal3) take vdd and vss down to the lines at yvdd, yvss.
+# lines on metal1; edge lines (metal1, under the outer MIMs) take vdd and vss down to the lines
+# at yvdd, yvss.
 # =============================================================================================
-set ypd   150.25
-set ytop  {t0 133.3 t1 139.9 t2 146.4 vdd 147.1 vss 147.8}
-set yvss  74.0
+set ypd   [expr {150.25+$dy}]
+set ytop  [lmap {n y} {t0 133.3 t1 139.9 t2 146.4 vdd 147.1 vss 147.8} {list $n [expr {$y+$dy}]}]
+set ytop  [concat {*}$ytop]
+set yvss [expr {73.8 - $sh}]
 foreach {n y} $ytop { hw m2 $y -74.15 74.15; set yt($n) $y }
 hw m2 $yvdd -74.15 74.15
 hw m2 $yvss -74.15 74.15
-hw m2 $yvv -66.0 70.0
+hw m2 $yvv -20.0 70.2
 set xe(vdd) 73.9
+# a vertical metal1 line between two metal2 lines
+proc m1line {x y1 y2} {
+    vw m1 $x $y1 $y2 0.4
+    via1 $x $y1
+    via1 $x $y2
+}
 set xe(vss) 73.1
 foreach s {-1 1} {
     foreach n {vdd vss} {
         set x [expr {$s*$xe($n)}]
-        col $x [list $yt($n) [set ::y$n]]
+        m1line $x $yt($n) [set ::y$n]
     }
 }
 # the trim switches' gates up to the t lines
@@ -569,14 +603,20 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 }
 
 # =============================================================================================
-# Varactors (munco_vco XVP, XVN): nfet_01v8 48 fingers of 5 um x 0.5 um a side, source and
+# Varactors (munco_vco XVP, XVN): nfet_01v8 64 fingers of 5 um x 0.5 um a side, source and
 # drain on vtune, gate on gp / gn (the coupling MIMs' bottom plates, straight above), body vss.
-# Bias resistors (XRBP, XRBN): res_high_po_0p35, 8 segments of 12.905 um (Magic extracts 100.7 um
-# with the bends, for the schematic's 100 um), gp/gn to vvar.
+# Bias resistors (XRBP, XRBN): res_high_po_0p35, 4 segments of 26.0 um (Magic extracts 100.2 um)
+# laid across under the varactors (the row's width leaves no room beside them), gp/gn to vvar;
+# their gp ends join the gate collectors, their vvar ends go down to the vvar line.
 # =============================================================================================
-device var nfet_01v8 w 5 l 0.5 nf 48 guard 1 botc 0
-device rb res_high_po_0p35 l 12.905 nx 8 snake 1
+device var nfet_01v8 w 5 l 0.5 nf 64 guard 1 botc 0
+device rb res_high_po_0p35 l 26.0 nx 4 snake 1
+set vb [cellbox var]
+set xvar [expr {68.4 - [lindex $vb 2]}]
+set xvo [expr {68.4 + 0.3}]             ;# vtune collectors outside the varactors
+set rbb [cellbox rb]
 set rt [rects rb xpolycontact]
+set yrb [expr {56.5 - $sh}]
 foreach s {-1 1} g {gp gn} {
     set xc [expr {$s*$xvar}]
     load munco_core
@@ -584,45 +624,60 @@ foreach s {-1 1} g {gp gn} {
     getcell var child 0 0
     set ::at(var) [list $xc $yvar]
     set xin [expr {$s*15.6}]
-    set xout [expr {$s*57.0}]
-    set l [fingers var [lrepeat 49 vtune] [lrepeat 48 $g] $xout $xin]
+    set xout [expr {$s*($xvo+0.4)}]
+    set l [fingers var [lrepeat 65 vtune] [lrepeat 64 $g] $xout $xin]
     set yg [ys $l $g]
-    # gate line up to the coupling MIMs' bottom plates
-    col [expr {$s*16.0}] $yg [expr {$ycv2 - 11.0}]
-    r m3 [expr {$s*16.0-0.25}] [expr {$ycv2-11.5}] [expr {$s*27.5}] [expr {$ycv2-11.0}]
     # vtune down to the vtune line
-    col [expr {$s*56.6}] [concat [ys $l vtune] $yvt]
-    # bias resistor outside the varactor
-    set xrb [expr {$s*63.0}]
+    col [expr {$s*$xvo}] [concat [ys $l vtune] $yvt]
+    # bias resistor under the varactor, turned a quarter so that its ends face the axis:
+    # orientation 90 maps (x, y) to (y, -x), 270 to (-y, x)
+    set o [expr {$s > 0 ? 90 : 270}]
+    set xrb [expr {$s*(17.2 - [lindex $rbb 1])}]
     load munco_core
-    box values ${xrb}um ${yvar}um ${xrb}um ${yvar}um
-    getcell rb child 0 0
-    foreach q $rt n [list $g vvar] {
+    box values ${xrb}um ${yrb}um ${xrb}um ${yrb}um
+    getcell rb $o child 0 0
+    set ends {}
+    foreach q $rt {
         lassign $q x1 y1 x2 y2
-        set x [expr {$xrb + ($x1+$x2)/2}]
-        set y [expr {$yvar + ($y1+$y2)/2}]
-        r viali [expr {$x-.085}] [expr {$y-.5}] [expr {$x+.085}] [expr {$y+.5}]
-        r m1 [expr {$x-.145}] [expr {$y-.56}] [expr {$x+.145}] [expr {$y+.56}]
-        via1 $x $y
-        via2 $x $y
-        if {$n eq "vvar"} { col $x [list $y $yvv] } else { col $x [list $y $yg]; hw m2 $yg $xout $x }
+        set cx_ [expr {($x1+$x2)/2}]
+        set cy_ [expr {($y1+$y2)/2}]
+        if {$s > 0} { lappend ends [list [expr {$xrb+$cy_}] [expr {$yrb-$cx_}]] } \
+        else        { lappend ends [list [expr {$xrb-$cy_}] [expr {$yrb+$cx_}]] }
     }
+    set ends [lsort -real -index 1 $ends]
+    foreach e $ends n [list vvar $g] {
+        lassign $e x y
+        r viali [expr {$x-.5}] [expr {$y-.085}] [expr {$x+.5}] [expr {$y+.085}]
+        r m1 [expr {$x-.56}] [expr {$y-.145}] [expr {$x+.56}] [expr {$y+.145}]
+        via1 $x $y
+        if {$n eq "vvar"} {
+            col $x [list $y $yvv]
+        } else {
+            hw m2 $y $x [expr {$s*16.0}]
+            set ygl $y
+        }
+    }
+    # gate collector from the resistor's end up to the coupling MIMs' bottom plates
+    col [expr {$s*16.0}] [concat $ygl $yg] [expr {$ycv2 - 12.8}]
+    r m3 [expr {$s*16.0-0.25}] [expr {$ycv2-13.3}] [expr {$s*28.85}] [expr {$ycv2-12.8}]
 }
-hw m2 $yvt -56.6 56.6
+hw m2 $yvt [expr {-$xvo}] $xvo
 
 # =============================================================================================
-# Varactor reference (munco_vref) in the lower right corner: XCD (20 um MIM, vvar over vss), R1
+# Bias references (munco_vref) in the lower right corner: XCD (20 um MIM, vvar over vss), R1
 # (res_high_po_0p35, 12 segments of 15.975 um: Magic extracts 190.0 um), MN1 (nfet 15/2 as
-# 3 fingers of 5 um), the PMOS mirror MP1/MP2 (pfet 8/2 each, one row p1 vdd vvar vdd p1:
-# MP1's fingers outside, MP2's inside), the diode MD (nfet 2/1). Edge lines: vss (x = 73.1,
-# down to the DAC's vss at the bottom), vdd (x = 73.9), vvar (x = 70.0, up to the vvar line).
+# 2 fingers of 7.5 um) and XMNW (nfet 7.5/2) in one row, the PMOS mirror MP1/MP2 (pfet 8/2
+# each, one row p1 vdd vvar vdd p1: MP1's fingers outside, MP2's inside), the diode MD
+# (nfet 2/1) above R1. Edge lines: vss (x = 73.1, down to the DAC's vss at the bottom), vdd
+# (x = 73.9), vvar (x = 70.0, up to the vvar line). XRNW stands on the axis (see below).
 # =============================================================================================
 set xv(vvar) 70.0
 set xv(p1) 60.3
 set xv(r1) 61.1
 set xv(ibias) 61.9
+set xv(vnw) 62.7
 # XCD: top plate to vvar, bottom plate to the vss edge line
-lassign [mim fx 58.5 11.0 -1] tx ty mx m3x m3y
+lassign [mim cd 58.5 11.0 -1] tx ty mx m3x m3y
 r m3 [lindex $m3x 1] 10.0 [expr {$xe(vss)+0.25}] 12.0
 r m4 [expr {[lindex $tx 1]-3.0}] [expr {[lindex $ty 1]-0.6}] [expr {[lindex $tx 1]-1.0}] 23.05
 r m4 [expr {[lindex $tx 1]-3.0}] 22.55 [expr {$xv(vvar)+0.25}] 23.05
@@ -645,10 +700,10 @@ foreach q [rects r1 xpolycontact] n {r1 vss} y2 {23.6 22.8} x2 [list $xv(r1) $xe
     hw m2 $y2 $x $x2
 }
 via2 $xe(vss) 22.8
-# MN1
-device mn1 nfet_01v8 w 5 l 2 nf 3 guard 1 botc 0
-place mn1 65.0 27.0
-set l [fingers mn1 {p1 vss p1 vss} {ibias ibias ibias} 59.9 [expr {$xe(vss)+0.3}] {p1 vss}]
+# MN1 (two fingers of 7.5 um) and XMNW (one finger of 7.5 um) in one row: vss p1 vss vnw
+device mn1 nfet_01v8 w 7.5 l 2 nf 3 guard 1 botc 0
+place mn1 65.0 28.25
+set l [fingers mn1 {vss p1 vss vnw} {ibias ibias ibias} 59.9 [expr {$xe(vss)+0.3}] {p1 vss vnw}]
 set vl $l
 # MP1/MP2 row; its n-well ring tied to vdd where the vdd track crosses its sides
 device mps pfet_01v8 w 4 l 2 nf 4 guard 1 botc 0 viagl 100 viagr 100
@@ -659,8 +714,8 @@ set nb [bbox mps nsubdiffcont]
 foreach x [list [expr {65.0+[lindex $nb 0]+.085}] [expr {65.0+[lindex $nb 2]-.085}]] { via1 $x [ys $l vdd] }
 # MD
 device md nfet_01v8 w 2 l 1 nf 1 guard 1 botc 0
-place md 65.0 46.0
-set l [fingers md {vvar r1} {vvar} 59.9 70.3 {r1 vvar}]
+place md 54.0 43.5
+set l [fingers md {vvar r1} {vvar} 52.5 70.3 {r1 vvar}]
 lappend vl {*}$l
 col $xv(p1) [ys $vl p1]
 col $xv(r1) [concat [ys $vl r1] 23.6]
@@ -668,16 +723,45 @@ col $xv(ibias) [ys $vl ibias] [lindex [ys $dlines hop_ibias] 0]
 via3 $xv(ibias) [lindex [ys $dlines hop_ibias] 0]
 hw m4 [lindex [ys $dlines hop_ibias] 0] $xi $xv(ibias) 0.5
 col $xv(vvar) [concat [ys $vl vvar] $yvv] 22.8
+# vnw: from XMNW up to the vnw line, which runs to the PMOS pair's ring and XRNW
+# vnw: from XMNW up to a metal4 line under the tankn trunk's end, along it to the axis, where it
+# meets XRNW's end; the vnw line above the PMOS pair takes it to the pair's ring
+set yvm [expr {53.0 - $sh}]
+col $xv(vnw) [ys $vl vnw] $yvm
+via3 $xv(vnw) $yvm
+hw m4 $yvm 5.395 $xv(vnw) 0.5
+via3 5.395 $yvm
+hw m2 $yvn -11.0 11.0
 foreach y [ys $vl vss] { via2 $xe(vss) $y }
 foreach y [ys $vl vdd] { via2 $xe(vdd) $y }
 # edge lines of the vref: vss down to the bottom, vdd down to the PMOS mirror
-col $xe(vss) [list 0.3 $yvss]
-col $xe(vdd) [list [lindex [ys $vl vdd] 0] $yvdd]
+# (metal3, and metal1 for their last stretch beside the lower coupling MIMs)
+col $xe(vss) [list 0.3 [expr {70.5 - $sh}]]
+col $xe(vdd) [list [lindex [ys $vl vdd] 0] [expr {70.5 - $sh}]]
+foreach n {vss vdd} { m1line $xe($n) [expr {70.5 - $sh}] [set y$n] }
 # the DAC's vss joins the vss edge line along the bottom
 hw m2 0.3 $cx(vss) $xe(vss)
 col $cx(vss) [list 0.3 [lindex [ys $dlines vss] 0]]
 # the PMOS pair's vdd up to the vdd line
 col 0 [list [ys $pl vdd] $yvdd]
+# XRNW (munco_vref): res_high_po_0p35, 14 segments of 11.82 um (Magic extracts 163.0 um) from
+# vdd to vnw, in the axis column under the fixed MIMs; its ends at the bottom: the left one down
+# to the vdd line, the right one to the vnw line (which also comes up from XMNW on metal4)
+device rnw res_high_po_0p35 l 11.82 nx 14 snake 1
+set rnb [cellbox rnw]
+set yrn [expr {74.2 - $sh - [lindex $rnb 1]}]
+load munco_core
+box values 0um ${yrn}um 0um ${yrn}um
+getcell rnw child 0 0
+foreach q [lsort -real -index 0 [rects rnw xpolycontact]] n {vdd vnw} {
+    lassign $q x1 y1 x2 y2
+    set x [expr {($x1+$x2)/2}]
+    set y [expr {$yrn + ($y1+$y2)/2}]
+    r viali [expr {$x-.085}] [expr {$y-.5}] [expr {$x+.085}] [expr {$y+.5}]
+    r m1 [expr {$x-.145}] [expr {$y-.56}] [expr {$x+.145}] [expr {$y+.56}]
+    via1 $x $y
+    if {$n eq "vdd"} { col $x [list $y $yvdd] } else { col $x [list $y $yvn] $yvm }
+}
 # tank trunks (metal4, 2 um) from the pairs' collectors to the upper trim row
 foreach s {-1 1} {
     set x [expr {$s*$trunk}]
