@@ -98,13 +98,14 @@ TYP_OUT   := $(BUILD)/typ
 TYP_POINT := $(BUILD)/typ.point
 
 .PHONY: typ
-typ: check-env cosim venv
+typ: check-env cosim venv core-ext
 	@rm -f $(TYP_POINT)
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt $(TYP_AT) --out $(TYP_OUT)
 	$(PYTHON) scripts/plot_calibrate.py $(TYP_OUT)/spec/calibrate $(BUILD)/calibrate_typ.png
 	@echo "tt $(TYP_AT)" > $(TYP_POINT)
 
-# The committed plots under docs/, each from its generator. docs/calibrate_typ.png: the
+# The committed plots under docs/, each from its generator. docs/munco_core_layout.png: the
+# drawn core (scripts/plot_layout.py on the GDS). docs/calibrate_typ.png: the
 # calibrate run of `make typ` at the typical corner's own supply and temperature; when the last
 # finished `make typ` ran elsewhere (VDD or TEMP) or not at all, the typical run is made first.
 TYP_NOMINAL := tt --at vdd=$(TT_VDD) --at temp=$(TT_TEMP)
@@ -115,12 +116,14 @@ docs-plots: venv
 	    echo "munco: docs-plots draws the typical run only; leave VDD and TEMP unset"; exit 2; fi
 	@grep -qxF -- "$(TYP_NOMINAL)" $(TYP_POINT) 2>/dev/null || $(MAKE) typ VDD= TEMP=
 	$(PYTHON) scripts/plot_calibrate.py $(TYP_OUT)/spec/calibrate docs/calibrate_typ.png
+	$(MAKE) layout-png
+	cp $(BUILD)/core/munco_core.png docs/munco_core_layout.png
 
 # Every corner of the calibrate and tune benches, and the mismatch benches with 50 samples at
 # their rows' corners: offset (tt, ss_cold, ss_hot on 1.62 V, each at its detector level),
 # envdet_mm (tt, ss_cold, ss_hot), dac_mm (ss_cold)
 .PHONY: corners
-corners: check-env cosim
+corners: check-env cosim venv core-ext
 	$(SIGNOFF) sim $(CONFIG) calibrate
 	$(SIGNOFF) sim $(CONFIG) tune
 	$(SIGNOFF) sim $(CONFIG) offset envdet_mm dac_mm --samples 50

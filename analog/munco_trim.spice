@@ -48,6 +48,6 @@ XU2B b2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 
 * ---- fixed part: 1.5 pF differential (two 19.4 um squares, 0.75 pF each), as two crossed MIMs so that each tank
 * side sees one top plate and one bottom plate (equal parasitics); centres the carrier at trim 3-4;
 * trimmed from 20 um for the 64-finger varactors (their mean capacitance, about 0.09 pF differential)
-XCFA tankp tankn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCFB tankn tankp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XCFA tankp tankn sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+XCFB tankn tankp sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
 .ends munco_trim

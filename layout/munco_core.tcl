@@ -403,7 +403,7 @@ col $cx(tail) [concat [ys $swlines tail] $ytail]
 # metal3 with a via3 strip on one side). Left-side units are drawn as generated, right-side
 # units mirrored, so each side's strip faces the axis.
 # =============================================================================================
-foreach {c w} {cv 26.5 tu 11.5 fx 19.4 cd 20} {
+foreach {c w} {cv 26.5 tu 11.5 fx 17.6 cd 20} {
     load $c
     box values 0 0 0 0
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
