@@ -150,3 +150,53 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     commit; calibrate at tt the same way: code 12, 272–277 mV, 174.3 µW). Tried on the way (same bench): 56 fingers behind 25 µm units, 3.19 / 1.31 MHz
     with gaps of 0.42 MHz; 64 fingers behind the old 23 µm units (3.75 × Cmax), 2.09 / 1.47 MHz.
     The issue's goal of 3 MHz at every corner and supply end is not met at ss_hot on 1.98 V.
+
+### The drawn core (layout/munco_core.tcl)
+23. **Drawing faults found by DRC and LVS on the way** (first drawing, 148.3 × 151.3 µm): the
+    d0, d1, d3, d4 labels sat off their metal3 wires (switch gates floating: labels moved onto
+    the collectors); a via2 at a crossing shorted vvar to vss (the wire now passes without it);
+    the DAC's r node was open where a collector stopped short of its metal4 hop (collectors now
+    reach every joining point); the trim pull-ups' supply line overlapped vss by 0.01 µm and
+    their n-wells came loose (moved 0.3 µm, jumper along the well ring); in the 92 µm DAC array
+    diffusion lay over 15 µm from a tap (LU.2: a tap ring on every row); MIM units too close to
+    unrelated metal3 (capm.11: trim pitch 14.5 µm); resistor segments off the grid left slivers
+    (segments sized so that Magic extracts 100.7, 190.0 and 163.0 µm); a rerun drew over the
+    last run's cells (the script clears build/core/mag first). The redrawing for the
+    body-biased pair and the 64-finger varactors fitted the core into 148.3 × 149.8 µm (the DAC
+    rows abut on shared rings, XMC as 8 fingers of 4 µm). `signoff run signoff/core.toml`:
+    DRC (Magic and KLayout), LVS and extraction pass, 22212 µm².
+24. **signoff/core.toml's spec check failed with only the area row** ("no binding row is
+    measured by a bench"). Fix: the varactor C–V middle (vtune_sweep, 0.7–1.1 V, review R1) as a
+    bench row on the drawn core alone.
+25. **The carrier fell 11–22 MHz on the extracted core** (tune at tt, long coil, code 3:
+    408–428 MHz against 423–445 on the schematic; at ss_hot on 1.98 V with the long coil even
+    code 0 stopped at 424.6 MHz, reach −9.3 MHz). Cause: wiring and plate fringes that the
+    schematic lacks: per tank side about 56 fF to the supplies, 81 fF across the two sides, 96 fF
+    to the trim units' bottom plates and 263 fF to the coupling MIMs' bottom plates (Magic's
+    extraction of the merged netlist; the last two sit in parallel with MIMs). Together they
+    add about 0.23 pF differential, 8% of the tank's 2.86 pF. That is the tank's wiring budget
+    as drawn; the fixed MIMs absorb it. Fix: the fixed MIMs from 19.4 to 17.6 µm (0.26 pF
+    differential less): on the extracted core reach 9.0–13.0 MHz at the four corners and both
+    coil ends, 10.1 MHz at ff_cold on 1.62 V and 1.31 MHz at ss_hot on 1.98 V, where neighbouring
+    codes meet within 0.01 MHz (tune, every row, `signoff sim` on the circuit of commit f5f6d8c). The
+    issue's goal of 3 MHz at every corner and supply end is missed there: at ss_hot on 1.98 V
+    each code spans 8.2–12.6 MHz against steps of 7.1–10.7 MHz at the tune bench's code 20, and
+    433.92 MHz falls where codes 1 and 2 meet.
+26. **The extracted core simulated nine times slower than the schematic** (tune at tt: 38 min
+    against 4 min 20 s on 2 cores). Cause: the generators draw each finger as a device, and
+    Magic's extraction lists them one by one: about 580 transistors (64-finger varactors,
+    20-finger pairs, four-finger DAC units, the dummy ring) against the schematic's 75
+    instances with nf and m. Calibrate would have taken about 45 min a run, past CI's time.
+    Fix: layout/extract_core.tcl extracts the same GDS with the sign-off's own settings plus
+    `ext2spice merge aggressive`, which joins parallel fingers into one instance with m; that
+    netlist is munco_core's `extracted` netlist in signoff/munco.toml, which signoff matches
+    against the schematic. 75 transistors, the same 302 capacitors; tune at tt about 2 min a
+    run. Two things the merge changes: the DAC's units within one bit become one instance, so
+    a mismatch run of the extracted core would draw one sample for the bit (the DAC's mismatch
+    bench, dac_mm, runs on the schematic for that reason); and Magic lumps the varactors'
+    shared vtune diffusion onto one finger, which the merge multiplies (a large junction on
+    vtune, which every bench drives from an ideal source).
+27. **`make typ` ran four calibrations, not one** (a fresh clone after the supply-end rows were
+    added). Cause: `signoff sim --corner tt` with no `--at` runs every row's `at` at tt, and the
+    plot took whichever run finished last. Fix: `make typ` names its supply and temperature
+    (tt's own 1.8 V and 27 C unless VDD or TEMP are given).
