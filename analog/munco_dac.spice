@@ -17,13 +17,13 @@
 *
 * Unit: nfet_01v8 W = 24 um, L = 2 um (W*L = 48 um^2, current mismatch about 1% sigma; W/L = 12
 * puts 6 uA in moderate inversion, Vdsat about 0.1 V at -40 C).
-* XMC: nfet_01v8_lvt W = 32 um (4 fingers of 8 um), L = 1 um: its Vgs is about 0.11 V below the
+* XMC: nfet_01v8_lvt W = 32 um (8 fingers of 4 um, as drawn), L = 1 um: its Vgs is about 0.11 V below the
 * unit's at 6 uA, which sets r; wider lowers r towards triode, narrower raises it above the tail.
 * Switches: nfet_01v8 W = 4 um, L = 0.15 um per unit current (m = 2^k; switches need not match);
 * Ron about 0.5 kOhm each at 1.62 V, so the en and dk switches drop about 6 mV at every bit.
 .subckt munco_dac tail ibias d4 d3 d2 d1 d0 en vdd vss
 * reference: XMC (gate and drain on ibias) holds the reference unit's drain at r
-XMC ibias ibias r vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=5.8 pd=41.2 ps=51.6
+XMC ibias ibias r vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=41.2 ps=51.6
 XMR r ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * bit 0: 1 unit(s) on node n0
 XMU01 n0 ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58

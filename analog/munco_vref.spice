@@ -9,7 +9,7 @@
 .subckt munco_vref ibias vvar vnw vdd vss
 * NMOS mirror of the DAC's reference unit (24/2 um at 6 uA), W = 15 um, L = 2 um: 4 uA (the DAC's
 * reference works at Vds = 0.1 V, this mirror at about 1 V, where L = 2 um gives 7% more)
-XMN1 p1 ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMN1 p1 ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * PMOS 1:1 mirror, long channel for output resistance: Vsd headroom about 0.15 V
 XMP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMP2 vvar p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
