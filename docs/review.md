@@ -31,3 +31,18 @@ and the item stands on signoff/pending.
 | case | test or run | result now |
 |---|---|---|
 | 1. rst_n released while en is low calibrates a dead oscillator | munco_cal has a synchronised en input: before done, en low holds the FSM at trial 0 (d = 0, detector off) and en falling restarts it; after done, en changes nothing. `logic_reset` cases: en rising 7 cycles after rst_n, en low throughout, en falling in trial 2, en falling between the final code and done, en falling after done; `calibrate` lowers and raises en after done and checks that the code holds | fixed: logic_reset 57 passed, 0 failed; calibrate keeps the code through en's fall and rise |
+
+## Review of the first cut and of the plan for the drawn core (R15–R23, issue 6)
+
+| finding | test or run | result now |
+|---|---|---|
+| R15 one threshold written in three decks | benches/vthr.spice holds the one `.param vthr` (26.7 mV, envdet_curve at tt: env − rep at a 150 mV peak); calibrate, offset, detcmp and cmp_cm include it | `grep -rn "param vthr" benches` shows the one definition; detcmp_trip 149.8 mV at tt (detcmp, tt, schematic of the detector and comparator, tank level 1.28 V); the threshold has not moved, so detcmp_trip stays centred on 150 mV |
+| R16 the model-against-transistor rows compare two benches | the next issue (the model and its R11 command bench) | open: signoff/pending model |
+| R17 the tail current has no probe on the drawn core | dac_headroom and ith_ac instantiate munco_core and read the tail current as the core's vdd current at code c less that at code 0, en high, in one run; their headers say so; the DAC's mismatch bench dac_mm is a schematic bench of munco_dac and says so | dac_headroom and ith_ac gave the same figures through the ports as through the old inner probe on the schematic (within 0.004 in ratio, 0.01 µA in Ith: `signoff sim` at ss_cold, ss_hot, tt, commit 8c982bd); the extracted figures are in the CI check below |
+| R18 the pending list saves no CI time | the supply ends are own rows of calibrate in CI: cal_cycles_, cal_amp_min_, cal_amp_max_ × ss_hot_1v98, ss_cold_1v98, ff_cold_1v62; one CI budget, 75 min on 8 cores | the rows run in CI on the extracted core (figures below); bench times in R14 |
+| R19 the hardened netlist is out of the RTL bench's reach | the next issue (the flow's command bench runs the gate-level test) | open: signoff/pending logic_flow |
+| R20 the main command fails on a fresh machine | the Makefile makes one venv under build/ (stamp file) for `make typ`, `make test` and .ci/run; `make typ` plots to build/calibrate_typ.png; `make docs-plots` alone writes docs/ | a fresh clone with an empty HOME: `make typ` exited 0 in 5 min 13 s and `git status --porcelain` was empty (commit ed831c5, before the drawn core; `make typ` now also builds the core's GDS and extracted netlist, under build/) |
+| R21 the threshold is the typical corner's | the next issue chooses Vthr for the yield's worst corner; this issue measures the spread it needs: own rows cmp_offset_ss_cold, cmp_offset_ss_hot (50 samples at rep's level there) and envdet_mm (50 samples at tt, ss_cold, ss_hot, each at its tank level, env − rep and the trip amplitude it gives with an ideal comparator) | before the body bias (schematic, `signoff sim`, commit bc1d2d6): comparator σ 2.96 mV (ss_cold, 0.27 V), 2.82 mV (ss_hot, 0.75 V), 2.77 mV (tt); detector σ(env − rep) 2.86 / 2.86 / 2.89 mV and σ(trip amplitude) 8.9 / 8.1 / 10.2 mV at tt / ss_cold / ss_hot, mean trip 150.7 / 139.7 / 167.3 mV. With the comparator's offset referred through the detector's slope, about 11.6 mV (ss_cold) and 14.2 mV (ss_hot) σ in amplitude. The rows now run at the body-biased VCO's levels (CI check below). Open for the yield: signoff/pending yield |
+| R22 size comments that don't match their devices | each size comment read against its device in analog/munco_vco, munco_vref, munco_trim, munco_dac (reading) | munco_dac's header rewritten with the DAC (unit 24/2 µm, 48 µm²; XMC 32/1 µm in 8 fingers); munco_vref's mirror, the varactors, the coupling and fixed MIMs stated at their sizes; the drawn finger counts of XMC and XMN1 written into the schematic |
+| R23 a MIM larger than the kit draws | munco_vco's coupling MIMs are four 26.5 µm units a side in schematic and layout; every MIM of the core is at most 26.5 µm | DRC (Magic and KLayout) and LVS of the drawn core pass (`signoff run signoff/core.toml`) |
+| R8 carried: DAC headroom at ss_cold and 1.5 V | the DAC's reference unit at the tail's level (design notes 19); the PMOS pair's forward body bias (design notes 21); dac_headroom at ss_cold; dac_mm (monotonic in every sample) | on the schematic (`signoff sim dac_headroom --corner ss_cold`, commit 490b02a, before the body bias): 1.013, 1.045, 1.085 at codes 8, 16, 31; dac_mm: least step 5.41 µA over 50 samples, LSB 6.08 ± 0.087 µA, greatest DNL 0.17 LSB (commit bc1d2d6). The 1.5 V stretch calibrates at every corner on the schematic (design notes 21) |
