@@ -6,18 +6,22 @@ runs on an off-chip 47 nH coil; inversion-mode nfet_01v8 varactors on Vtune carr
 and three static pins trim the carrier with a switched MIM bank. At every power-up a
 successive-approximation FSM finds the lowest tail-current code of a 5-bit DAC at which the
 tank clears an amplitude threshold, and adds two LSBs: the oscillator then runs at the lowest
-safe current the chip finds for itself. This is the first cut, at transistor level, with no
-drawn layout yet.
+safe current the chip finds for itself. The core (VCO, varactors, their bias, trim bank and
+tail DAC) is drawn in Magic and signed off on its extracted netlist; the detector, comparator
+and FSM are schematic and RTL.
 
 ```
            off-chip (bench): 47 nH, Q 20, Cp 0.319 pF; 100 fF to vss on each side
    tankp ──────────────┬─────────────────────────────────┬──────────── tankn
- ┌ munco_core ─────────┼──────────────────────────┐      │
- │ munco_vco: nfet_01v8_lvt + pfet_01v8 pairs,    │  munco_envdet: 2 followers -> hold C (env)
- │   nfet_01v8 varactors, MIM-coupled, on vtune   │   replica on tank CM -> equal hold C (rep)
- │ munco_vref: varactor gate bias from ibias      │              │ env, rep
- │ munco_trim: 3-bit cap_mim_m3_1 bank (t2..t0)   │  munco_cmp: PMOS-input double-tail latch,
- │ munco_dac: 5-bit binary NMOS tail (d4..d0, en) │   q = (env − rep) > (thp − thn)
+ ┌ munco_core (drawn) ─┼──────────────────────────┐      │
+ │ munco_vco: nfet_01v8_lvt + pfet_01v8 pairs     │  munco_envdet: 2 followers -> hold C (env)
+ │   (PMOS n-well forward-biased on vnw), 64-     │   replica on tank CM -> equal hold C (rep)
+ │   finger nfet_01v8 varactors, MIM-coupled      │              │ env, rep
+ │ munco_vref: varactor gate bias vvar and the    │  munco_cmp: PMOS-input double-tail latch,
+ │   n-well bias vnw, both from ibias             │   q = (env − rep) > (thp − thn)
+ │ munco_trim: 3-bit cap_mim_m3_1 bank (t2..t0)   │              │
+ │ munco_dac: 5-bit binary NMOS tail (d4..d0, en),│              │
+ │   reference at the tail's level                │              │
  └──────────────── ibias ────────────────────────┘              │
         d4..d0  <──  munco_cal (SystemVerilog FSM in ngspice's d_cosim)  <── q, clk 5 MHz,
                      det_rst, cmp_clk, det_en, done, fail                     rst_n, en
@@ -25,58 +29,135 @@ drawn layout yet.
 
 ## Results
 
-Figures from `signoff run signoff/munco.toml` in the CI check of commit 0b2db68 (a clean clone, `bash .ci/run`, 2026-12-22), reproduced to the last digit by the CI check of a5711ff (same circuits, fixed seeds); every one is from the **schematic** (no drawn core and no model yet).
-Limits are the specification's. Worst over corners unless a corner is named.
+Figures from `signoff sim signoff/munco.toml calibrate` and `... tune` at every row's corners,
+on the **extracted core** (Magic's C-only extraction of the drawn munco_core, fingers merged,
+layout/extract_core.tcl) with the detector, comparator and FSM as schematic and RTL, circuits of
+commit 1240220 (2026-12-23); the sign-off of that commit's clean clone is the CI check
+named in docs/review.md (R14). Limits are the specification's.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| calibration length (cycles) | ≤ 45 | 43 | 43 | 43 | 43 | met on the schematic |
-| least amplitude in the 1 µs hold (mV) | ≥ 150 | 230.9 | 221.7 | 272.1 | 237.9 | met on the schematic |
-| greatest amplitude in the hold (mV) | ≤ 600 | 235.8 | 224.5 | 279.6 | 240.7 | met on the schematic |
-| final code | | 12 | 12 | 16 | 10 | |
-| supply power after calibration (µW), tt only | ≤ 320 | 155.3 | | | | met on the schematic |
-| start-up from en to 90% (ns) | ≤ 1000 | 136.0 | 166.3 | 108.5 | 112.8 | met on the schematic |
-| 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 9.55 | 8.79 | 9.44 | 7.80 | met on the schematic |
-| comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.77 | | | | met on the schematic |
+| calibration length (cycles) | ≤ 45 | 43 | 43 | 43 | 43 | met, extracted core |
+| least amplitude in the 1 µs hold (mV) | ≥ 150 | 278.1 | 246.7 | 271.4 | 279.9 | met, extracted core |
+| greatest amplitude in the hold (mV) | ≤ 600 | 283.6 | 248.6 | 282.4 | 283.0 | met, extracted core |
+| final code | | 12 | 11 | 14 | 10 | |
+| supply power after calibration (µW), tt only | ≤ 320 | 174.9 | | | | met, extracted core |
+| start-up from en to 90% (ns) | ≤ 1000 | 111.0 | 121.7 | 114.2 | 94.1 | met, extracted core |
+| 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 10.75 | 10.68 | 9.00 | 9.90 | met, extracted core |
+| comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | see docs/review.md (CI check) | | | | schematic of the comparator |
 | model Monte Carlo yield (%) | ≥ 99 | | | | | not built (signoff/pending) |
 | model Ith error (%) | ≤ 15 | | | | | not built (signoff/pending) |
-| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 264 / 267 | 720 / 724 | 271 / 279 | 258 / 260 | missed at ss_cold (code 31) |
-| stretch: amplitude spread across corners | ≤ 2 | 279.6 / 221.7 = 1.26 (signoff's amplitude_spread) | | | | met on the schematic |
+| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 244.7 / 249.0 | 243.7 / 246.0 | 273.1 / 283.9 | 270.8 / 274.2 | met, extracted core (43 cycles, codes 11, 11, 14, 10) |
+| stretch: amplitude spread across corners | ≤ 2 | 283.6 / 246.7 = 1.15 | | | | met |
 
-The project's own rows (review findings) and their figures are in docs/review.md; the datasheet
-is docs/datasheet.md. Every open item, with its reason and best figure, is in signoff/pending.
+At the other supply end (own rows, review R18): ss_hot on 1.98 V code 14, 268.1–279.9 mV;
+ss_cold on 1.98 V code 11, 240.3–242.4 mV; ff_cold on 1.62 V code 10, 272.5–275.7 mV, each in 43
+cycles. Carrier reach at the supply ends (review R13): 1.31 MHz at ss_hot on 1.98 V, 10.08 MHz at
+ff_cold on 1.62 V. The issue's goal of 3 MHz there is not met (signoff/pending
+tune_goal_3mhz). The project's own rows and their figures are in docs/review.md, the datasheet
+is docs/datasheet.md, and every open item, with its reason and best figure, is in
+signoff/pending.
+
+## The drawn core
+
+![munco_core as drawn](docs/munco_core_layout.png)
+
+docs/munco_core_layout.png: scripts/plot_layout.py on build/core/munco_core.gds, written by
+layout/munco_core.tcl at commit 1240220 (`make docs-plots`). 148.3 × 149.8 µm, 22212 µm²
+against the plan's 150 × 150 µm (`signoff run signoff/core.toml`: DRC in Magic and KLayout, LVS
+and extraction pass). Top: the trim MIMs split between the two sides, their switches on the
+axis; middle: the varactors' coupling MIMs 2 × 2 a side, the crossed fixed MIMs on the axis;
+then the PMOS and NMOS pairs interdigitated with dummies on the axis, the 64-finger varactors
+beside them; bottom: the tail DAC's 31 units and reference in a common-centroid array with a
+dummy ring, its switches and the bias references to the right. The tank runs on two metal4
+trunks, mirrored about the axis. The wiring adds about 0.23 pF differential to the tank, 8% of
+its 2.86 pF; the fixed MIMs were cut from 19.4 to 17.6 µm to absorb it.
+
+## History
+
+The first cut (issue 2) calibrated at all four corners on the schematic. Its review and this
+issue's runs found, in order (each in docs/design-notes.md with its figures):
+
+1. The tail DAC gave 0.90 of 8 × 6 µA at ss_cold: its reference diode sat at 0.65 V while the
+   units sat at the tail's 0.12 V. The reference unit now works at the tail's level (a wide
+   lvt device holds its drain at 0.1 V): 1.01–1.08 of code × 6 µA (note 19).
+2. At 1.5 V the stretch calibration ended at code 31 with 817 mV: Vgs_n + Vsg_p left the tail
+   10–31 mV at ss_cold, so no DAC could help (note 20). The PMOS pair's n-well is now
+   forward-biased 0.31–0.40 V from vdd − 2 µA × 150 kΩ: the stretch calibrates at every corner
+   (note 21).
+3. The body bias let the tank swing harder at the tune bench's code 20 and opened gaps between
+   trim codes at ss_hot on 1.98 V: the varactors went from 48 to 64 fingers behind larger
+   coupling MIMs (note 22).
+4. The coupling MIMs exceeded what the kit draws: four 26.5 µm units a side (review R23).
+5. Drawn, the carrier fell 11–22 MHz (wiring and plate fringes): the fixed MIMs shrank to
+   17.6 µm (note 25). The extracted netlist, finger by finger, ran nine times slower than the
+   schematic; the benches take Magic's extraction with parallel fingers merged (note 26).
+6. One threshold file (R15), the benches reading the drawn core through its ports (R17), the
+   supply ends as rows (R18), the README's commands on a fresh machine (R20), and mismatch
+   benches of the comparator, detector and DAC for the yield (R21).
 
 ![calibration at tt](docs/calibrate_typ.png)
 
-docs/calibrate_typ.png: scripts/plot_calibrate.py on the calibrate run at tt of that CI check: the
-tank's differential voltage through the five trials (codes 16, 8, 12, 10, 9), the final code,
-the hold, en low and the restart.
+docs/calibrate_typ.png: scripts/plot_calibrate.py on a calibrate run at tt (`make docs-plots`,
+which names the run in its caption source, build/typ.point): the tank's differential voltage
+through the five trials, the final code, the hold, en low and the restart.
 
 ## Set-up
 
     make typ      # the whole transmitter calibrating in ngspice at typical (VDD=, TEMP= override)
-    make test     # what CI runs: the cosim library, then the whole sign-off
+    make test     # what CI runs: GDS, extraction, the core's sign-off, then the whole sign-off
 
-`make typ VDD=1.62 TEMP=-40` overrides the supply and temperature; a value that is not a
-number, or a missing PDK_ROOT, stops before any simulation. `make typ` also draws
-docs/calibrate_typ.png from that run. `make corners` runs calibrate and tune at every corner and
-the 50-sample offset bench; `make logic-test` runs the FSM's Icarus bench.
+Both make (or reuse) everything they need under build/: a Python venv with numpy, scipy and
+matplotlib, the FSM's d_cosim library, the core's GDS and its extracted netlist. `make typ
+VDD=1.62 TEMP=-40` overrides the supply and temperature; a value that is not a number, or a
+missing PDK_ROOT, stops before any simulation. `make typ` draws its waveform in
+build/calibrate_typ.png; nothing under docs/ changes (`make docs-plots` refreshes the two
+committed plots). `make core` builds the GDS, runs the core's sign-off (DRC, LVS, extraction,
+area) and reruns calibrate and tune on the extracted core at tt; `make corners` runs calibrate
+and tune at every row's corner and the mismatch benches with 50 samples; `make logic-test` runs
+the FSM's Icarus bench.
 
 The project needs these tools of its machine: the sign-off command `signoff` (the project's
-sign-off, which runs every bench and judges every row), ngspice 45 with XSPICE's d_cosim,
-Verilator (through ngspice's vlnggen) and Icarus Verilog, the sky130A kit under $PDK_ROOT,
-and Python 3 with numpy, scipy and matplotlib (.ci/run installs them in a venv). `signoff run`
-ends in one line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every miss is
-listed, with its reason, in signoff/pending, which CI prints.
+sign-off, which runs every bench and judges every row), Magic with the sky130A kit's magicrc
+(layout and extraction), KLayout's Python module ($PYTHON_EXE, for the layout picture), ngspice
+45 with XSPICE's d_cosim, Verilator (through ngspice's vlnggen) and Icarus Verilog, the sky130A
+kit under $PDK_ROOT, and Python 3 (the Makefile's venv installs numpy, scipy and matplotlib).
+`make test` runs two sign-offs, signoff/core.toml (the drawn core alone) and
+signoff/munco.toml (everything); each ends in one line, and only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that every miss is listed, with its reason, in signoff/pending, which CI
+prints.
+
+## Pins of the core (munco_core, drawn)
+
+| pin | what |
+|---|---|
+| tankp, tankn | tank nodes: the off-chip coil across them |
+| vtune | FSK data, 0.3–1.5 V: carrier rises with vtune |
+| ibias | 6 µA into the chip from vdd: the DAC's LSB and both bias references |
+| d4..d0 | tail code from the FSM |
+| t2, t1, t0 | static coarse trim: carrier falls as the code rises |
+| en | gates the DAC's branches |
+| vdd, vss | 1.62–1.98 V (1.5 V as a stretch) |
+
+## Key parameters
+
+| part | size | why |
+|---|---|---|
+| NMOS pair | nfet_01v8_lvt 36/0.15 µm, 12 fingers | weak inversion, low Vgs for the tail's headroom |
+| PMOS pair | pfet_01v8 120/0.15 µm, 20 fingers, n-well at vdd − 0.31…0.40 V | gm_p near gm_n; the forward body bias lowers Vsg by about 0.1 V |
+| varactors | nfet_01v8 320/0.5 µm (64 × 5 µm) a side, behind 4 × 26.5 µm MIM units | tuning span about 5% of f inside 0.3–1.5 V; coupling at 5 × Cmax |
+| trim bank | 11.5 µm MIM units, 1/2/4 a side; fixed 2 × 17.6 µm crossed | 2% of f a code; the fixed part absorbs the drawn wiring |
+| tail DAC | 31 units of nfet_01v8 24/2 µm, reference at the tail's level | 6 µA LSB within 1–8% down to a 0.13 V tail |
 
 ## Files
 
 | folder | what |
 |---|---|
-| analog/ | one SPICE subcircuit a file: munco_vco, munco_vref, munco_trim, munco_dac, munco_core, munco_envdet, munco_cmp, munco_tx (top, with the FSM in d_cosim) |
+| analog/ | one SPICE subcircuit a file: munco_vco, munco_vref, munco_trim, munco_dac, munco_core (drawn), munco_envdet, munco_cmp, munco_tx (top, with the FSM in d_cosim) |
+| layout/ | munco_core.tcl (the drawn core, Magic), extract_core.tcl (its netlist for the benches, fingers merged) |
 | rtl/ | munco_cal.sv (the calibration FSM) and its d_cosim wrapper |
-| benches/ | plain ngspice decks: calibrate, tune, offset (locked rows); vtune_sweep, ith_ac, dac_headroom, envdet_curve, cmp_cm, detcmp, fsm_cosim (design review); coil.spice (the bench coil) |
+| benches/ | plain ngspice decks: calibrate, tune, offset (locked rows); vtune_sweep, ith_ac, dac_headroom, envdet_curve, cmp_cm, detcmp, fsm_cosim, envdet_mm, dac_mm (design review); vthr.spice (the one threshold); coil.spice (the bench coil) |
 | tests/ | the FSM's Icarus bench (tests/logic) and planted faults (tests/faults) |
-| signoff/ | munco.toml (cells, benches, own rows, faults), munco.limits.toml (the locked limits, an equal copy), pending (every open item) |
-| scripts/ | plot_calibrate.py (the calibrate waveform for the docs) |
-| docs/ | datasheet.md, review.md (design-review findings and their tests), design-notes.md (each design failure, cause and fix) |
+| signoff/ | munco.toml (cells, benches, own rows, faults), core.toml (the drawn core's DRC, LVS, extraction, area), munco.limits.toml (the locked limits, an equal copy), pending (every open item) |
+| scripts/ | plot_calibrate.py (the calibrate waveform), plot_layout.py (the layout picture) |
+| docs/ | datasheet.md, review.md (design-review findings and their tests), design-notes.md (each design failure, cause and fix), the two plots |
