@@ -18,7 +18,7 @@ which is not built yet (signoff/pending).
 | clk | digital in | 5 MHz calibration clock |
 | rst_n | digital in | low resets the FSM; calibration starts 2 edges after its rise |
 | en | digital in | transmitter enable: gates the tail DAC; the FSM calibrates only while en is high |
-| t2 t1 t0 | digital in | static coarse trim, about 2% of the carrier a step (1.7–2.5% over codes and corners, tune, extracted), carrier falls as the code rises |
+| t2 t1 t0 | digital in | static coarse trim, about 2% of the carrier a step (1.65–2.50% at Vtune 0.3 V over codes and corners, tune, extracted), carrier falls as the code rises |
 | thp, thn | analog in | amplitude threshold as a differential level: thn = v(rep), thp = v(rep) + Vthr |
 | rep | analog out | the detector's replica level, for that threshold |
 | done, fail | digital out | calibration finished; fail: nothing cleared, code 31 |
