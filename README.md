@@ -98,9 +98,10 @@ issue's runs found, in order (each in docs/design-notes.md with its figures):
 
 ![calibration at tt](docs/calibrate_typ.png)
 
-docs/calibrate_typ.png: scripts/plot_calibrate.py on a calibrate run at tt (`make docs-plots`,
-which names the run in its caption source, build/typ.point): the tank's differential voltage
-through the five trials, the final code, the hold, en low and the restart.
+docs/calibrate_typ.png: scripts/plot_calibrate.py on the calibrate run of `make docs-plots` at
+tt, 1.8 V, 27 C, on the extracted core (circuits of commit 1240220): the tank's differential
+voltage through the five trials (codes 16, 8, 12, 10, 9; the VCO keeps running between them),
+the final code 12, the hold at 278–284 mV, en low and the restart.
 
 ## Set-up
 
