@@ -29,11 +29,11 @@ and FSM are schematic and RTL.
 
 ## Results
 
-Figures from `signoff sim signoff/munco.toml calibrate` and `... tune` at every row's corners,
-on the **extracted core** (Magic's C-only extraction of the drawn munco_core, fingers merged,
-layout/extract_core.tcl) with the detector, comparator and FSM as schematic and RTL, circuits of
-commit 1240220 (2026-12-23); the sign-off of that commit's clean clone is the CI check
-named in docs/review.md (R14). Limits are the specification's.
+Figures from `signoff run signoff/munco.toml` in the CI check of commit 1240220 (a clean clone,
+`bash .ci/run` with an empty HOME, 2026-12-23: SIGNOFF PASS for the core, SIGNOFF OPEN for
+munco with the model's two rows open), on the **extracted core** (Magic's C-only extraction of
+the drawn munco_core, fingers merged, layout/extract_core.tcl) with the detector, comparator
+and FSM as schematic and RTL. Limits are the specification's.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ named in docs/review.md (R14). Limits are the specification's.
 | supply power after calibration (µW), tt only | ≤ 320 | 174.9 | | | | met, extracted core |
 | start-up from en to 90% (ns) | ≤ 1000 | 111.0 | 121.7 | 114.2 | 94.1 | met, extracted core |
 | 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 10.75 | 10.68 | 9.00 | 9.90 | met, extracted core |
-| comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | see docs/review.md (CI check) | | | | schematic of the comparator |
+| comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.79 | 2.97 (own row) | 2.85 (own row) | | met (the comparator's schematic) |
 | model Monte Carlo yield (%) | ≥ 99 | | | | | not built (signoff/pending) |
 | model Ith error (%) | ≤ 15 | | | | | not built (signoff/pending) |
 | stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 244.7 / 249.0 | 243.7 / 246.0 | 273.1 / 283.9 | 270.8 / 274.2 | met, extracted core (43 cycles, codes 11, 11, 14, 10) |

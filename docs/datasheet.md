@@ -37,8 +37,8 @@ which is not built yet (signoff/pending).
 
 ## Performance
 
-Calibrate and tune at every row's corner (`signoff sim signoff/munco.toml calibrate`, `... tune`)
-on the circuits of commit 1240220, extracted core.
+From `signoff run signoff/munco.toml` in the CI check of commit 1240220 (2026-12-23), extracted
+core; the same figures came from `signoff sim` of calibrate and tune at every row's corner.
 
 | figure | condition | tt 1.8 V 27 C | ss_cold 1.62 V −40 C | ss_hot 1.62 V 125 C | ff_cold 1.98 V −40 C | limit |
 |---|---|---|---|---|---|---|
@@ -48,6 +48,7 @@ on the circuits of commit 1240220, extracted core.
 | supply power after calibration | vdd source, 6 µA bias included | 175 µW | 139 µW | 180 µW | 169 µW | ≤ 320 µW at tt |
 | start-up | en to 90% of final amplitude | 111 ns | 122 ns | 114 ns | 94 ns | ≤ 1 µs |
 | detector level rep | at the last decision | 0.83 V | 0.39 V | 0.86 V | 0.88 V | |
+| comparator offset σ | 50 mismatch samples, 1.62 V, at rep's level (schematic) | 2.79 mV | 2.97 mV | 2.85 mV | | ≤ 8 mV |
 | carrier reach | best trim code's margin around 433.92 MHz, Vtune 0.3–1.5 V, worse coil end | 10.8 MHz | 10.7 MHz | 9.0 MHz | 9.9 MHz | ≥ 0 |
 | other supply end | ss_cold and ss_hot on 1.98 V, ff_cold on 1.62 V: code, amplitude | | 11, 240–242 mV | 14, 268–280 mV | 10, 273–276 mV | 150–600 mV |
 | carrier reach at the other supply end | | | | 1.31 MHz | 10.1 MHz | ≥ 0 |
