@@ -163,8 +163,16 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     (segments sized so that Magic extracts 100.7, 190.0 and 163.0 µm); a rerun drew over the
     last run's cells (the script clears build/core/mag first). The redrawing for the
     body-biased pair and the 64-finger varactors fitted the core into 148.3 × 149.8 µm (the DAC
-    rows abut on shared rings, XMC as 8 fingers of 4 µm). `signoff run signoff/core.toml`:
-    DRC (Magic and KLayout), LVS and extraction pass, 22212 µm².
+    rows abut on shared rings, XMC as 8 fingers of 4 µm; its first try was 148.3 × 157.1 µm).
+    On the way: the vnw line first sat on the PMOS pair's top gate line (moved above it); the
+    vvar and vnw metal3 collectors ended 0.3 µm under the coupling MIMs' bottom plates
+    (capm.2b_a, m3.3cd: vvar now runs under the varactors, vnw on metal4); the coupling units at
+    29.0 µm pitch broke capm.11 (29.6 µm, and the edge lines beside them became metal1); a
+    bias resistor's vvar end was open (its line now reaches the collector); the resistors
+    extracted 97.4 and 162.0 µm (segments lengthened to 100.2 and 163.0 µm); the abutting DAC
+    rings' metal1 ended a few hundredths of a µm apart (met1.2: one strip joins them).
+    `signoff run signoff/core.toml`: DRC (Magic and KLayout), LVS and extraction pass,
+    22212 µm².
 24. **signoff/core.toml's spec check failed with only the area row** ("no binding row is
     measured by a bench"). Fix: the varactor C–V middle (vtune_sweep, 0.7–1.1 V, review R1) as a
     bench row on the drawn core alone.
@@ -200,3 +208,9 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     added). Cause: `signoff sim --corner tt` with no `--at` runs every row's `at` at tt, and the
     plot took whichever run finished last. Fix: `make typ` names its supply and temperature
     (tt's own 1.8 V and 27 C unless VDD or TEMP are given).
+28. **dac_headroom through the core's ports read 0.1–0.4 µA under the inner probe** (codes 8,
+    16, 31 at ss_cold, schematic, commit 8c982bd). Cause: the 600 ns window is not fully
+    settled: charge still flows through vvar into the varactor gates while the tank's common
+    mode settles (95 kΩ against the coupling MIM), and at code 0 the off pairs still charge
+    the tank. A 1200 ns variant left 0.07–0.13 µA. Kept: it moves the ratio by under 0.004;
+    the deck's header says what the difference holds.
