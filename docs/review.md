@@ -44,7 +44,7 @@ so and the item stands on signoff/pending.
 | R17 the tail current has no probe on the drawn core | dac_headroom and ith_ac instantiate munco_core and read the tail current as the core's vdd current at code c less that at code 0, en high, in one run; their headers say so; the DAC's mismatch bench dac_mm is a schematic bench of munco_dac and says so | dac_headroom and ith_ac gave the same figures through the ports as through the old inner probe on the schematic (within 0.004 in ratio, 0.01 µA in Ith: `signoff sim` at ss_cold, ss_hot, tt, commit 8c982bd); on the extracted core 1.045, 1.064, 1.094 at codes 8, 16, 31 (dac_headroom, ss_cold, CI check of commit 1240220; the run's cells.spice is the extracted munco_core) |
 | R18 the pending list saves no CI time | the supply ends are own rows of calibrate in CI: cal_cycles_, cal_amp_min_, cal_amp_max_ × ss_hot_1v98, ss_cold_1v98, ff_cold_1v62; one CI budget, 75 min on 8 cores | on the extracted core, 43 cycles each: ss_hot on 1.98 V 268.1–279.9 mV, ss_cold on 1.98 V 240.3–242.4 mV, ff_cold on 1.62 V 272.5–275.7 mV; all nine rows met (CI check of commit 1240220); bench times in R14 |
 | R19 the hardened netlist is out of the RTL bench's reach | the next issue (the flow's command bench runs the gate-level test) | open: signoff/pending logic_flow |
-| R20 the main command fails on a fresh machine | the Makefile makes one venv under build/ (stamp file) for `make typ`, `make test` and .ci/run; `make typ` plots to build/calibrate_typ.png; `make docs-plots` alone writes docs/ | a fresh clone with an empty HOME: `make typ` exited 0 in 5 min 13 s and `git status --porcelain` was empty (commit ed831c5, before the drawn core; `make typ` now also builds the core's GDS and extracted netlist, under build/) |
+| R20 the main command fails on a fresh machine | the Makefile makes one venv under build/ (stamp file) for `make typ`, `make test` and .ci/run; `make typ` plots to build/calibrate_typ.png; `make docs-plots` alone writes docs/ | a fresh clone with an empty HOME: `make typ` exited 0 in 5 min 13 s and `git status --porcelain` was empty (commit ed831c5, before the drawn core); again on a fresh clone of commit defdeb6 with an empty HOME, where `make typ` also builds the core's GDS and extracted netlist under build/: exit 0, `git status --porcelain` empty, code 12, 278–284 mV |
 | R21 the threshold is the typical corner's | the next issue chooses Vthr for the yield's worst corner; this issue measures the spread it needs: own rows cmp_offset_ss_cold, cmp_offset_ss_hot (50 samples at rep's level there) and envdet_mm (50 samples at tt, ss_cold, ss_hot, each at its tank level, env − rep and the trip amplitude it gives with an ideal comparator) | before the body bias (schematic, `signoff sim`, commit bc1d2d6): comparator σ 2.96 mV (ss_cold, 0.27 V), 2.82 mV (ss_hot, 0.75 V), 2.77 mV (tt); detector σ(env − rep) 2.86 / 2.86 / 2.89 mV and σ(trip amplitude) 8.9 / 8.1 / 10.2 mV at tt / ss_cold / ss_hot, mean trip 150.7 / 139.7 / 167.3 mV. With the comparator's offset referred through the detector's slope, about 11.6 mV (ss_cold) and 14.2 mV (ss_hot) σ in amplitude. At the body-biased VCO's levels (CI check of commit 1240220): comparator σ 2.97 mV (ss_cold, 0.37 V), 2.85 mV (ss_hot, 0.86 V), 2.79 mV (tt, 0.65 V, the locked row); detector σ(env − rep) 2.86 / 2.86 / 2.89 mV and σ(trip amplitude) 8.84 / 8.08 / 10.16 mV at tt / ss_cold / ss_hot. These sigma rows with no limit are written as stretch rows with no bound, the one form `signoff validate` accepts for a recorded figure; they gate nothing. Open for the yield: signoff/pending yield |
 | R22 size comments that don't match their devices | each size comment read against its device in analog/munco_vco, munco_vref, munco_trim, munco_dac (reading) | munco_dac's header rewritten with the DAC (unit 24/2 µm, 48 µm²; XMC 32/1 µm in 8 fingers); munco_vref's mirror, the varactors, the coupling and fixed MIMs stated at their sizes; the drawn finger counts of XMC and XMN1 written into the schematic |
 | R23 a MIM larger than the kit draws | munco_vco's coupling MIMs are four 26.5 µm units a side in schematic and layout; every MIM of the core is at most 26.5 µm | DRC (Magic and KLayout) and LVS of the drawn core pass (`signoff run signoff/core.toml`) |
