@@ -30,7 +30,8 @@ XMP2 tankn tankp vdd vnw sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=1
 * series resistance small. 64 fingers, not 48: with the PMOS pair's forward body bias the tank
 * swings harder at the tune bench's code 20, each code's range shrank, and at ss_hot on 1.98 V
 * neighbouring codes left gaps of 1.3 MHz (reach 0.02 MHz, long coil); 64 fingers gave 2.5 MHz
-* there (tune, ss_hot, 1.98 V, design notes).
+* there on the schematic, and 1.31 MHz on the extracted core with the short coil (tune, ss_hot,
+* 1.98 V, design notes 22 and 25).
 * coupling MIM: four parallel units of 26.5 um x 26.5 um a side (2809 um^2, about 5.6 pF), 5 x
 * the varactor's Cmax (architecture: >= 5x); units, since the kit draws MIMs of at most 30 um (R23)
 XCVP1 tankp gp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
