@@ -146,9 +146,9 @@ prints.
 |---|---|---|
 | NMOS pair | nfet_01v8_lvt 36/0.15 µm, 12 fingers | weak inversion, low Vgs for the tail's headroom |
 | PMOS pair | pfet_01v8 120/0.15 µm, 20 fingers, n-well at vdd − 0.31…0.40 V | gm_p near gm_n; the forward body bias lowers Vsg by about 0.1 V |
-| varactors | nfet_01v8 320/0.5 µm (64 × 5 µm) a side, behind 4 × 26.5 µm MIM units | tuning span about 5% of f inside 0.3–1.5 V; coupling at 5 × Cmax |
-| trim bank | 11.5 µm MIM units, 1/2/4 a side; fixed 2 × 17.6 µm crossed | 2% of f a code; the fixed part absorbs the drawn wiring |
-| tail DAC | 31 units of nfet_01v8 24/2 µm, reference at the tail's level | 6 µA LSB within 1–8% down to a 0.13 V tail |
+| varactors | nfet_01v8 320/0.5 µm (64 × 5 µm) a side, behind 4 × 26.5 µm MIM units | tuning span 6.3–7.2% of f inside 0.3–1.5 V at trim 3, small-signal (vtune_sweep, CI check of 1240220); coupling at 5 × Cmax |
+| trim bank | 11.5 µm MIM units, 1/2/4 a side; fixed 2 × 17.6 µm crossed | 1.65–2.50% of f a code (tune, CI check of 1240220); the fixed part absorbs the drawn wiring |
+| tail DAC | 31 units of nfet_01v8 24/2 µm, reference at the tail's level | delivers 1.045–1.094 of code × 6 µA at codes 8, 16, 31 under the oscillating VCO at ss_cold (dac_headroom, CI check of 1240220) |
 
 ## Files
 
