@@ -31,7 +31,8 @@ and FSM are schematic and RTL.
 
 Figures from `signoff run signoff/munco.toml` in the CI check of commit 1240220 (a clean clone,
 `bash .ci/run` with an empty HOME, 2026-12-23: SIGNOFF PASS for the core, SIGNOFF OPEN for
-munco with the model's two rows open), on the **extracted core** (Magic's C-only extraction of
+munco with the model's two rows open; the CI check of commit 6b55582, which changes only
+comments and docs, reproduced every figure to the last digit), on the **extracted core** (Magic's C-only extraction of
 the drawn munco_core, fingers merged, layout/extract_core.tcl) with the detector, comparator
 and FSM as schematic and RTL. Limits are the specification's.
 

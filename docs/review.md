@@ -27,7 +27,7 @@ so and the item stands on signoff/pending.
 | R11 yield rests on unchecked model parts | the model (issue 3) is not built | open: signoff/pending rows yield and ith_error, and the project's model rows |
 | R12 benches that measure the wrong thing | power from the vdd source alone with the 6 µA bias on vdd; dac_bridge out_high = {vdd}; en gates the DAC's branches; no startup figure unless the tank is below 1 mV at the end of the enable-low window | power 174.9 µW at tt on the extracted core (vdd's source, bias included); tank at the end of the enable-low window 0.47 µV (tt) to 8.2 µV (ff_cold), so start-up is measured from a dead tank: 94–122 ns (CI check of commit 1240220) |
 | R13 supply ends missing from the carrier row | own rows tune_reach_ss_hot_1v98 and tune_reach_ff_cold_1v62 (tune at ss_hot with vdd = 1.98 V and at ff_cold with 1.62 V) | on the extracted core: tune_reach_ss_hot_1v98 1.31 MHz (short coil; 3.87 MHz long), neighbouring codes meeting within 0.01 MHz; tune_reach_ff_cold_1v62 10.08 MHz (CI check of commit 1240220). The issue's 3 MHz goal is missed at ss_hot on 1.98 V (signoff/pending tune_goal_3mhz; design notes 22, 25) |
-| R14 CI time | calibrate at 31.7 ps steps, one ngspice process a run; the yield (later) in one process; run times below | CI check of commit 1240220 (.ci/run on a clean clone, empty HOME, 8 cores, 2026-12-23): 28 min in all; the core's sign-off 26 s; munco's spec check 1039 s and faults 310 s. Wall time a run, eight at once: calibrate 302–395 s on the extracted core, tune 94–104 s, offset 10–20 s a sample (150 samples), envdet_mm 4–6 s a sample (150), dac_mm under 1 s a sample (50), detcmp 168 s, cmp_cm 56–89 s, envdet_curve 23–24 s, dac_headroom 21 s, vtune_sweep 2–4 s (file times of each run's deck and log). Before the merged extraction, one tune run on the finger-by-finger extraction took about 13 min (design notes 26) |
+| R14 CI time | calibrate at 31.7 ps steps, one ngspice process a run; the yield (later) in one process; run times below | CI check of commit 1240220 (.ci/run on a clean clone, empty HOME, 8 cores, 2026-12-23): 28 min in all; the core's sign-off 26 s; munco's spec check 1039 s and faults 310 s. Wall time a run, eight at once: calibrate 302–395 s on the extracted core, tune 94–104 s, offset 10–20 s a sample (150 samples), envdet_mm 4–6 s a sample (150), dac_mm under 1 s a sample (50), detcmp 168 s, cmp_cm 56–89 s, envdet_curve 23–24 s, dac_headroom 21 s, vtune_sweep 2–4 s (file times of each run's deck and log). Before the merged extraction, one tune run on the finger-by-finger extraction took about 13 min (design notes 26); the CI check of commit 6b55582 (comments and docs changed since) reproduced every figure to the last digit in 27 min: spec 885 s, faults 298 s |
 
 ## Second review (issue 4)
 
