@@ -1,0 +1,121 @@
+"""The calibration on the envelope model: munco_tx_model (model/munco_tx_model.spice) with the
+calibrate deck's timeline, for one parameter set or many samples in one ngspice process.
+
+Timeline (benches/calibrate.sp): clock 5 MHz, rising edges at k * 200 ns; rst_n rises at
+0.5003 us (a falling clock edge); en high throughout; trim 3, Vtune 0.9 V. The run ends 1.2 us
+after the latest done (43 edges: 9.0 us). For each sample: fail (v(fail) ever above vdd/2),
+the final code at done + 1 us, the least and greatest amplitude over the 1 us after done, and
+the cycles from rst_n's rise to done's rise, as calibrate counts them. A sample whose done
+never rises prints done = 0, and counts as a failed sample.
+Samples: one deck, one process; each sample sets its parameters with alterparam, then reset
+and tran (the FSM restarts from rst_n low at t = 0 in every run).
+"""
+import os
+
+import spice
+
+PARAMS = ["ibit0", "ibit1", "ibit2", "ibit3", "ibit4", "kdibl", "gmk", "gma", "eta", "nlim", "kv", "taus", "ms",
+          "gp0", "gpt0", "gpt1", "gpt2", "ct0", "ctb0", "ctb1", "ctb2", "cvm", "cvd", "vmid",
+          "vw", "lcoil", "afl", "det_tau", "det_v0", "vos", "vthr"]
+SAMPLED = ["ibit0", "ibit1", "ibit2", "ibit3", "ibit4", "vos", "dos"]
+TSTOP = 10.2e-6
+
+
+def flat(p):
+    """The fit's parameter dict as the deck's m_* values."""
+    q = dict(p)
+    for k in range(5):
+        q["ibit%d" % k] = p["ibit"][k]
+    for k in range(3):
+        q["gpt%d" % k] = p["gpt"][k]
+        q["ctb%d" % k] = p["ctb"][k]
+    q.setdefault("dos", 0.0)
+    return q
+
+
+def params_text(p):
+    q = flat(p)
+    lines = [".param m_%s = %.8g" % (k, q[k]) for k in PARAMS + ["dos"]]
+    pts = ", ".join("%.6g, %.6g" % (a, f) for a, f in zip(p["det_a"], p["det_f"]))
+    lines.append(".func m_fdet(a) = pwl(a, %s)" % pts)
+    return "\n".join(lines) + "\n"
+
+
+def deck(p, vdd, samples):
+    """samples: list of dicts of SAMPLED values (absolute, not deltas)."""
+    q = flat(p)
+    body = []
+    for k, s in enumerate(samples):
+        for name in SAMPLED:
+            body.append("alterparam m_%s = %.8g\n" % (name, s.get(name, q[name])))
+        body.append("""reset
+tran 2n %gu 0 2n
+meas tran vfm max v(fail)
+meas tran vdm max v(done)
+let ok = 1
+if vdm < vh
+  let ok = 0
+  echo "s%d_done = 0"
+end
+if ok = 1
+  meas tran t_done when v(done)=$&vh rise=1
+  let t1 = t_done + 1u
+  meas tran amin min v(amp) from=$&t_done to=$&t1
+  meas tran amax max v(amp) from=$&t_done to=$&t1
+  meas tran cf find v(code) at=$&t1
+  let cyc = floor((t_done - t_clk0)/200n) - floor((t_rst - t_clk0)/200n)
+  let fl = vfm/vh/2
+  echo "s%d_done = 1"
+  echo "s%d_fail = $&fl"
+  echo "s%d_code = $&cf"
+  echo "s%d_amin = $&amin"
+  echo "s%d_amax = $&amax"
+  echo "s%d_cycles = $&cyc"
+end
+destroy all
+""" % (TSTOP * 1e6, k, k, k, k, k, k, k))
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)),
+                           "munco_tx_model.spice")) as f:
+        sub = f.read().replace("$ROOT", spice.ROOT)
+    return """munco model calibration: munco_tx_model, %d sample(s)
+* ---- Include ----
+.param vdd = %g
+%s
+%s
+* ---- Sources ----
+vdd vdd 0 {vdd}
+vclk clk 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
+vrst rst_n 0 PWL(0 0 500.3n 0 501.3n {vdd})
+ven en 0 {vdd}
+vtune vtune 0 0.9
+vt2 t2 0 0
+vt1 t1 0 {vdd}
+vt0 t0 0 {vdd}
+* ---- DUT ----
+xtx vdd clk rst_n en t2 t1 t0 vtune amp x done fail code munco_tx_model
+* ---- Measure ----
+.control
+let vh = %g
+let t_rst = 500.8n
+let t_clk0 = 0.5n
+%s
+.endc
+.end
+""" % (len(samples), vdd, params_text(p), sub, vdd / 2, "".join(body))
+
+
+def run(folder, name, p, vdd, samples):
+    """Returns one dict a sample: done, fail, code, amin, amax, cycles."""
+    figs, sec = spice.run(folder, name, deck(p, vdd, samples),
+                          expect=["s%d_done" % k for k in range(len(samples))], osdi=True)
+    out = []
+    for k in range(len(samples)):
+        r = {"done": figs["s%d_done" % k]}
+        if r["done"] > 0.5:
+            for f in ["fail", "code", "amin", "amax", "cycles"]:
+                key = "s%d_%s" % (k, f)
+                if key not in figs:
+                    raise spice.RunError("%s: no figure %s" % (name, key))
+                r[f] = figs[key]
+        out.append(r)
+    return out, sec
