@@ -43,6 +43,21 @@ logic-test:
 	    rc=$$?; cat $(LOGIC_DIR)/tb_munco_cal.log; \
 	    test $$rc -eq 0 && grep -qx 'failures = 0' $(LOGIC_DIR)/tb_munco_cal.log
 
+# munco_cal through the OpenROAD flow (ORFS under $FLOW_HOME: flow/config.mk,
+# flow/constraint.sdc) on sky130hd at 5 MHz with the slow and fast corners, KLayout's DRC of its
+# GDS, then the Icarus bench above on the flow's final netlist (review R19). flow/run_flow.sh
+# works in $SIGNOFF_DIR/flow under signoff (bench logic_flow), build/flow otherwise, on two
+# threads; prints flow_failures, setup and hold slack, violations and gate_failures.
+.PHONY: logic-flow
+logic-flow:
+	@flow/run_flow.sh
+
+# The FSM's RTL bench, then the flow and the gate-level bench: everything in build/logic and
+# build/flow
+.PHONY: logic
+logic: logic-test
+	@$(MAKE) -s logic-flow
+
 # ---------------------------------------------------------------------------------------------
 # Analog: the transistor-level benches through the project's sign-off command `signoff`
 # ---------------------------------------------------------------------------------------------

@@ -119,11 +119,26 @@ area) and reruns calibrate and tune on the extracted core at tt; `make corners` 
 and tune at every row's corner and the mismatch benches with 50 samples; `make logic-test` runs
 the FSM's Icarus bench.
 
+`make logic` runs that bench on the RTL, then `make logic-flow` (signoff's bench logic_flow,
+review R19): munco_cal through the OpenROAD flow ($FLOW_HOME, flow/config.mk and
+flow/constraint.sdc) on sky130hd at 5 MHz with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
+−40 C) Liberty in one session, KLayout's DRC of the GDS (the flow's sky130hd deck, front-end
+rules on), and the same bench on the flow's final netlist. It works in build/logic and
+build/flow on two threads, in about 3 minutes, and prints flow_failures (routed DRC errors,
+antenna nets and DRC errors of the GDS; a failed step prints no figure and exits non-zero), the
+worst setup and hold slack over both corners, their violation counts, gate_failures, the cell
+count and area. On this branch's last run (`signoff sim signoff/munco.toml logic_flow --corner
+tt`): no DRC or antenna error, setup slack 156.5 ns, hold slack 0.237 ns, no violation, 57 of 57
+cases passed on gates; 204 cells (27 registers, 46 taps), 1591.5 µm² of cells in a 3750 µm² die.
+The flow's own `make lvs` fails as installed and is not run: the gate-level bench checks the
+netlist's function instead.
+
 The project needs these tools of its machine: the sign-off command `signoff` (the project's
 sign-off, which runs every bench and judges every row), Magic with the sky130A kit's magicrc
 (layout and extraction), KLayout's Python module ($PYTHON_EXE, for the layout picture), ngspice
-45 with XSPICE's d_cosim, Verilator (through ngspice's vlnggen) and Icarus Verilog, the sky130A
-kit under $PDK_ROOT, and Python 3 (the Makefile's venv installs numpy, scipy and matplotlib).
+45 with XSPICE's d_cosim, Verilator (through ngspice's vlnggen) and Icarus Verilog, the
+OpenROAD flow under $FLOW_HOME (OpenROAD, Yosys, KLayout), the sky130A kit under $PDK_ROOT, and
+Python 3 (the Makefile's venv installs numpy, scipy and matplotlib).
 `make test` runs two sign-offs, signoff/core.toml (the drawn core alone) and
 signoff/munco.toml (everything); each ends in one line, and only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that every miss is listed, with its reason, in signoff/pending, which CI
@@ -159,7 +174,8 @@ prints.
 | layout/ | munco_core.tcl (the drawn core, Magic), extract_core.tcl (its netlist for the benches, fingers merged) |
 | rtl/ | munco_cal.sv (the calibration FSM) and its d_cosim wrapper |
 | benches/ | plain ngspice decks: calibrate, tune, offset (locked rows); vtune_sweep, ith_ac, dac_headroom, envdet_curve, cmp_cm, detcmp, fsm_cosim, envdet_mm, dac_mm (design review); vthr.spice (the one threshold); coil.spice (the bench coil) |
-| tests/ | the FSM's Icarus bench (tests/logic) and planted faults (tests/faults) |
+| flow/ | munco_cal through the OpenROAD flow: config.mk, constraint.sdc, conb_padding.tcl (the tie cell's padding), run_flow.sh (the flow, its figures and the gate-level bench) |
+| tests/ | the FSM's Icarus bench (tests/logic, on the RTL and on the flow's netlist) and planted faults (tests/faults) |
 | signoff/ | munco.toml (cells, benches, own rows, faults), core.toml (the drawn core's DRC, LVS, extraction, area), munco.limits.toml (the locked limits, an equal copy), pending (every open item) |
 | scripts/ | plot_calibrate.py (the calibrate waveform), plot_layout.py (the layout picture) |
 | docs/ | datasheet.md, review.md (design-review findings and their tests), design-notes.md (each design failure, cause and fix), the two plots |
