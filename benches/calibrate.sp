@@ -10,11 +10,19 @@ munco calibrate: the whole transmitter calibrating, then holding, then restartin
 * hold after done fits for any count up to 45) and rises at 11.05 us with a 40 uV
 * differential kick; 1.5 us more. en's edges sit 50 ns off the clock's so that no two
 * breakpoints coincide.
-* Noise: a seeded trrandom current across the tank stands for the tank's thermal noise, so
-* that a trial below threshold decays to the physical floor (about kT/C, 40 uV) and the next
-* trial grows from there, not from 1e-12 V. Zero-order-hold white noise of step Ts has a
-* one-sided density 2*sigma^2*Ts; 4kT/Rp with Rp = 2.3 kOhm (tank loss at tt, the .ac bench)
-* and Ts = 0.1 ns gives sigma = sqrt(2kT/(Rp*Ts)) = 0.19 uA.
+* Noise: a seeded trrandom current across the tank stands for the tank's noise, so that a trial
+* below threshold decays to the physical floor (about kT/C, 40 uV) and the next trial grows from
+* there, not from 1e-12 V. Its density is the tank's short-circuit noise current from .noise,
+* S_i = 4 k T gn_tank (benches/tank_noise.spice: gn_tank fitted to benches/tank_noise.sp at the four
+* corners, the pairs at code 12, the coil's and every other loss and the pairs' channel noise in
+* it; row noise_sizing holds it within 1.5 dB of .noise at every corner), at this run's own
+* temperature. Zero-order-hold white noise of step Ts has a one-sided density 2*sigma^2*Ts at low
+* frequency, so sigma = sqrt(4 k T gn_tank/(2 Ts)): 0.33 uA at 27 C with Ts = 0.1 ns (0.29 uA at
+* -40 C, 0.38 uA at 125 C). The hold's sinc^2 lowers the density at the carrier by 0.27 dB.
+* temper is not known to .param or to a source's trrandom arguments, so a unit trrandom current
+* (inoise into 1 Ohm: v(nz) has sigma 1) drives a B-source current across the tank (bnoise) that
+* scales it by sigma at this run's temperature. A trrandom voltage source there in place of
+* inoise and rnoise stopped the run at 802.5 ns (timestep too small) at either sigma.
 * Threshold: thn = v(rep), thp = v(rep) + vthr (review R3); vthr comes from benches/vthr.spice,
 * the threshold's one definition (review R15).
 * Figures (locked): cycles (only if fail never rose and done rose), amp_min_mv and amp_max_mv
@@ -30,6 +38,7 @@ munco calibrate: the whole transmitter calibrating, then holding, then restartin
 .include $ROOT/analog/munco_core.spice
 .include $ROOT/analog/munco_tx.spice
 .include $ROOT/benches/coil.spice
+.include $ROOT/benches/tank_noise.spice
 vdd vdd 0 {vdd}
 * 6 uA bias from the vdd node, as on chip (review R12: counted once, in vdd's power)
 ib vdd ibias 6u
@@ -47,9 +56,12 @@ xtx vdd 0 tankp tankn vtune ibias clk rst_n en t2 t1 t0 thp thn rep done fail mu
 xl tankp tankn munco_coil lcoil=47n
 cl1 tankp 0 100f
 cl2 tankn 0 100f
-* tank noise, and the 40 uV kick when en rises after the enable-low window (Q = 2.86 pF * 40 uV
-* in 1 ns)
-inoise tankn tankp trrandom(2 0.1n 0.037n 0.19u 0)
+* tank noise (step ts_noise, delay 0.037 ns), and the 40 uV kick when en rises after the
+* enable-low window (Q = 2.86 pF * 40 uV in 1 ns)
+.param ts_noise = 0.1n
+inoise 0 nz trrandom(2 {ts_noise} 0.037n 1 0)
+rnoise nz 0 1
+bnoise tankn tankp i = {sqrt(4*1.380649e-23*gn_tank/(2*ts_noise))}*sqrt(temper + 273.15)*v(nz)
 ikick tankn tankp PULSE(0 0.115u 11.051u 0.1n 0.1n 0.9n 1)
 .ic v(tankp)=1.0 v(tankn)=1.0
 .control

@@ -1,0 +1,195 @@
+munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's noise sizing, phase noise
+* Source of every figure: munco_core measured through its ports alone (the extracted core once
+* signoff/munco.toml gives munco_core a layout), with the bench coil and the 100 fF loads;
+* trim 3, Vtune 0.9 V, en high, as in calibrate. No detector or comparator on the tank.
+*
+* Probe: one 0 V source vsc across the tank (tankp to tankn), with the coil still in parallel, so
+* its series loss counts. In .ac it carries ac 1: the tank's differential admittance is
+* Y = -i(vsc), the resonance f0 is where Im Y = 0 and the tank's net conductance is G = Re Y there.
+* In .noise it is a differential short: a noiseless CCVS (hsc, 1 V/A) senses its current, and
+* .noise of v(isc) is the one-sided short-circuit noise current density S_i (A^2/Hz) across the
+* tank, the Norton source that a parallel noise current across tankp-tankn stands for. The
+* solver is Sparse (KLU breaks .noise: the toolchain notes, ngspice).
+* Two states, each at its own f0:
+*   code 0 (tail off): rp_ohm = 1/G, the tank's parallel loss; in_tank_pa = sqrt(S_i) in pA/rtHz;
+*     excess_off = S_i / (4kT/Rp), about 1 for a passive tank in equilibrium (Nyquist): the check
+*     that every loss in the tank makes its noise.
+*   code 12 (the pairs biased, balanced, not oscillating): in_code12_pa; excess_code12 =
+*     S_i / (4kT/Rp), the pairs' channel noise on top of the loss; g_code12_us = Re Y (negative:
+*     the pairs' negative conductance wins); gn_code12_us = S_i/(4kT), the figure that
+*     benches/tank_noise.spice fits.
+*   c_tank_pf = 1/((2 pi f0)^2 L) at code 12: the whole differential capacitance across the coil
+*     (core, loads and the coil's own 0.319 pF).
+* Calibrate's sizing (row noise_sizing): in_ratio = 4 k T gn_tank / S_i(code 12), gn_tank from
+* benches/tank_noise.spice (the one noise figure benches/calibrate.sp reads), T this run's.
+*
+* Phase noise, an estimate from this linear .noise, not a measurement and not a transient noise
+* run. Oscillating, the tank's net conductance is zero (the pairs cancel the loss on average), so
+* near the carrier Y(f0 + df) = j 2 C (2 pi df) and S_i across it gives a voltage density
+* S_v = S_i / (16 pi^2 C^2 df^2). Half of S_v is phase noise (the other half, amplitude noise, the
+* pairs' limiting removes); against the carrier's A^2/2 (A the differential peak amplitude):
+*   L(df) = (S_v/2) / (A^2/2) = S_i / (16 pi^2 C^2 A^2 df^2)
+* (Leeson's and Lee and Hajimiri's parallel-tank result with the noise factor folded into S_i).
+* S_i is the balanced code-12 state's: the noise of the switching pairs (cyclostationary) and their
+* 1/f noise's up-conversion are not in it, so L(df) is a floor, not a prediction of a
+* measurement. Figures pn_100k_dbc, pn_600k_dbc, pn_1m_dbc (dBc/Hz) at A = amp, default 0.26 V,
+* about the calibrated hold amplitude (calibrate in the CI check of commit 6b55582: least and
+* greatest cycle peaks 247-284 mV over the four corners).
+*
+* The poly resistors' noise (the toolchain notes: check that poly resistors make noise): one
+* sky130_fd_pr__res_high_po_0p35 of l = 100 um, the varactor gate bias's size, between an ac 1
+* source and a 0 V source, alone in the deck: res_noise_ratio = its .noise current density over
+* 4kT/R, R from the same .ac; about 1 when the model's resistors make noise, 0 when they do not.
+* res_r_kohm is its R.
+
+* ---- Include ----
+.include $ROOT/analog/munco_core.spice
+.include $ROOT/benches/coil.spice
+.include $ROOT/benches/tank_noise.spice
+
+* ---- Parameters ----
+.param code=0 trim=3 lcoil=47n amp=0.26
+.csparam amp_v={amp}
+.csparam lcoil_h={lcoil}
+.csparam gn_s={gn_tank}
+* KLU breaks .noise: Sparse, whatever the default
+.options sparse
+
+* ---- Sources ----
+vdd vdd 0 {vdd}
+* 6 uA bias from the vdd node, as on chip
+ib vdd ibias 6u
+vtune vtune 0 0.9
+vd4 d4 0 {vdd*floor(code/16)}
+vd3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vd0 d0 0 {vdd*(code-2*floor(code/2))}
+vt2 t2 0 {vdd*floor(trim/4)}
+vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt0 t0 0 {vdd*(trim-2*floor(trim/2))}
+ven en 0 {vdd}
+* this run's temperature in kelvin, for 4kT
+btk tkel 0 v = temper + 273.15
+
+* ---- DUT: munco_core, the bench coil and the 100 fF loads ----
+xc tankp tankn vtune ibias d4 d3 d2 d1 d0 t2 t1 t0 en vdd 0 munco_core
+xl tankp tankn munco_coil lcoil={lcoil}
+cl1 tankp 0 100f
+cl2 tankn 0 100f
+* the probe: 0 V across the tank (ac 1 for the admittance), its current sensed by a noiseless CCVS
+vsc tankp tankn dc 0 ac 1
+hsc isc 0 vsc 1
+* the poly resistor alone: 100 um of res_high_po_0p35, its current sensed the same way
+vrr ra 0 dc 0 ac 1
+xrr ra rb 0 sky130_fd_pr__res_high_po_0p35 l=100
+vrs rb 0 0
+hrs ires 0 vrs 1
+
+* ---- Measure ----
+.control
+let kb = 1.380649e-23
+let pi = 3.14159265358979
+op
+let tk = v(tkel)
+set tks = "$&tk"
+destroy all
+setplot const
+let tk = $tks
+let kc = 0
+while kc < 2
+  let cc = 12*kc
+  alterparam code = $&cc
+  reset
+  ac lin 401 330e6 530e6
+  let yac = -i(vsc)
+  let yim = imag(yac)
+  let yre = real(yac)
+  let rac = real(1/i(vrs))
+  meas ac fm when yim=0
+  meas ac gm find yre at=fm
+  meas ac rm find rac at=fm
+  set f0s = "$&fm"
+  set g0s = "$&gm"
+  set rrs = "$&rm"
+  destroy all
+  setplot const
+  let fc = $f0s
+  let fa = fc*0.9999
+  let fb = fc*1.0001
+  noise v(isc) vsc lin 3 $&fa $&fb
+  setplot noise1
+  let sn = onoise_spectrum[1]^2
+  set sis = "$&sn"
+  destroy all
+  setplot const
+  if kc = 0
+    let f0_off = $f0s
+    let g_off = $g0s
+    let si_off = $sis
+    let rres = $rrs
+    noise v(ires) vrr lin 3 $&fa $&fb
+    setplot noise1
+    let snr = onoise_spectrum[1]^2
+    set srs = "$&snr"
+    destroy all
+    setplot const
+    let si_res = $srs
+  else
+    let f0_12 = $f0s
+    let g_12 = $g0s
+    let si_12 = $sis
+  end
+  let kc = kc + 1
+end
+let rp_ohm = 1/g_off
+let s4kt = 4*kb*tk
+let in_tank_pa = sqrt(si_off)*1e12
+let in_code12_pa = sqrt(si_12)*1e12
+let excess_off = si_off/(s4kt/rp_ohm)
+let excess_code12 = si_12/(s4kt/rp_ohm)
+let excess_code12_db = 10*log10(excess_code12)
+let g_code12_us = g_12*1e6
+let gn_code12_us = si_12/s4kt*1e6
+let f0_off_mhz = f0_off/1e6
+let f0_code12_mhz = f0_12/1e6
+let w0 = 2*pi*f0_12
+let ctank = 1/(w0*w0*lcoil_h)
+let c_tank_pf = ctank*1e12
+let res_r_kohm = rres/1e3
+let res_noise_ratio = si_res/(s4kt/rres)
+let si_file = s4kt*gn_s
+let in_ratio = si_file/si_12
+let gn_file_us = gn_s*1e6
+let temp_k = tk
+echo "temp_k = $&temp_k"
+echo "rp_ohm = $&rp_ohm"
+echo "f0_off_mhz = $&f0_off_mhz"
+echo "in_tank_pa = $&in_tank_pa"
+echo "excess_off = $&excess_off"
+echo "f0_code12_mhz = $&f0_code12_mhz"
+echo "g_code12_us = $&g_code12_us"
+echo "in_code12_pa = $&in_code12_pa"
+echo "excess_code12 = $&excess_code12"
+echo "excess_code12_db = $&excess_code12_db"
+echo "gn_code12_us = $&gn_code12_us"
+echo "c_tank_pf = $&c_tank_pf"
+echo "res_r_kohm = $&res_r_kohm"
+echo "res_noise_ratio = $&res_noise_ratio"
+echo "gn_file_us = $&gn_file_us"
+echo "in_ratio = $&in_ratio"
+* ---- phase noise (estimate): L(df) = S_i / (16 pi^2 C^2 A^2 df^2) ----
+let amp_mv = amp_v*1e3
+echo "amp_mv = $&amp_mv"
+let den = 16*pi*pi*ctank*ctank*amp_v*amp_v
+let df = 100e3
+let pn_100k_dbc = 10*log10(si_12/(den*df*df))
+let df = 600e3
+let pn_600k_dbc = 10*log10(si_12/(den*df*df))
+let df = 1e6
+let pn_1m_dbc = 10*log10(si_12/(den*df*df))
+echo "pn_100k_dbc = $&pn_100k_dbc"
+echo "pn_600k_dbc = $&pn_600k_dbc"
+echo "pn_1m_dbc = $&pn_1m_dbc"
+.endc
+.end
