@@ -5,8 +5,9 @@
 * temperature; benches/tank_noise.sp compares it with its .noise figure at each corner
 * (in_ratio, row noise_sizing: 0.7-1.4).
 * Fit: S_i/(4 k T) from .noise (tank_noise.sp's gn_code12_us) was 1299 uS at tt, 1364 at ss_cold,
-* 1148 at ss_hot and 1556 at ff_cold (`signoff sim signoff/munco.toml tank_noise --corner C`, each
-* corner, extracted core, branch noise, 2026-12-23); gn_tank is their geometric middle,
-* sqrt(1148 * 1556) = 1337 uS, rounded: in_ratio 0.86-1.17 (-0.65 to +0.67 dB). Half of it is the
-* tank's loss (1/Rp = 355-440 uS at code 0), the rest the pairs' channel noise.
+* 1148 at ss_hot and 1556 at ff_cold (`signoff sim signoff/munco.toml tank_noise --corner C` at
+* each corner on the extracted core, circuits of commit 1240220, the bench of commit 0607b41,
+* 2026-12-23; S_i does not depend on gn_tank); gn_tank is their geometric middle,
+* sqrt(1148 * 1556) = 1337 uS, rounded: in_ratio 0.86-1.17 (-0.65 to +0.67 dB). The tank's loss (1/Rp
+* = 355-439 uS at code 0) is 23-38% of each corner's gn, the pairs' channel noise the rest.
 .param gn_tank = 1.34m

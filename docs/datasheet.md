@@ -59,7 +59,50 @@ Schematic figures of the detector, comparator and DAC mismatch, and the extracte
 small-signal figures (Vtune sweep, tank loss and threshold current, the DAC's delivered
 current), with the run that made each, are in the review table (docs/review.md).
 
+## Phase noise (estimate)
+
+An estimate from a linear .noise analysis of the extracted core, **not a measurement and not a
+transient noise simulation**. benches/tank_noise.sp holds the core with the bench coil and the two
+100 fF loads at trim 3, Vtune 0.9 V, en high, shorts the tank differentially through a 0 V source
+and takes .noise of its current (through a noiseless CCVS) at the small-signal carrier: S_i, the
+one-sided short-circuit noise current density across tankp–tankn, with the coil in parallel,
+with the pairs biased (balanced, not oscillating) at code 12. Oscillating, the tank's net
+conductance is zero, so near the carrier its impedance is 1/(j·2C·2π·Δf) and S_i gives the
+voltage density S_i/(16π²C²Δf²); half of it is phase noise, against the carrier's A²/2:
+
+    L(Δf) = S_i / (16 π² C² A² Δf²)
+
+C = 1/((2π f0)² · 47 nH) is the whole differential capacitance across the coil, and A = 0.26 V is
+the differential peak amplitude assumed, about the calibrated hold amplitude (least and greatest
+cycle peaks 247–284 mV over the four corners, calibrate in the CI check of commit 6b55582).
+
+| figure | tt 1.8 V 27 C | ss_cold 1.62 V −40 C | ss_hot 1.62 V 125 C | ff_cold 1.98 V −40 C |
+|---|---|---|---|---|
+| small-signal carrier f0 at code 12 | 437.1 MHz | 431.0 MHz | 424.0 MHz | 462.3 MHz |
+| tank capacitance C | 2.82 pF | 2.90 pF | 3.00 pF | 2.52 pF |
+| tank loss Rp, tail off | 2498 Ω | 2423 Ω | 2277 Ω | 2818 Ω |
+| noise current, tail off | 2.57 pA/√Hz | 2.29 pA/√Hz | 3.09 pA/√Hz | 2.13 pA/√Hz |
+| noise current S_i^½, code 12 | 4.64 pA/√Hz | 4.19 pA/√Hz | 5.02 pA/√Hz | 4.48 pA/√Hz |
+| S_i at code 12 over 4kT/Rp | 5.1 dB | 5.2 dB | 4.2 dB | 6.4 dB |
+| L(100 kHz) | −106.0 dBc/Hz | −107.1 dBc/Hz | −105.8 dBc/Hz | −105.3 dBc/Hz |
+| L(600 kHz) | −121.5 dBc/Hz | −122.7 dBc/Hz | −121.4 dBc/Hz | −120.9 dBc/Hz |
+| L(1 MHz) | −126.0 dBc/Hz | −127.1 dBc/Hz | −125.8 dBc/Hz | −125.3 dBc/Hz |
+
+From `signoff sim signoff/munco.toml tank_noise --corner C` at each corner on the extracted core
+(circuits of commit 1240220; the bench of commit 0607b41). With the tail off the noise is
+0.99 of 4kT/Rp at every corner, as a passive tank's must be; at code 12 the pairs' channel noise
+adds 4.2–6.4 dB. The kit's poly resistors make their thermal noise in these models (the same
+bench: one res_high_po_0p35 of 100 µm gives 1.00 of 4kT/R).
+
+The low-power FM transmitter for neural recording (Neihart and Harrison, "A Low-Power FM
+Transmitter for Use in Neural Recording Applications", Section IV) measured −104.4 dBc/Hz at
+600 kHz from its 420 MHz carrier, with a cross-coupled NMOS and PMOS LC VCO on a 47 nH, Q 20
+coil like ours (the paper does not give the bias current of that measurement). Our −120.9 to
+−122.7 dBc/Hz at 600 kHz is 16–18 dB below it, and is a floor rather than a prediction: the
+balanced operating point leaves out the switching pairs' cyclostationary noise and the
+up-conversion of their 1/f noise, and nothing outside the core (supply, ibias, vtune's source,
+the detector on the tank) is in it. A measurement of munco is expected to lie above this
+estimate; none has been made.
+
 ## Not yet in this datasheet
-- **Phase noise**: to be given only as an estimate from .noise; not made yet
-  (signoff/pending: phase_noise).
 - **Figures from the model**: none yet (signoff/pending: model).
