@@ -8,6 +8,7 @@
 * 1148 at ss_hot and 1556 at ff_cold (`signoff sim signoff/munco.toml tank_noise --corner C` at
 * each corner on the extracted core, circuits of commit 1240220, the bench of commit 0607b41,
 * 2026-12-23; S_i does not depend on gn_tank); gn_tank is their geometric middle,
-* sqrt(1148 * 1556) = 1337 uS, rounded: in_ratio 0.86-1.17 (-0.65 to +0.67 dB). The tank's loss (1/Rp
-* = 355-439 uS at code 0) is 23-38% of each corner's gn, the pairs' channel noise the rest.
+* sqrt(1148 * 1556) = 1337 uS, rounded: in_ratio 0.86-1.17 (-0.65 to +0.67 dB). The tank's
+* loss (1/Rp = 355-439 uS at code 0) is 23-38% of each corner's gn, the pairs' channel noise
+* the rest.
 .param gn_tank = 1.34m
