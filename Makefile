@@ -144,6 +144,35 @@ corners: check-env cosim venv core-ext
 	$(SIGNOFF) sim $(CONFIG) offset envdet_mm dac_mm --samples 50
 
 # ---------------------------------------------------------------------------------------------
+# The envelope model (model/munco_vco.va, OpenVAF) and its command benches: model (the fit at a
+# corner and ith_error), model_cal (model against transistors, review R11/R16), yield (the
+# 500-sample Monte Carlo on the model, ss_cold and ss_hot on 1.62 V)
+# ---------------------------------------------------------------------------------------------
+OPENVAF  ?= openvaf
+MODEL_OSDI := $(BUILD)/model/munco_vco.osdi
+
+.PHONY: model-osdi
+model-osdi: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/munco_vco.va
+	@mkdir -p $(BUILD)/model
+	$(OPENVAF) model/munco_vco.va -o $@ > $(BUILD)/model/openvaf.log 2>&1 || { cat $(BUILD)/model/openvaf.log; exit 1; }
+
+# Fit the model at every corner from the block benches and compare its threshold current with
+# the transistors' (bench model), then the model against transistors' calibration at ss_cold and
+# ss_hot (bench model_cal). Runs in build/model-run.
+.PHONY: model
+model: check-env cosim venv core-ext model-osdi
+	$(SIGNOFF) sim $(CONFIG) model --out $(BUILD)/model-run
+	$(SIGNOFF) sim $(CONFIG) model_cal --out $(BUILD)/model-run-cal
+
+# The model Monte Carlo at ss_cold and ss_hot on 1.62 V (bench yield): refit, mismatch measured
+# with fixed seeds, 500 samples of the calibration on the model. Runs in build/yield-run.
+.PHONY: yield
+yield: check-env cosim venv core-ext model-osdi
+	$(SIGNOFF) sim $(CONFIG) yield --out $(BUILD)/yield-run
+
+# ---------------------------------------------------------------------------------------------
 # Layout: munco_core drawn by layout/munco_core.tcl in Magic with the kit's device generators
 # ---------------------------------------------------------------------------------------------
 MAGIC    ?= magic
@@ -190,7 +219,7 @@ layout-png: core-gds
 # core's own (both run; either failing fails the target). Each ends in its verdict line; only
 # SIGNOFF PASS is signed off, SIGNOFF OPEN means every miss is on signoff/pending.
 .PHONY: test
-test: check-env cosim venv core-ext
+test: check-env cosim venv core-ext model-osdi
 	@PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CORE_CONFIG); a=$$?; \
 	    PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CONFIG); b=$$?; \
 	    test $$a -eq 0 && test $$b -eq 0

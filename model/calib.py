@@ -1,8 +1,8 @@
 """The calibration on the envelope model: munco_tx_model (model/munco_tx_model.spice) with the
 calibrate deck's timeline, for one parameter set or many samples in one ngspice process.
 
-Timeline (benches/calibrate.sp): clock 5 MHz, rising edges at k * 200 ns; rst_n rises at
-0.5003 us (a falling clock edge); en high throughout; trim 3, Vtune 0.9 V. The run ends 1.2 us
+Timeline (benches/calibrate.sp): clock 5 MHz, rising edges at k * 200 ns; rst_n falls at
+20 ns and rises at 0.5003 us (a falling clock edge); en high throughout; trim 3, Vtune 0.9 V. The run ends 1.2 us
 after the latest done (43 edges: 9.0 us). For each sample: fail (v(fail) ever above vdd/2),
 the final code at done + 1 us, the least and greatest amplitude over the 1 us after done, and
 the cycles from rst_n's rise to done's rise, as calibrate counts them. A sample whose done
@@ -85,7 +85,9 @@ destroy all
 * ---- Sources ----
 vdd vdd 0 {vdd}
 vclk clk 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
-vrst rst_n 0 PWL(0 0 500.3n 0 501.3n {vdd})
+* rst_n high for 20 ns, then low: a falling edge that resets the FSM in every run (d_cosim
+* keeps the Verilator model between runs, and a run that starts low gives it no event)
+vrst rst_n 0 PWL(0 {vdd} 20n {vdd} 21n 0 500.3n 0 501.3n {vdd})
 ven en 0 {vdd}
 vtune vtune 0 0.9
 vt2 t2 0 0

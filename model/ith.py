@@ -61,7 +61,7 @@ while k < %d
     let ib = sqrt(lo*hi)
   end
   alter ib dc = $&ib
-  save v(tankp) v(tankn)
+  save v(tankp) v(tankn) i(vicore)
   tran 31.7p 300n 0 31.7p
   let vd = abs(v(tankp) - v(tankn))
   meas tran a1 max vd from=60n to=100n

@@ -133,10 +133,29 @@ cases passed on gates; 204 cells (27 registers, 46 taps), 1591.5 µm² of cells 
 The flow's own `make lvs` fails as installed and is not run: the gate-level bench checks the
 netlist's function instead.
 
+`make model` fits the Verilog-A envelope model (model/munco_vco.va, compiled with OpenVAF into
+build/model/munco_vco.osdi by `make model-osdi`) at every corner and runs two command benches:
+`model` (model/ith.py: the fit, then the oscillation-threshold tail current of the transistors
+by bisection on ibias at code 8 through munco_core's ports, and the model's by the same
+bisection; prints ith_error_pct) and `model_cal` at ss_cold and ss_hot (model/model_cal.py:
+the transistor calibrate deck through the sign-off's netlist and the model's calibration in the
+same run; prints code_diff and amp_error_pct, review R11 and R16). The fit (model/fit.py)
+simulates the cells through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the bench's run folder:
+the core's admittance and vdd current against trim, Vtune and code (.ac, operating points),
+the oscillating core stepped through the codes around threshold after a calibration-like
+history (the amplitude and its slow state), the detector's env − rep against amplitude and
+time, and the comparator's trip point; numpy and scipy fit the parameters. Nothing is cached
+or shared between benches. `make yield` runs the bench `yield` at ss_cold and ss_hot on 1.62 V
+(model/mc_yield.py): the refit, the spread of the comparator's offset, the detector's env − rep
+and the DAC's bits measured with the project's own seeds through the header (model/mismatch.py,
+50 instances a deck), then 500 seeded samples of the whole calibration on the model, with the
+same FSM in d_cosim, in one ngspice process (model/calib.py, model/munco_tx_model.spice); it
+prints pass_pct and the worst sample's figures.
+
 The project needs these tools of its machine: the sign-off command `signoff` (the project's
 sign-off, which runs every bench and judges every row), Magic with the sky130A kit's magicrc
 (layout and extraction), KLayout's Python module ($PYTHON_EXE, for the layout picture), ngspice
-45 with XSPICE's d_cosim, Verilator (through ngspice's vlnggen) and Icarus Verilog, the
+45 with XSPICE's d_cosim and OSDI, OpenVAF (the model), Verilator (through ngspice's vlnggen) and Icarus Verilog, the
 OpenROAD flow under $FLOW_HOME (OpenROAD, Yosys, KLayout), the sky130A kit under $PDK_ROOT, and
 Python 3 (the Makefile's venv installs numpy, scipy and matplotlib).
 `make test` runs two sign-offs, signoff/core.toml (the drawn core alone) and

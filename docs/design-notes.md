@@ -214,3 +214,91 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     mode settles (95 kΩ against the coupling MIM), and at code 0 the off pairs still charge
     the tank. A 1200 ns variant left 0.07–0.13 µA. Kept: it moves the ratio by under 0.004;
     the deck's header says what the difference holds.
+
+### The envelope model, its yield, the logic flow and the tank's noise
+29. **Two FSMs in one netlist crashed ngspice** (a test deck with three d_cosim instances of
+    build/cosim/munco_cal_cosim.so: segmentation fault at the second instance). Cause: the
+    Verilator library of vlnggen holds one model per process. Fix: the yield's samples run one
+    after another in one ngspice process, each with `alterparam` of its parameters, `reset`
+    and `tran` (model/calib.py); a test of five runs gave the expected SAR result each time,
+    the FSM restarting from rst_n low at t = 0.
+30. **The model's amplitude ran 8–14% above the core's in the calibration** (first fit at tt:
+    code 12 304 mV in the fit's bench against 281 mV in calibrate's hold, code 9 174 mV against
+    149 mV at the last trial). Cause: a slow state of the tank. Held at one code, the core's
+    amplitude fell from 305 to 281 mV over 10 us with a time constant of about 4 us
+    (`signoff sim` of a one-code variant of the fit's bench at tt, 25 holds of 400 ns), after a
+    flat first microsecond; after a high-amplitude history it fell further. The detector's
+    enable was not it (174.0 mV with it on, 174.1 off). Fix: the fit's amp bench starts with a
+    calibration-like history (2.4 us at eight codes above threshold, 2.4 us at four above),
+    and the model carries a slow state sl, dsl/dt = (asl (A/asl)^ms - sl)/taus, that raises the
+    tank's loss to Gp (1 + kv sl); kv, taus and ms are fitted with eta and nlim on the ends of
+    the 400 ns holds. Raising the loss fitted closer near threshold than lowering eta (worst
+    hold 3.2% against 5.8% at tt). The core also overshoots for about 100 ns after each code
+    step (the tail node); the fit uses the settled ends of the holds, not the trajectory.
+31. **The model's calibration ended one code below the transistors' at tt and ss_cold** with
+    the threshold at 26.7 mV (the model's fits at tt and ss_cold, commit 72a6511: code 11
+    against 12, 10 against 11). Cause: both corners decided on a knife's edge. At tt the last
+    trial, code 9, read 149.3 mV against a trip of 150.7 mV; at ss_cold the trial at code 8
+    read 136.1 mV against 139.7 mV. The model, 2% high in amplitude and 1% low in trip, cleared
+    both. Fix (review R21): the threshold moved to 29 mV (benches/vthr.spice), which leaves
+    every corner's trip about 5% or more from the nearest code's amplitude and raises the
+    yield's worst corner, ss_cold, from about 138 to 145 mV. detcmp_trip was re-centred on the
+    new trip point at tt, 156.8 mV. The transistors' calibrations kept their codes (ss_cold 11,
+    ss_hot 14, model_cal runs) and the model now matches them (code difference 0; amplitude
+    +1.1% and +4.2%).
+32. **`.ic` does not reach an OSDI device's inner nodes** ("IC on non-existent node
+    nvco#e, ignored"). Fix: the model's bisection for ith_error starts from the dead tank (en
+    rises at 1 ns, A = afl) and calls it oscillating when A passes 20 afl within 5 us; below
+    threshold the model's noise term holds A at afl sqrt(Gp/(Gp - Gm0)), which passes 20 afl
+    only within 0.25% of threshold. The bisection agrees with the closed form Gm0(Ith) = Gp to
+    0.2% (ss_cold: 38.52 against 38.59 uA).
+33. **The gate-level bench of munco_cal on the flow's netlist (review R19) failed all 57 cases
+    at UNIT_DELAY = #1.** The sky130_fd_sc_hd Verilog models delay only flops and latches, by
+    UNIT_DELAY, and leave every other cell at zero delay. The bench samples the outputs 1 ns
+    after each clock edge, and 1 ns after rst_n falls, so every sample fell on the instant the
+    flops switched: old values, and X at the reset check. Fix: flow/run_flow.sh compiles with
+    FUNCTIONAL and UNIT_DELAY = #0.1, so outputs settle 0.9 ns before the sample; the bench is
+    unchanged, and STA judges timing. Result: 57 of 57 cases pass on 6_final.v.
+34. **The flow's sky130hd KLayout deck runs with FEOL = false**, so front-end rules such as
+    npc.2 (the conb_1 trap of `signoff help closing`) were never checked. Yosys ties rst_s1's
+    D to 1 with a conb_1. Fix: run_flow.sh runs a run-time copy of the deck with FEOL = true
+    on one thread (56 s), and flow/conb_padding.tcl pads conb_1 by one site before each
+    legalisation. Result: 0 DRC errors front and back end, and 0 without the padding as well,
+    so the padding is a precaution, not a repair seen here.
+35. **Calibrate's tank noise was sized 3.9–5.4 dB low.** The fixed 0.19 uA stood for 4kT/Rp
+    with Rp = 2.3 kOhm at 300 K at every corner. `.noise` of the tank's short-circuit current
+    with the pairs at code 12 gives 4.19–5.02 pA/rtHz (tank_noise, four corners, commit
+    0607b41). Cause: the pairs' channel noise, 62–77% of S_i at code 12, was left out, and 4kT
+    did not follow the temperature. Fix: benches/tank_noise.spice holds gn_tank = 1.34 mS,
+    fitted to `.noise` at the four corners; calibrate computes sigma = sqrt(4kT gn_tank/(2 Ts))
+    at its own temperature (0.29, 0.33 and 0.38 uA at -40, 27 and 125 C); the row noise_sizing
+    holds it at 0.86–1.17 of `.noise`. Calibrate at tt kept every figure (43 cycles, code 12,
+    278.12–283.61 mV, 110.97 ns, 174.89 uW).
+36. **Calibrate stopped at 802.5 ns with "timestep too small" (node ethp#branch)** at tt, once
+    the noise became a trrandom voltage source driving a B-source current; it stopped at the
+    same instant with the old sigma, so the level was not the cause. The current-source form is
+    the one every earlier run had used. Fix: a unit trrandom current into 1 Ohm, scaled by a
+    B-source across the tank; the tt figures then matched a plain trrandom current source of
+    the same sigma. `temper` cannot reach a trrandom argument ("Undefined parameter [temper]"),
+    so sigma's temperature lives in the B-source (sqrt(temper + 273.15)).
+37. **tank_noise's first version printed 401-point lists for two figures.** Cause: in
+    `.control`, `let` on a name that already exists in the const plot writes to that const
+    vector, so a per-frequency vector overwrote a scalar. Fix: the ac plot's vectors have
+    names of their own. The same trap met the model's threshold bench (a vector made in one
+    plot was gone in the next): its scalars are made in the const plot before the loop.
+    Check made: the poly resistors make noise (res_high_po_0p35 of 100 um: 1.000 of 4kT/R at
+    every corner; the tail-off tank 0.991–0.992 of 4kT/Rp); with `.options klu`, ngspice 45
+    refuses `.noise`, so the deck sets Sparse.
+38. **A few of the yield's 500 samples end at code 17–19** (first yield runs at ss_cold and
+    ss_hot, commit 72a6511 with vthr 29 mV: 5 samples at code 19 at ss_cold). Such a code needs
+    the first trial, code 16, to read "does not clear", though code 16 holds about 400 mV there
+    against a trip near 145 mV. Each such sample run alone, or in a short loop, ends at 10–12;
+    the same 500-sample deck run twice gives the same samples, and one added `wrdata` line
+    moves which samples (1 to 6 of 500). Cause: not found; the simulation, not the FSM (the RTL
+    bench and fsm_cosim pass; the transistor calibrations agree with the model's nominal run).
+    Tried: a falling rst_n edge at 20 ns in every run, since d_cosim keeps the Verilator model
+    between `reset`s and a run that starts low gives it no event (made every run repeatable;
+    kept); starting each run without an operating point (`uic`: more such samples, 6; undone).
+    Kept as an open item in signoff/pending (yield_flake). Such samples still meet the pass
+    criteria (code at least threshold + 2, about 480 mV), and the bench prints their count,
+    first_trial_misses.
