@@ -119,11 +119,15 @@ typ: check-env cosim venv core-ext
 	$(PYTHON) scripts/plot_calibrate.py $(TYP_OUT)/spec/calibrate $(BUILD)/calibrate_typ.png
 	@echo "tt $(TYP_AT)" > $(TYP_POINT)
 
-# The committed plots under docs/, each from its generator. docs/munco_core_layout.png: the
+# The committed plots under docs/, each from its generator. docs/model_amplitude.png and
+# docs/carrier_vtune.png: scripts/plot_model.py on a model run. docs/munco_core_layout.png: the
 # drawn core (scripts/plot_layout.py on the GDS). docs/calibrate_typ.png: the
 # calibrate run of `make typ` at the typical corner's own supply and temperature; when the last
 # finished `make typ` ran elsewhere (VDD or TEMP) or not at all, the typical run is made first.
 TYP_NOMINAL := tt --at vdd=$(TT_VDD) --at temp=$(TT_TEMP)
+# the model's plots (docs/model_amplitude.png, docs/carrier_vtune.png) read a run of the bench
+# model at the four corners: `make model`'s, or MODEL_RUN=<signoff's spec/model folder>
+MODEL_RUN ?= $(BUILD)/model-run/spec/model
 
 .PHONY: docs-plots
 docs-plots: venv
@@ -133,6 +137,8 @@ docs-plots: venv
 	$(PYTHON) scripts/plot_calibrate.py $(TYP_OUT)/spec/calibrate docs/calibrate_typ.png
 	$(MAKE) layout-png
 	cp $(BUILD)/core/munco_core.png docs/munco_core_layout.png
+	@test -d $(MODEL_RUN) || { echo "munco: no model run in $(MODEL_RUN): run make model first"; exit 2; }
+	$(PYTHON) scripts/plot_model.py $(MODEL_RUN) docs
 
 # Every corner of the calibrate and tune benches, and the mismatch benches with 50 samples at
 # their rows' corners: offset (tt, ss_cold, ss_hot on 1.62 V, each at its detector level),

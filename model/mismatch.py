@@ -50,10 +50,11 @@ set ngbehavior=hsa
 
 # ---- comparator: bisection of each instance's input ----
 # Range of d = (inp - inn) - vthr: +-25.6 mV is +-8.6 sigma of the 2.97 mV measured at ss_cold
-# (offset, CI check of 6b55582). Nine halvings leave 0.1 mV, offset to +-0.05 mV. The ends are not
-# simulated: an instance whose nine decisions all agree has its trip point at or beyond an end,
-# and fails; any other has both ends of its last interval confirmed by its own decisions.
-CMP_RANGE_MV = 25.6
+# (offset, CI check of 6b55582). Nine halvings of its 51.2 mV leave 0.1 mV, offset to +-0.05 mV.
+# The ends are not simulated: an instance whose nine decisions all agree has its trip point at
+# or beyond an end, and fails; any other has both ends of its last interval confirmed by its own
+# decisions.
+CMP_HALF_RANGE_MV = 25.6
 CMP_HALVINGS = 9
 # clk low for 2 ns (reset, which the operating point already is, clk low), then high for one
 # decision. The decision comes 18-19 ns after the rise at ss_cold (vcm 0.37 V) and 28-29 ns at
@@ -84,9 +85,14 @@ DET_TMAX = 200e-12
 DAC_VTAIL = 0.13
 DAC_CODES = (0, 1, 2, 4, 8, 16)   # code 0's leakage is taken off each bit, as dac_mm's lsb_ua
 
-# instances a deck: ngspice's time per instance grows with the deck (every SKY130 device keeps
-# its own model card), so the samples are split into decks of at most this many, each with its
-# own seed (see the report's timing table in the module's commit)
+# Instances a deck. Every SKY130 device keeps its own model card in ngspice (about 0.75 MB a
+# device), and once a deck outgrows the processor's cache each device's evaluation slows: one
+# deck of 50 comparators took 3.5 times one comparator's time per instance. Seconds per
+# instance at ss_cold, the whole part (parse and every run) on one core:
+#   cmp  decks of 1, 5, 10, 20: 3.3, 3.1, 4.0, 5.9 s (runs to 50 ns, before the runs' ends moved)
+#   det  decks of 1, 5, 10, 25: 1.8, 1.5, 1.35, 2.4 s
+# The DAC's .op runs are short at any size (25 instances, 4 s a deck). So the N samples are
+# split into decks of at most this many, each deck with its own seed.
 BATCH = {"cmp": 5, "det": 10, "dac": 25}
 PART_NO = {"cmp": 1, "det": 2, "dac": 3}
 
@@ -137,6 +143,8 @@ def run_deck(out, name, text):
                 raise Failure(f"{log}: unparsed line: {s}")
             figs.setdefault(m.group(1), []).append(vals)
         elif BAD_RE.search(s):
+            if re.search(r"measure\s+td\d+", s):
+                s += " (a comparator instance made no decision before the run's end)"
             raise Failure(f"{log}: {s}")
     if rc != 0:
         raise Failure(f"{log}: ngspice exit status {rc}")
@@ -145,7 +153,7 @@ def run_deck(out, name, text):
 
 def deck_head(title, seed, header, includes):
     lines = [title,
-             f"* seed first: ngspice keeps the first .option seed it reads (the header has one)",
+             "* seed first: ngspice keeps the first .option seed it reads (the header has one)",
              f".option seed={seed}",
              f".include {header}",
              "* mismatch on, after the header's mc_mm_switch=0",
@@ -188,7 +196,7 @@ def cmp_deck(k, n, seed, header, netlist, vcm):
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 * clk low (reset), then high for 200 ns: one decision a run
-vclk clk 0 pulse(0 {{vdd}} {CMP_T_CLK} 0.2n 0.2n 200n 400n)
+vclk clk 0 pulse(0 {{vdd}} {CMP_T_CLK * 1e9:g}n 0.2n 0.2n 200n 400n)
 vn inn 0 {{vcm}}
 vtp thp 0 {{vcm+vthr}}
 vtn thn 0 {{vcm}}
@@ -200,11 +208,11 @@ vb inpb 0 {{vcm+vthr}}
         t += f"xc{i} inp{i} inn thp thn clk en q{i} vdd 0 munco_cmp\n"
     t += "\n.control\n"
     t += "save " + " ".join(f"v(q{i}) v(xc{i}.armed)" for i in range(n)) + "\n"
-    t += f"""* lo, hi: each instance's interval of d (V); tend: the run's end, at first {CMP_T_END * 1e9:g} ns,
-* then the last run's latest decision plus {CMP_MARGIN * 1e9:g} ns
+    t += f"""* lo, hi: each instance's interval of d (V); tend: the run's end, at first
+* {CMP_T_END * 1e9:g} ns, then the last run's latest decision plus {CMP_MARGIN * 1e9:g} ns
 setplot const
-let lo = vector({n})*0 - {CMP_RANGE_MV / 2000}
-let hi = vector({n})*0 + {CMP_RANGE_MV / 2000}
+let lo = vector({n})*0 - {CMP_HALF_RANGE_MV / 1000}
+let hi = vector({n})*0 + {CMP_HALF_RANGE_MV / 1000}
 let qn = vector({n})*0
 let an = vector({n})*0
 let tl = 0
@@ -220,7 +228,7 @@ repeat {CMP_HALVINGS}
 """
     for i in range(n):
         t += f"  let m = {ix('mid', i, n)}\n  alter vd{i} dc = $&m\n"
-    t += f"  tran 0.05n $&tend 0 {CMP_TMAX}\n"
+    t += f"  tran 0.05n $&tend 0 {CMP_TMAX * 1e12:g}p\n"
     t += "  * final q and armed, and the time armed fell (the decision), of each instance\n"
     t += f"  let qf = vector({n})*0\n  let af = vector({n})*0\n  let tf = vector({n})*0\n"
     for i in range(n):
@@ -254,10 +262,11 @@ end
 
 def cmp_judge(figs, n, vdd):
     """Every instance's offset (mV) from its decisions; fails on any undecided or unclear one."""
-    runs = [figs.get(k, []) for k in ("mm_cmp_d_mv", "mm_cmp_q", "mm_cmp_armed", "mm_cmp_td_ns")]
+    keys = ("mm_cmp_d_mv", "mm_cmp_q", "mm_cmp_armed", "mm_cmp_td_ns")
+    runs = [figs.get(k, []) for k in keys]
     if any(len(r) != CMP_HALVINGS for r in runs) or any(len(v) != n for r in runs for v in r):
         raise Failure("comparator deck printed the wrong number of runs or instances")
-    d, q, armed, td = (np.array(r) for r in runs)         # [run, instance]
+    d, q, armed, td = (np.array(r) for r in runs)     # [run, instance]
     if np.any(armed > 0.5 * vdd):
         bad = sorted(set(np.nonzero(armed > 0.5 * vdd)[1]))
         raise Failure(f"comparator instances {bad} made no decision within "
@@ -270,7 +279,7 @@ def cmp_judge(figs, n, vdd):
         d0 = d[~one_[:, i], i]
         d1 = d[one_[:, i], i]
         if d0.size == 0 or d1.size == 0:
-            raise Failure(f"comparator instance {i}: trip point outside +-{CMP_RANGE_MV / 2} mV")
+            raise Failure(f"comparator instance {i}: trip point outside +-{CMP_HALF_RANGE_MV} mV")
         lo, hi = d0.max(), d1.min()
         if lo >= hi:
             raise Failure(f"comparator instance {i}: decisions not monotonic in the input")
@@ -302,21 +311,21 @@ vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vrst rst 0 PWL(0 {{vdd}} 200n {{vdd}} 201n 0)
 * A = differential peak of tankp - tankn; each side swings A/2 about vcmt
-vtp tankp 0 SIN({vcmt} {a0} {DET_FC} 0 0 0)
-vtn tankn 0 SIN({vcmt} {a0} {DET_FC} 0 0 180)
+vtp tankp 0 SIN({vcmt} {a0} {DET_FC / 1e6:g}meg 0 0 0)
+vtn tankn 0 SIN({vcmt} {a0} {DET_FC / 1e6:g}meg 0 0 180)
 """
     for i in range(n):
         t += f"xd{i} tankp tankn rst en env{i} rep{i} vdd 0 munco_envdet\n"
     t += "\n.control\n"
     t += "save " + " ".join(f"v(env{i}) v(rep{i})" for i in range(n)) + "\n"
-    t += f"let t2 = {DET_T_DEC}\nlet t1 = t2 - {DET_PERIODS}/{DET_FC}\n"
+    t += f"let t2 = {DET_T_DEC}\nlet t1 = t2 - {DET_PERIODS}/{DET_FC:g}\n"
     for a in DET_AMPS_MV:
         ah = a / 2000
         tag = f"a{a:.0f}"
         t += f"* A = {a:.0f} mV\n"
-        t += f"alter @vtp[sin] = [ {vcmt} {ah} {DET_FC} 0 0 0 ]\n"
-        t += f"alter @vtn[sin] = [ {vcmt} {ah} {DET_FC} 0 0 180 ]\n"
-        t += f"tran 20p {DET_T_DEC} 0 {DET_TMAX}\n"
+        t += f"alter @vtp[sin] = [ {vcmt} {ah} {DET_FC:g} 0 0 0 ]\n"
+        t += f"alter @vtn[sin] = [ {vcmt} {ah} {DET_FC:g} 0 0 180 ]\n"
+        t += f"tran 20p {DET_T_DEC * 1e6:g}u 0 {DET_TMAX * 1e12:g}p\n"
         for i in range(n):
             t += f"let w = (v(env{i}) - v(rep{i}))*1e3\n"
             t += f"meas tran er{i} avg w from=$&t1 to=$&t2\n"
@@ -367,7 +376,7 @@ vd1 d1 0 0
 vd0 d0 0 0
 """
     for i in range(n):
-        t += f"* instance {i}: the 6 uA bias from vdd, as on chip; the tail held at {DAC_VTAIL} V\n"
+        t += f"* instance {i}: 6 uA bias from vdd, as on chip; tail held at {DAC_VTAIL} V\n"
         t += f"ib{i} vdd ibias{i} 6u\nvtl{i} tail{i} 0 {DAC_VTAIL}\n"
         t += f"xdac{i} tail{i} ibias{i} d4 d3 d2 d1 d0 en vdd 0 munco_dac\n"
     t += "\n.control\n"
@@ -451,11 +460,13 @@ def main():
     ap.add_argument("--vcmt", required=True, type=float, help="tank common mode (V)")
     ap.add_argument("--only", default="cmp,det,dac")
     args = ap.parse_args()
-    parts = [p for p in args.only.split(",") if p]
+    parts = list(dict.fromkeys(p for p in args.only.split(",") if p))
     if not parts or any(p not in BATCH for p in parts):
         ap.error("--only takes cmp, det, dac")
     if args.n < 2:
         ap.error("--n must be at least 2 (a spread needs two samples)")
+    if args.n > 100 * min(BATCH.values()):
+        ap.error(f"--n above {100 * min(BATCH.values())} would reuse another part's seeds")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -480,7 +491,9 @@ def main():
                 differ("cmp offset", off, nb, b)
                 figures["cmp_offset_sigma_mv"] = sd(off)
                 figures["cmp_offset_mean_mv"] = float(np.mean(off))
-                result["cmp"] = {"vcm": args.vcm, "resolution_mv": CMP_RANGE_MV
+                # the latest decision after clk's rise, any instance, any run
+                figures["cmp_decision_max_ns"] = float(np.max(samples["decision_ns"]))
+                result["cmp"] = {"vcm": args.vcm, "resolution_mv": 2 * CMP_HALF_RANGE_MV
                                  / 2 ** CMP_HALVINGS, **samples}
             elif part == "det":
                 er = samples[f"env_rep_mv_a{DET_AMPS_MV[0]:.0f}"]
