@@ -1,14 +1,17 @@
 """The calibration on the envelope model: munco_tx_model (model/munco_tx_model.spice) with the
 calibrate deck's timeline, for one parameter set or many samples in one ngspice process.
 
-Timeline (benches/calibrate.sp): clock 5 MHz, rising edges at k * 200 ns; rst_n falls at
-20 ns and rises at 0.5003 us (a falling clock edge); en high throughout; trim 3, Vtune 0.9 V. The run ends 1.2 us
+Timeline (benches/calibrate.sp): clock 5 MHz, rising edges at k * 200 ns; rst_n rises at
+0.5003 us (a falling clock edge); en high throughout; trim 3, Vtune 0.9 V. The run ends 1.2 us
 after the latest done (43 edges: 9.0 us). For each sample: fail (v(fail) ever above vdd/2),
 the final code at done + 1 us, the least and greatest amplitude over the 1 us after done, and
 the cycles from rst_n's rise to done's rise, as calibrate counts them. A sample whose done
 never rises prints done = 0, and counts as a failed sample.
-Samples: one deck, one process; each sample sets its parameters with alterparam, then reset
-and tran (the FSM restarts from rst_n low at t = 0 in every run).
+Samples: one deck and one ngspice process a sample, run one after another (about 0.2 s each).
+Not one process for all: there, each sample would set its parameters with alterparam, then
+reset and tran, and d_cosim's Verilator library, which stays loaded across reset, gave wrong
+decisions in 1-8% of the runs after the first (design note 38); the first run of a process
+never did.
 """
 import os
 
@@ -85,9 +88,7 @@ destroy all
 * ---- Sources ----
 vdd vdd 0 {vdd}
 vclk clk 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
-* rst_n high for 20 ns, then low: a falling edge that resets the FSM in every run (d_cosim
-* keeps the Verilator model between runs, and a run that starts low gives it no event)
-vrst rst_n 0 PWL(0 {vdd} 20n {vdd} 21n 0 500.3n 0 501.3n {vdd})
+vrst rst_n 0 PWL(0 0 500.3n 0 501.3n {vdd})
 ven en 0 {vdd}
 vtune vtune 0 0.9
 vt2 t2 0 0
@@ -107,17 +108,18 @@ let t_clk0 = 0.5n
 
 
 def run(folder, name, p, vdd, samples):
-    """Returns one dict a sample: done, fail, code, amin, amax, cycles."""
-    figs, sec = spice.run(folder, name, deck(p, vdd, samples),
-                          expect=["s%d_done" % k for k in range(len(samples))], osdi=True)
-    out = []
-    for k in range(len(samples)):
-        r = {"done": figs["s%d_done" % k]}
+    """Returns one dict a sample: done, fail, code, amin, amax, cycles; and the seconds."""
+    out, seconds = [], 0.0
+    for k, smp in enumerate(samples):
+        tag = name if len(samples) == 1 else "%s_%03d" % (name, k)
+        figs, sec = spice.run(folder, tag, deck(p, vdd, [smp]), expect=["s0_done"], osdi=True)
+        seconds += sec
+        r = {"done": figs["s0_done"]}
         if r["done"] > 0.5:
             for f in ["fail", "code", "amin", "amax", "cycles"]:
-                key = "s%d_%s" % (k, f)
+                key = "s0_%s" % f
                 if key not in figs:
-                    raise spice.RunError("%s: no figure %s" % (name, key))
+                    raise spice.RunError("%s: no figure %s" % (tag, key))
                 r[f] = figs[key]
         out.append(r)
-    return out, sec
+    return out, seconds

@@ -7,7 +7,8 @@
      the DAC's bits (munco_dac's schematic: the merged extraction holds a bit's units in one
      device, one draw);
   3. draw N_SAMPLES samples (numpy, fixed seed) and run the whole calibration of each on the
-     model, with the same FSM through d_cosim, in one ngspice process (model/calib.py).
+     model, with the same FSM through d_cosim (model/calib.py): one small ngspice process a
+     sample, about 0.2 s each, not the one process the plan asks for (design note 38).
 A sample's parameters: comparator offset vos ~ N(mean, s_cmp); detector offset dos ~ N(0, s_det)
 added to env - rep; each bit's current ibit_k (1 + d_k), d_k ~ N(0, s_k / mean_k). Each
 measured sigma is taken at its 95% upper confidence bound for the number of samples that gave
@@ -20,10 +21,9 @@ its parameters and the model's equations) plus two, and the least hold amplitude
 150 mV (architecture, yield row).
 Figures: pass_pct; samples; worst sample's hold amplitude and code margin; the sigmas used;
 first_trial_misses: samples that end at code 17 or above, which only a first trial (code 16)
-reading "does not clear" gives. At ss_cold and ss_hot code 16 holds about 400 mV, far above
-the trip, and each such sample run alone ends at 10-12: a fault of the simulation, which moves
-with the deck's text (docs/design-notes.md, note 38). Such samples still meet the pass
-criteria (code >= threshold + 2, about 480 mV); they are counted, not hidden.
+reading "does not clear" gives; at ss_cold and ss_hot code 16 holds about 400 mV, far above
+the trip. It counted the faulty runs of the one-process loop (design note 38) and stays as a
+check on the simulation.
 """
 import math
 import os

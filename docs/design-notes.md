@@ -289,16 +289,21 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     Check made: the poly resistors make noise (res_high_po_0p35 of 100 um: 1.000 of 4kT/R at
     every corner; the tail-off tank 0.991–0.992 of 4kT/Rp); with `.options klu`, ngspice 45
     refuses `.noise`, so the deck sets Sparse.
-38. **A few of the yield's 500 samples end at code 17–19** (first yield runs at ss_cold and
-    ss_hot, commit 72a6511 with vthr 29 mV: 5 samples at code 19 at ss_cold). Such a code needs
-    the first trial, code 16, to read "does not clear", though code 16 holds about 400 mV there
-    against a trip near 145 mV. Each such sample run alone, or in a short loop, ends at 10–12;
-    the same 500-sample deck run twice gives the same samples, and one added `wrdata` line
-    moves which samples (1 to 6 of 500). Cause: not found; the simulation, not the FSM (the RTL
-    bench and fsm_cosim pass; the transistor calibrations agree with the model's nominal run).
-    Tried: a falling rst_n edge at 20 ns in every run, since d_cosim keeps the Verilator model
-    between `reset`s and a run that starts low gives it no event (made every run repeatable;
-    kept); starting each run without an operating point (`uic`: more such samples, 6; undone).
-    Kept as an open item in signoff/pending (yield_flake). Such samples still meet the pass
-    criteria (code at least threshold + 2, about 480 mV), and the bench prints their count,
-    first_trial_misses.
+38. **A few of the yield's 500 samples ended at code 17–19, or never finished**, when the
+    samples ran in one ngspice process (`alterparam`, `reset`, `tran` a sample; first yield
+    runs at ss_cold and ss_hot, commit 72a6511: 5 samples at code 19 at ss_cold). Code 19
+    needs the first trial, code 16, to read "does not clear", though code 16 holds about
+    400 mV there against a trip near 145 mV; each such sample run alone ends at 10–12, and one
+    added `wrdata` line moved which samples failed. The model is not the cause: a loop of 300
+    runs of the FSM alone (d_cosim with an ideal comparator, the bench fsm_cosim's circuit)
+    gave 3 wrong codes with ngspice's library, never in a process's first run. Tried on ngspice
+    45's Verilator shim (scripts/src/verilator_shim.cpp, built by vlnggen), whose Cosim_setup
+    frees its VerilatedContext on return (a unique_ptr) and whose table of sent outputs is a
+    static that outlives the instance: a run-time copy that kept the context (17 of 300 wrong),
+    one context for the process (12), the table cleared at setup (24); a falling rst_n at
+    20 ns and a final reset in every run; starting without an operating point (`uic`). None
+    cured it; cause not found. Fix: one ngspice process a sample (about 0.2 s each, 500 in
+    about 90 s at a corner, the model alone), each the first run of its process: 100 samples
+    gave no such code. The plan's one process for the 500 samples (review R14) is therefore
+    not kept, and stands in signoff/pending; the CI time R14 guards is kept. The bench still
+    prints first_trial_misses as a check.
