@@ -97,6 +97,29 @@ issue's runs found, in order (each in docs/design-notes.md with its figures):
    supply ends as rows (R18), the README's commands on a fresh machine (R20), and mismatch
    benches of the comparator, detector and DAC for the yield (R21).
 
+The model issue then built the envelope model, its yield, the logic flow and the tank's noise:
+
+7. The model's first fit put the amplitude 8–14% above the core's in the calibration: the
+   core has a slow state (its amplitude at one code falls by 8% over 10 µs, time constant
+   about 4 µs). The fit's bench now starts with a calibration-like history and the model
+   carries a slow state that raises the tank's loss (note 30).
+8. With the threshold at 26.7 mV the model's calibration ended one code low at tt and ss_cold:
+   both corners decided on a knife's edge (trial amplitudes within 1–3% of the trip). The
+   threshold moved to 29 mV, chosen for the yield's corners (review R21), and detcmp_trip was
+   re-centred on the new trip point at tt, 156.8 mV; the transistors kept their codes
+   (note 31).
+9. Two FSMs in one netlist crash ngspice, and the yield's samples in one process (alterparam,
+   reset) gave wrong FSM decisions in 1–8% of the runs after the first, the FSM alone too;
+   each sample now runs in its own small ngspice process, 500 in about 90 s (notes 29, 38;
+   the plan's one process stands open in signoff/pending).
+10. Calibrate's noise was sized 4–5 dB low by hand from 4kT/Rp; it now comes from a .noise run
+    of the tank at the four corners (benches/tank_noise.spice, row noise_sizing; note 35).
+11. The gate-level test of the flow's netlist failed every case at unit delays of 1 ns (the
+    cell models delay only flops): 0.1 ns (note 33); the flow's KLayout deck skipped the
+    front-end rules: a run-time copy turns them on (note 34).
+12. The mismatch decks' own seeds were ignored after the header (ngspice keeps the first
+    `.option seed`): they now stand before it (model/mismatch.py).
+
 ![calibration at tt](docs/calibrate_typ.png)
 
 docs/calibrate_typ.png: scripts/plot_calibrate.py on the calibrate run of `make docs-plots` at

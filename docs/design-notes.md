@@ -307,3 +307,18 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     gave no such code. The plan's one process for the 500 samples (review R14) is therefore
     not kept, and stands in signoff/pending; the CI time R14 guards is kept. The bench still
     prints first_trial_misses as a check.
+39. **A deck's own `.option seed` after the header was ignored** (model/mismatch.py's first
+    decks: seeds 11, 12 and none gave the same draws). ngspice warns "Multiple 'option seed'"
+    and keeps the first seed it reads, the header's `seed=1`; the toolchain notes' advice
+    (set the seed after $SIGNOFF_HEADER) is wrong on this machine. Fix: the deck's seed stands
+    before the header include, `.param mc_mm_switch=1` after it; the script fails if two decks
+    repeat each other's draws. The yield's mismatch measures use it (own seeds 1101 at ss_cold,
+    1102 at ss_hot).
+40. **Many mismatch instances in one deck cost more per instance** (one 100 ns comparator run:
+    170–183 s with 50 instances against 1.05 s with one, the same time points). Cause: every
+    SKY130 device keeps its own model card (about 0.75 MB a device), so a large deck outgrows
+    the cache. Fix: decks of 5 comparators, 10 detectors or 25 DACs, each with its own seed;
+    the comparator's step at most 100 ps (trip points moved at most 5 uV from 25 ps), the
+    detector's 200 ps (env - rep moved at most 1.5 uV from 40 ps). 50 samples of all three
+    take 134 s of one core at ss_cold and 168 s at ss_hot; the sigmas agree with the
+    one-sample benches within about 10%, and a one-instance deck reproduces their samples.
