@@ -5,8 +5,9 @@ Usage: python scripts/plot_model.py RUN_DIR OUT_DIR
 RUN_DIR holds signoff's run folders of the bench `model`, one a corner (RUN_DIR/<corner>*/fit/
 fit.json, written by model/fit.py). Plots:
   model_amplitude.png  differential amplitude against tail code at trim 3, Vtune 0.9 V: the
-                       core's (extracted, the fit's amp bench, the end of each 400 ns hold) as
-                       points, the model's settled amplitude as lines, one colour a corner
+                       core's (extracted, the fit's amp bench, the end of each code's last
+                       400 ns hold, after its calibration-like history) as circles, the model's
+                       on the same code sequence as crosses, one colour a corner
   carrier_vtune.png    carrier against Vtune for each trim code at tt: the core's small-signal
                        resonance (.ac, code 0) as points, the model's carrier as lines
 """
@@ -45,14 +46,15 @@ def main():
     plt.figure(figsize=(6.4, 4.2))
     for c, d in runs.items():
         p = d["params"]
+        # the last hold of each code in the fit's amp bench (after its calibration-like
+        # history): the core's amplitude and the model's on the same code sequence
         last = {}
         for s in p["steady"]:
-            last[s["code"]] = s["amp_tran"]
-        codes = np.arange(0, 32)
-        am = [fit.a_steady(p, fit.ib_model(p, int(k))) * 1e3 for k in codes]
-        line, = plt.plot(codes, am, "-", label="%s model" % c)
-        plt.plot(list(last), [v * 1e3 for v in last.values()], "o", color=line.get_color(),
-                 label="%s core" % c)
+            last[s["code"]] = (s["amp_tran"], s["amp_model"])
+        codes = sorted(last)
+        line, = plt.plot(codes, [last[k][1] * 1e3 for k in codes], "-x", label="%s model" % c)
+        plt.plot(codes, [last[k][0] * 1e3 for k in codes], "o", mfc="none",
+                 color=line.get_color(), label="%s core" % c)
     plt.xlim(5, 20)
     plt.ylim(0, 600)
     plt.xlabel("tail code")
