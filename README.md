@@ -29,12 +29,12 @@ and FSM are schematic and RTL.
 
 ## Results
 
-Figures from `signoff run signoff/munco.toml` in the CI check of commit 1240220 (a clean clone,
-`bash .ci/run` with an empty HOME, 2026-12-23: SIGNOFF PASS for the core, SIGNOFF OPEN for
-munco with the model's two rows open; the CI check of commit 6b55582, which changes only
-comments and docs, reproduced every figure to the last digit), on the **extracted core** (Magic's C-only extraction of
-the drawn munco_core, fingers merged, layout/extract_core.tcl) with the detector, comparator
-and FSM as schematic and RTL. Limits are the specification's.
+Figures from `signoff run signoff/munco.toml` in the CI check of commit ad22833 (a clean clone,
+`bash .ci/run` with an empty HOME, 2026-12-23, 31.5 min on 8 cores: SIGNOFF PASS for the core
+and SIGNOFF PASS for munco), on the **extracted core** (Magic's C-only extraction of the drawn
+munco_core, fingers merged, layout/extract_core.tcl) with the detector, comparator and FSM as
+schematic and RTL, and on the **model** where the row says so. The bench threshold is 29 mV
+(benches/vthr.spice). Limits are the specification's.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -45,19 +45,26 @@ and FSM as schematic and RTL. Limits are the specification's.
 | supply power after calibration (µW), tt only | ≤ 320 | 174.9 | | | | met, extracted core |
 | start-up from en to 90% (ns) | ≤ 1000 | 111.0 | 121.7 | 114.2 | 94.1 | met, extracted core |
 | 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 10.75 | 10.68 | 9.00 | 9.90 | met, extracted core |
-| comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.79 | 2.97 (own row) | 2.85 (own row) | | met (the comparator's schematic) |
-| model Monte Carlo yield (%) | ≥ 99 | | | | | not built (signoff/pending) |
-| model Ith error (%) | ≤ 15 | | | | | not built (signoff/pending) |
-| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 244.7 / 249.0 | 243.7 / 246.0 | 273.1 / 283.9 | 270.8 / 274.2 | met, extracted core (43 cycles, codes 11, 11, 14, 10) |
+| comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.82 | 3.03 (own row) | 2.88 (own row) | | met (the comparator's schematic) |
+| model Monte Carlo yield, 500 samples, 1.62 V (%) | ≥ 99 (goal 99.8) | | 100 | 100 | | met, model with measured mismatch |
+| model's threshold-current error (%) | ≤ 15 | 2.35 | 1.91 | 1.06 | 5.98 | met, model against extracted core |
+| model against transistors, final code difference (own row, R11) | 0 | (−1, recorded) | 0 | 0 | (−1, recorded) | met at ss_cold and ss_hot |
+| model against transistors, hold amplitude error (own row, R11, %) | ±10 | (−7.9, recorded) | +1.6 | +4.3 | (−8.4, recorded) | met at ss_cold and ss_hot |
+| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 284.5 / 289.8 | 243.7 / 246.0 | 273.1 / 283.9 | 270.8 / 274.2 | met, extracted core (43 cycles, codes 12, 11, 14, 10) |
 | stretch: amplitude spread across corners | ≤ 2 | 283.6 / 246.7 = 1.15 | | | | met |
 
 At the other supply end (own rows, review R18): ss_hot on 1.98 V code 14, 268.1–279.9 mV;
 ss_cold on 1.98 V code 11, 240.3–242.4 mV; ff_cold on 1.62 V code 10, 272.5–275.7 mV, each in 43
 cycles. Carrier reach at the supply ends (review R13): 1.31 MHz at ss_hot on 1.98 V, 10.08 MHz at
 ff_cold on 1.62 V. The issue's goal of 3 MHz there is not met (signoff/pending
-tune_goal_3mhz). The project's own rows and their figures are in docs/review.md, the datasheet
-is docs/datasheet.md, and every open item, with its reason and best figure, is in
-signoff/pending.
+tune_goal_3mhz). The logic (bench logic_flow): munco_cal through the OpenROAD flow at 5 MHz with
+no DRC, antenna or timing violation, setup slack 156.5 ns and hold slack 0.237 ns over the slow
+and fast corners, and 57 of 57 cases of the FSM's bench passing on its gate netlist. The tank's
+noise (bench tank_noise): calibrate's noise within 0.86–1.17 of .noise at every corner, and a
+phase-noise estimate of −120.9 to −122.7 dBc/Hz at 600 kHz. The model's tt and ff_cold lines in
+brackets come from its calibration run by hand on that CI check's fits (design note 41); the
+project's own rows and their figures are in docs/review.md, the datasheet is docs/datasheet.md,
+and every open item, with its reason and best figure, is in signoff/pending.
 
 ## The drawn core
 
@@ -120,10 +127,18 @@ The model issue then built the envelope model, its yield, the logic flow and the
 12. The mismatch decks' own seeds were ignored after the header (ngspice keeps the first
     `.option seed`): they now stand before it (model/mismatch.py).
 
+![amplitude against code, model and core](docs/model_amplitude.png)
+
+docs/model_amplitude.png and docs/carrier_vtune.png: scripts/plot_model.py on the bench `model`
+at the four corners in the CI check of commit ad22833 (`make docs-plots
+MODEL_RUN=build/signoff/munco/spec/model`): the core's amplitude against code and the model's on
+the same code sequence; the carrier against Vtune for each trim code (docs/datasheet.md).
+
 ![calibration at tt](docs/calibrate_typ.png)
 
 docs/calibrate_typ.png: scripts/plot_calibrate.py on the calibrate run of `make docs-plots` at
-tt, 1.8 V, 27 C, on the extracted core (circuits of commit 1240220): the tank's differential
+tt, 1.8 V, 27 C, on the extracted core (circuits of commit 1240220; `make docs-plots` at commit
+6926fff, threshold 29 mV, wrote the same file byte for byte): the tank's differential
 voltage through the five trials (codes 16, 8, 12, 10, 9; the VCO keeps running between them),
 the final code 12, the hold at 278–284 mV, en low and the restart.
 

@@ -2,10 +2,13 @@
 
 Self-calibrating 433.92 MHz FSK transmitter core, SKY130 (sky130A), 1.62–1.98 V,
 −40 to 125 C. The core (VCO, varactors, bias references, trim bank, tail DAC) is drawn:
-148.3 × 149.8 µm, 22212 µm² (`signoff run signoff/core.toml`, commit 1240220). Each figure below
-names its source: **extracted** (the drawn core's C-only extraction with the detector,
-comparator and FSM as schematic and RTL) or **schematic**; none comes from the Verilog-A model,
-which is not built yet (signoff/pending).
+148.3 × 149.8 µm, 22212 µm² (`signoff run signoff/core.toml`). Each figure below names its
+source: **extracted** (the drawn core's C-only extraction, with the detector, comparator and FSM
+as schematic and RTL), **schematic** (a block bench of a schematic), or **model** (the Verilog-A
+envelope model, model/munco_vco.va, fitted at that corner by its bench). Unless a row says
+otherwise, figures come from the CI check of commit ad22833 (`bash .ci/run` on a clean clone
+with an empty HOME, 2026-12-23: SIGNOFF PASS for signoff/core.toml and signoff/munco.toml).
+The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners).
 
 ## Pins (munco_tx)
 
@@ -37,27 +40,124 @@ which is not built yet (signoff/pending).
 
 ## Performance
 
-From `signoff run signoff/munco.toml` in the CI check of commit 1240220 (2026-12-23), extracted
-core; the same figures came from `signoff sim` of calibrate and tune at every row's corner.
-
 | figure | condition | tt 1.8 V 27 C | ss_cold 1.62 V −40 C | ss_hot 1.62 V 125 C | ff_cold 1.98 V −40 C | limit |
 |---|---|---|---|---|---|---|
-| calibration length | clock edges, rst_n to done | 43 | 43 | 43 | 43 | ≤ 45 |
-| calibrated code | | 12 | 11 | 14 | 10 | |
-| amplitude in the hold | least / greatest cycle peak, differential | 278 / 284 mV | 247 / 249 mV | 271 / 282 mV | 280 / 283 mV | 150–600 mV |
-| supply power after calibration | vdd source, 6 µA bias included | 175 µW | 139 µW | 180 µW | 169 µW | ≤ 320 µW at tt |
-| start-up | en to 90% of final amplitude | 111 ns | 122 ns | 114 ns | 94 ns | ≤ 1 µs |
-| detector level rep | at the last decision | 0.83 V | 0.39 V | 0.86 V | 0.88 V | |
-| comparator offset σ | 50 mismatch samples, 1.62 V, at rep's level (schematic) | 2.79 mV | 2.97 mV | 2.85 mV | | ≤ 8 mV |
-| carrier reach | best trim code's margin around 433.92 MHz, Vtune 0.3–1.5 V, worse coil end | 10.8 MHz | 10.7 MHz | 9.0 MHz | 9.9 MHz | ≥ 0 |
-| other supply end | ss_cold and ss_hot on 1.98 V, ff_cold on 1.62 V: code, amplitude | | 11, 240–242 mV | 14, 268–280 mV | 10, 273–276 mV | 150–600 mV |
-| carrier reach at the other supply end | | | | 1.31 MHz | 10.1 MHz | ≥ 0 |
-| stretch: calibration at 1.5 V | code, least / greatest amplitude | 11, 245 / 249 mV | 11, 244 / 246 mV | 14, 273 / 284 mV | 10, 271 / 274 mV | 150–600 mV |
+| calibration length | clock edges, rst_n to done (extracted) | 43 | 43 | 43 | 43 | ≤ 45 |
+| calibrated code | (extracted) | 12 | 11 | 14 | 10 | |
+| amplitude in the hold | least / greatest cycle peak, differential (extracted) | 278 / 284 mV | 247 / 249 mV | 271 / 282 mV | 280 / 283 mV | 150–600 mV |
+| supply power after calibration | vdd source, 6 µA bias included (extracted) | 174.9 µW | 138.5 µW | 179.7 µW | 169.0 µW | ≤ 320 µW at tt |
+| start-up | en to 90% of final amplitude (extracted) | 111 ns | 122 ns | 114 ns | 94 ns | ≤ 1 µs |
+| detector level rep | at the last decision (extracted) | 0.83 V | 0.39 V | 0.86 V | 0.88 V | |
+| comparator offset σ | 50 mismatch samples, 1.62 V, at rep's level (schematic) | 2.82 mV | 3.03 mV | 2.88 mV | | ≤ 8 mV |
+| carrier reach | best trim code's margin around 433.92 MHz, Vtune 0.3–1.5 V, worse coil end (extracted) | 10.8 MHz | 10.7 MHz | 9.0 MHz | 9.9 MHz | ≥ 0 |
+| other supply end | ss_cold and ss_hot on 1.98 V, ff_cold on 1.62 V: code, amplitude (extracted) | | 11, 240–242 mV | 14, 268–280 mV | 10, 273–276 mV | 150–600 mV |
+| carrier reach at the other supply end | (extracted) | | | 1.31 MHz | 10.1 MHz | ≥ 0 |
+| stretch: calibration at 1.5 V | code, least / greatest amplitude (extracted) | 12, 285 / 290 mV | 11, 244 / 246 mV | 14, 273 / 284 mV | 10, 271 / 274 mV | 150–600 mV |
 | stretch: amplitude spread | greatest / least hold amplitude over corners | 1.15 | | | | ≤ 2 |
+| model's threshold current error | model against transistors, code 8, bisection on ibias (extracted, model) | 2.4% | 1.9% | 1.1% | 6.0% | ≤ 15% |
+| model Monte Carlo yield | 500 samples, 1.62 V (model, with measured mismatch) | | 100% | 100% | | ≥ 99% |
 
-Schematic figures of the detector, comparator and DAC mismatch, and the extracted core's
-small-signal figures (Vtune sweep, tank loss and threshold current, the DAC's delivered
-current), with the run that made each, are in the review table (docs/review.md).
+## KVCO against Vtune
+
+The small-signal resonance of the core at code 0, trim 3 (bench vtune_sweep, extracted; the
+oscillating carrier sits a few MHz above it), slope from ±0.1 V:
+
+| Vtune | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0.3 V | 2.4 MHz/V | 2.7 MHz/V | 3.9 MHz/V | 2.6 MHz/V |
+| 0.6 V | 10.7 MHz/V | 21.6 MHz/V | 17.0 MHz/V | 16.4 MHz/V |
+| 0.9 V | 66.1 MHz/V | 69.6 MHz/V | 51.6 MHz/V | 96.3 MHz/V |
+| 1.2 V | 21.8 MHz/V | 2.5 MHz/V | 17.6 MHz/V | 5.4 MHz/V |
+| 1.5 V | 1.2 MHz/V | 0.1 MHz/V | 1.6 MHz/V | 0.2 MHz/V |
+| span 0.3–1.5 V | 427.1–457.6 MHz (7.0%) | 411.8–439.8 MHz (6.4%) | 410.9–437.8 MHz (6.3%) | 444.3–477.9 MHz (7.2%) |
+| C-V step's middle | 0.95 V | 0.82 V | 0.90 V | 0.86 V |
+
+The varactors are inversion-mode devices: most of the tuning happens within about ±0.3 V of
+the step's middle, so FSK deviation wants Vtune there.
+
+![carrier against Vtune](carrier_vtune.png)
+
+docs/carrier_vtune.png: scripts/plot_model.py on the bench `model` at tt in the CI check of
+commit ad22833: each trim code's small-signal resonance of the core (.ac, code 0, points) and the
+model's carrier 1/(2π√(L·Cd(Vtune, trim))) fitted to them (lines); the model's worst carrier
+error over these points is 0.71 MHz at tt, 0.44 at ss_cold, 0.43 at ss_hot, 0.67 at ff_cold.
+
+## The envelope model (`make model`)
+
+model/munco_vco.va (OpenVAF, continuous time): the tank's energy E = A², with A the differential
+peak amplitude, dE/dt = (E·(Gm(A) − Gs) + Gs·afl²)/Cd; Gm(A) = Gm0/(1 + x^nlim)^(1/nlim),
+x = A·Gm0/(eta·(4/π)·Ib), Gm0 = gmk·(Ib/1 µA)^gma; Gs = Gp(trim)·(1 + kv·sl), with a slow state
+sl that follows the amplitude (time constant taus); Ib from the five bits' own currents; carrier
+from Cd(trim, Vtune). model/fit.py fits every parameter at the corner from the cells through the
+sign-off's netlists (bench `model`, CI check of commit ad22833):
+
+| parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tank loss Gp at trim 3 (with the detector's tap) | 404.8 µS | 416.6 µS | 442.4 µS | 360.4 µS |
+| gma (Gm0 ∝ Ib^gma) | 0.988 | 0.980 | 0.966 | 0.996 |
+| eta, nlim | 1.54, 2.15 | 1.55, 2.06 | 1.49, 2.05 | 1.54, 2.09 |
+| kv, taus | 0.26 /V, 7.6 µs | 0.26 /V, 6.3 µs | 0.16 /V, 8.4 µs | 0.28 /V, 7.6 µs |
+| worst amplitude error on the fit's bench | 2.4% | 2.2% | 1.2% | 1.6% |
+| threshold current, transistors / model | 47.1 / 48.2 µA | 37.8 / 38.5 µA | 66.1 / 65.4 µA | 33.7 / 35.7 µA |
+| model's threshold code (dead tank) | 8 | 7 | 10 | 6 |
+
+The transistors' threshold is found by bisection on ibias at code 8 through munco_core's ports
+(a tank kicked to about 3 mV grows or decays over 300 ns); the model's by the same bisection on
+the model, which agrees with its closed form Gm0(Ith) = Gp within 0.2%. eta above 1 says that
+the core's current-limited amplitude is larger than (4/π)·Ib·Rp with Rp the small-signal loss.
+
+Model against transistors in one run (bench `model_cal`, review R11): the transistor calibrate
+deck and the model's calibration, nominal.
+
+| corner | final code, transistors / model | hold amplitude, transistors / model | row |
+|---|---|---|---|
+| ss_cold 1.62 V | 11 / 11 | 246.7 / 250.6 mV (+1.6%) | met (code difference 0, amplitude within 10%) |
+| ss_hot 1.62 V | 14 / 14 | 271.4 / 283.0 mV (+4.3%) | met |
+| tt 1.8 V | 12 / 11 | 278.1 / 256.0 mV (−7.9%) | recorded only: one code low (design note 41) |
+| ff_cold 1.98 V | 10 / 9 | 279.9 / 256.4 mV (−8.4%) | recorded only: one code low |
+
+The tt and ff_cold lines come from the model's calibration run by hand on the CI fits of commit
+ad22833 against calibrate's codes there; from the next CI check on they are the stretch rows
+model_code_diff_other and model_amp_error_other.
+
+![amplitude against code](model_amplitude.png)
+
+docs/model_amplitude.png: scripts/plot_model.py on the bench `model` in the CI check of commit
+ad22833: the core's amplitude (circles) and the model's (crosses) at the end of each code's last
+400 ns hold in the fit's bench, after its calibration-like history, trim 3, Vtune 0.9 V.
+
+## Yield (`make yield`)
+
+Bench `yield`, ss_cold and ss_hot on 1.62 V (CI check of commit ad22833): the model refitted
+at the corner; the spread of the comparator's offset (at rep's level), the detector's env − rep
+(at A = 150 mV) and the DAC's bits measured in the same command with the project's own seeds
+(50 instances each; the DAC on munco_dac's schematic), each σ taken at its 95% upper bound;
+then 500 seeded samples of the whole calibration on the model with the same FSM through
+d_cosim, one small ngspice process a sample (design note 38). A sample passes when fail stays
+low, the final code is at least its own threshold code + 2 and the hold is at least 150 mV.
+
+| figure | ss_cold | ss_hot |
+|---|---|---|
+| pass | 500 of 500 (100%) | 500 of 500 (100%) |
+| final codes | 10–12 | 13–15 |
+| worst hold amplitude | 215.0 mV | 237.7 mV |
+| least code margin over the threshold code | 3 | 3 |
+| σ used: comparator, detector | 3.54 mV, 3.89 mV | 3.67 mV, 3.41 mV |
+| σ used: DAC bits 0..4 (relative) | 1.83, 1.79, 1.54, 1.53, 1.42% | 1.26, 1.03, 0.86, 0.90, 0.86% |
+
+What the samples leave out: mismatch of the VCO pairs and of the tank (they move the threshold
+code and the final code together), and the tank's noise (the model's floor is fixed at 40 µV).
+The detector's spread that the yield assumed is bounded in CI by the rows envdet_mm_sigma_ss_cold
+(≤ 3.89 mV) and envdet_mm_sigma_ss_hot (≤ 3.41 mV); measured 2.86 and 2.89 mV.
+
+## The calibration logic (`make logic`)
+
+munco_cal through the OpenROAD flow on sky130hd at 5 MHz, slow (ss, 1.60 V, 100 C) and fast (ff,
+1.95 V, −40 C) Liberty in one session (bench logic_flow, CI check of commit ad22833): no DRC or
+antenna error, worst setup slack 156.5 ns, worst hold slack 0.237 ns, no violation; 57 of 57
+cases of the FSM's bench pass on the flow's final netlist, as on the RTL (logic_reset). 204
+cells (27 registers; the flow's count includes 46 tap cells), 1591.5 µm² of cells in a
+3750 µm² die, fmax 23 MHz by the flow's estimate.
 
 ## Phase noise (estimate)
 
@@ -89,7 +189,8 @@ cycle peaks 247–284 mV over the four corners, calibrate in the CI check of com
 | L(1 MHz) | −126.0 dBc/Hz | −127.1 dBc/Hz | −125.8 dBc/Hz | −125.3 dBc/Hz |
 
 From `signoff sim signoff/munco.toml tank_noise --corner C` at each corner on the extracted core
-(circuits of commit 1240220; the bench of commit 0607b41). With the tail off the noise is
+(circuits of commit 1240220; the bench of commit 0607b41); the CI check of commit ad22833 gave
+the same L figures to 0.01 dB (rows phase_noise_100k, _600k, _1m). With the tail off the noise is
 0.99 of 4kT/Rp at every corner, as a passive tank's must be; at code 12 the pairs' channel noise
 adds 4.2–6.4 dB. The kit's poly resistors make their thermal noise in these models (the same
 bench: one res_high_po_0p35 of 100 µm gives 1.00 of 4kT/R).
@@ -104,5 +205,7 @@ up-conversion of their 1/f noise, and nothing outside the core (supply, ibias, v
 the detector on the tank) is in it. A measurement of munco is expected to lie above this
 estimate; none has been made.
 
-## Not yet in this datasheet
-- **Figures from the model**: none yet (signoff/pending: model).
+## Not in this datasheet
+- Measurements: none has been made; every figure is a simulation.
+- The model's calibration is checked against the transistors at ss_cold and ss_hot (rows);
+  at tt and ff_cold it ends one code low (above).
