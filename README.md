@@ -145,10 +145,11 @@ the final code 12, the hold at 278–284 mV, en low and the restart.
 ## Set-up
 
     make typ      # the whole transmitter calibrating in ngspice at typical (VDD=, TEMP= override)
-    make test     # what CI runs: GDS, extraction, the core's sign-off, then the whole sign-off
+    make test     # what CI runs: GDS, extraction, the model's .osdi, the core's sign-off, then the whole sign-off
 
 Both make (or reuse) everything they need under build/: a Python venv with numpy, scipy and
-matplotlib, the FSM's d_cosim library, the core's GDS and its extracted netlist. `make typ
+matplotlib, the FSM's d_cosim library, the core's GDS and its extracted netlist, and (`make
+test`) the model's compiled Verilog-A, build/model/munco_vco.osdi. `make typ
 VDD=1.62 TEMP=-40` overrides the supply and temperature; a value that is not a number, or a
 missing PDK_ROOT, stops before any simulation. `make typ` draws its waveform in
 build/calibrate_typ.png; nothing under docs/ changes (`make docs-plots` refreshes the two
