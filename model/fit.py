@@ -25,9 +25,15 @@ import math
 import os
 import sys
 
-import numpy as np
-from scipy.integrate import solve_ivp
-from scipy.optimize import least_squares
+# One thread for numpy's linear algebra, set before numpy loads: a threaded BLAS sums in a
+# varying order, and the fits of fit_large then ended in different minima from run to run
+# (design note 42); it also keeps a command bench to one core, as its ngspice runs are.
+for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[_v] = "1"
+
+import numpy as np  # noqa: E402
+from scipy.integrate import solve_ivp  # noqa: E402
+from scipy.optimize import least_squares  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
@@ -42,6 +48,9 @@ DET_AMPS_MV = [0, 40, 80, 110, 130, 150, 170, 200, 250, 300, 400, 500]
 DET_TIMES_NS = [300, 400, 500, 600, 800, 1000, 1200, 1400]
 AMP_HOLD_NS = 400    # each code of the amp bench
 ASL = 0.3            # V, the slow state's reference amplitude (model/munco_vco.va: asl)
+# starts of fit_large: eta, nlim, kv (1/V), taus (us), ms
+START_LARGE = [[1.3, 2.0, 0.3, 3.0, 1.5], [1.5, 2.2, 0.2, 8.0, 1.2], [1.5, 2.0, 0.5, 15.0, 2.0],
+               [1.2, 3.0, 0.3, 5.0, 1.0]]
 
 
 def vthr():
@@ -546,8 +555,14 @@ def fit_large(amp, p):
     def res(x):
         q = dict(p, eta=x[0], nlim=x[1], kv=x[2], taus=x[3] * 1e-6, ms=x[4])
         return (simulate_envelope(q, codes, AMP_HOLD_NS * 1e-9, a0) - meas) / meas
-    sol = least_squares(res, [1.3, 2.0, 0.3, 3.0, 1.5], bounds=([0.3, 1.0, 0.0, 0.3, 1.0],
-                                                               [3.0, 12.0, 5.0, 30.0, 4.0]))
+    # several starts, the best kept: the slow state's three parameters are weakly determined by
+    # one history, and a single start ended in different local minima (design note 42)
+    sol = None
+    for x0 in START_LARGE:
+        s = least_squares(res, x0, bounds=([0.3, 1.0, 0.0, 0.3, 1.0], [3.0, 12.0, 5.0, 30.0, 4.0]),
+                          xtol=1e-10, ftol=1e-10)
+        if sol is None or s.cost < sol.cost:
+            sol = s
     q = dict(p, eta=float(sol.x[0]), nlim=float(sol.x[1]), kv=float(sol.x[2]),
              taus=float(sol.x[3]) * 1e-6, ms=float(sol.x[4]))
     model = simulate_envelope(q, codes, AMP_HOLD_NS * 1e-9, a0)

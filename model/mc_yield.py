@@ -25,15 +25,18 @@ reading "does not clear" gives; at ss_cold and ss_hot code 16 holds about 400 mV
 the trip. It counted the faulty runs of the one-process loop (design note 38) and stays as a
 check on the simulation.
 """
+import json
 import math
 import os
 import subprocess
 import sys
 import time
-import json
 
-import numpy as np
-from scipy.stats import chi2
+for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[_v] = "1"   # one thread, before numpy loads (model/fit.py says why)
+
+import numpy as np  # noqa: E402
+from scipy.stats import chi2  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import calib  # noqa: E402

@@ -332,3 +332,14 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     pole does not give. Not fixed: the rows of review R11 are at ss_cold and ss_hot, where the
     yield runs; the other two corners are recorded as stretch rows (model_code_diff_other,
     model_amp_error_other) so that CI prints them.
+42. **model_code_diff failed at ss_cold in one CI check and passed in the one before** (CI
+    checks of commits 6926fff and ad22833: model code 10 against 11, hold −8.5%, then 11 against
+    11, +1.6%; the transistors' runs the same). Cause: the fit of the slow state. The core's
+    data differed between the two runs only in the last digits (amplitudes within 2e-8 V), but
+    the single start of fit_large ended in different minima (eta 1.50 against 1.55, ms 1.08
+    against 1.41, worst error 3.3% against 2.2%): five parameters, three of them weakly set by
+    one history, and numpy's threaded BLAS adds its own rounding from run to run. Fix:
+    model/fit.py and model/mc_yield.py run numpy on one thread, and fit_large keeps the best
+    of four starts with tight tolerances. On both checks' data the fit then gave worst errors
+    of 1.14% and 1.25% and the model's calibration ended at code 11 at ss_cold and 14 at
+    ss_hot, as the transistors'; the same data run twice gave the same parameters.
