@@ -29,8 +29,8 @@ and FSM are schematic and RTL.
 
 ## Results
 
-Figures from `signoff run signoff/munco.toml` in the CI check of commit ad22833 (a clean clone,
-`bash .ci/run` with an empty HOME, 2026-12-23, 31.5 min on 8 cores: SIGNOFF PASS for the core
+Figures from `signoff run signoff/munco.toml` in the CI check of commit e1124db (a clean clone,
+`bash .ci/run` with an empty HOME, 2026-12-23, 32 min on 8 cores: SIGNOFF PASS for the core
 and SIGNOFF PASS for munco), on the **extracted core** (Magic's C-only extraction of the drawn
 munco_core, fingers merged, layout/extract_core.tcl) with the detector, comparator and FSM as
 schematic and RTL, and on the **model** where the row says so. The bench threshold is 29 mV
@@ -48,8 +48,8 @@ schematic and RTL, and on the **model** where the row says so. The bench thresho
 | comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.82 | 3.03 (own row) | 2.88 (own row) | | met (the comparator's schematic) |
 | model Monte Carlo yield, 500 samples, 1.62 V (%) | ≥ 99 (goal 99.8) | | 100 | 100 | | met, model with measured mismatch |
 | model's threshold-current error (%) | ≤ 15 | 2.35 | 1.91 | 1.06 | 5.98 | met, model against extracted core |
-| model against transistors, final code difference (own row, R11) | 0 | (−1, recorded) | 0 | 0 | (−1, recorded) | met at ss_cold and ss_hot |
-| model against transistors, hold amplitude error (own row, R11, %) | ±10 | (−7.9, recorded) | +1.6 | +4.3 | (−8.4, recorded) | met at ss_cold and ss_hot |
+| model against transistors, final code difference (own row, R11) | 0 | (−1, stretch) | 0 | 0 | (−1, stretch) | met at ss_cold and ss_hot |
+| model against transistors, hold amplitude error (own row, R11, %) | ±10 | (−10.1, stretch) | +1.3 | +4.7 | (−9.6, stretch) | met at ss_cold and ss_hot |
 | stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 284.5 / 289.8 | 243.7 / 246.0 | 273.1 / 283.9 | 270.8 / 274.2 | met, extracted core (43 cycles, codes 12, 11, 14, 10) |
 | stretch: amplitude spread across corners | ≤ 2 | 283.6 / 246.7 = 1.15 | | | | met |
 
@@ -62,7 +62,7 @@ no DRC, antenna or timing violation, setup slack 156.5 ns and hold slack 0.237 n
 and fast corners, and 57 of 57 cases of the FSM's bench passing on its gate netlist. The tank's
 noise (bench tank_noise): calibrate's noise within 0.86–1.17 of .noise at every corner, and a
 phase-noise estimate of −120.9 to −122.7 dBc/Hz at 600 kHz. The model's tt and ff_cold lines in
-brackets come from its calibration run by hand on that CI check's fits (design note 41); the
+brackets are stretch rows, recorded: there it ends one code low (design note 41); the
 project's own rows and their figures are in docs/review.md, the datasheet is docs/datasheet.md,
 and every open item, with its reason and best figure, is in signoff/pending.
 
@@ -130,7 +130,7 @@ The model issue then built the envelope model, its yield, the logic flow and the
 ![amplitude against code, model and core](docs/model_amplitude.png)
 
 docs/model_amplitude.png and docs/carrier_vtune.png: scripts/plot_model.py on the bench `model`
-at the four corners in the CI check of commit ad22833 (`make docs-plots
+at the four corners in the CI check of commit e1124db (`make docs-plots
 MODEL_RUN=build/signoff/munco/spec/model`): the core's amplitude against code and the model's on
 the same code sequence; the carrier against Vtune for each trim code (docs/datasheet.md).
 

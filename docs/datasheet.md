@@ -6,8 +6,9 @@ Self-calibrating 433.92 MHz FSK transmitter core, SKY130 (sky130A), 1.62–1.98 
 source: **extracted** (the drawn core's C-only extraction, with the detector, comparator and FSM
 as schematic and RTL), **schematic** (a block bench of a schematic), or **model** (the Verilog-A
 envelope model, model/munco_vco.va, fitted at that corner by its bench). Unless a row says
-otherwise, figures come from the CI check of commit ad22833 (`bash .ci/run` on a clean clone
-with an empty HOME, 2026-12-23: SIGNOFF PASS for signoff/core.toml and signoff/munco.toml).
+otherwise, figures come from the CI check of commit e1124db (`bash .ci/run` on a clean clone
+with an empty HOME, 2026-12-23: SIGNOFF PASS for signoff/core.toml and signoff/munco.toml); the
+check of commit ad22833 before it gave the same transistor figures.
 The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners).
 
 ## Pins (munco_tx)
@@ -78,7 +79,7 @@ the step's middle, so FSK deviation wants Vtune there.
 ![carrier against Vtune](carrier_vtune.png)
 
 docs/carrier_vtune.png: scripts/plot_model.py on the bench `model` at tt in the CI check of
-commit ad22833: each trim code's small-signal resonance of the core (.ac, code 0, points) and the
+commit e1124db: each trim code's small-signal resonance of the core (.ac, code 0, points) and the
 model's carrier 1/(2π√(L·Cd(Vtune, trim))) fitted to them (lines); the model's worst carrier
 error over these points is 0.71 MHz at tt, 0.44 at ss_cold, 0.43 at ss_hot, 0.67 at ff_cold.
 
@@ -89,15 +90,15 @@ peak amplitude, dE/dt = (E·(Gm(A) − Gs) + Gs·afl²)/Cd; Gm(A) = Gm0/(1 + x^n
 x = A·Gm0/(eta·(4/π)·Ib), Gm0 = gmk·(Ib/1 µA)^gma; Gs = Gp(trim)·(1 + kv·sl), with a slow state
 sl that follows the amplitude (time constant taus); Ib from the five bits' own currents; carrier
 from Cd(trim, Vtune). model/fit.py fits every parameter at the corner from the cells through the
-sign-off's netlists (bench `model`, CI check of commit ad22833):
+sign-off's netlists (bench `model`, CI check of commit e1124db):
 
 | parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | tank loss Gp at trim 3 (with the detector's tap) | 404.8 µS | 416.6 µS | 442.4 µS | 360.4 µS |
 | gma (Gm0 ∝ Ib^gma) | 0.988 | 0.980 | 0.966 | 0.996 |
-| eta, nlim | 1.54, 2.15 | 1.55, 2.06 | 1.49, 2.05 | 1.54, 2.09 |
-| kv, taus | 0.26 /V, 7.6 µs | 0.26 /V, 6.3 µs | 0.16 /V, 8.4 µs | 0.28 /V, 7.6 µs |
-| worst amplitude error on the fit's bench | 2.4% | 2.2% | 1.2% | 1.6% |
+| eta, nlim | 1.53, 2.21 | 1.56, 1.89 | 1.49, 2.05 | 1.54, 2.01 |
+| kv, taus | 0.88 /V, 30 µs (its bound) | 0.22 /V, 16.5 µs | 0.22 /V, 17.8 µs | 0.40 /V, 19.0 µs |
+| worst amplitude error on the fit's bench | 2.1% | 1.1% | 1.2% | 1.1% |
 | threshold current, transistors / model | 47.1 / 48.2 µA | 37.8 / 38.5 µA | 66.1 / 65.4 µA | 33.7 / 35.7 µA |
 | model's threshold code (dead tank) | 8 | 7 | 10 | 6 |
 
@@ -111,24 +112,22 @@ deck and the model's calibration, nominal.
 
 | corner | final code, transistors / model | hold amplitude, transistors / model | row |
 |---|---|---|---|
-| ss_cold 1.62 V | 11 / 11 | 246.7 / 250.6 mV (+1.6%) | met (code difference 0, amplitude within 10%) |
-| ss_hot 1.62 V | 14 / 14 | 271.4 / 283.0 mV (+4.3%) | met |
-| tt 1.8 V | 12 / 11 | 278.1 / 256.0 mV (−7.9%) | recorded only: one code low (design note 41) |
-| ff_cold 1.98 V | 10 / 9 | 279.9 / 256.4 mV (−8.4%) | recorded only: one code low |
+| ss_cold 1.62 V | 11 / 11 | 246.7 / 249.8 mV (+1.3%) | met (code difference 0, amplitude within 10%) |
+| ss_hot 1.62 V | 14 / 14 | 271.4 / 284.2 mV (+4.7%) | met |
+| tt 1.8 V | 12 / 11 | 278.1 / 250.2 mV (−10.1%) | stretch rows, recorded: one code low (design note 41) |
+| ff_cold 1.98 V | 10 / 9 | 279.9 / 253.1 mV (−9.6%) | stretch rows, recorded: one code low |
 
-The tt and ff_cold lines come from the model's calibration run by hand on the CI fits of commit
-ad22833 against calibrate's codes there; from the next CI check on they are the stretch rows
-model_code_diff_other and model_amp_error_other.
+At tt the fit's slow state ran to its bound (30 µs): one history does not set it there.
 
 ![amplitude against code](model_amplitude.png)
 
 docs/model_amplitude.png: scripts/plot_model.py on the bench `model` in the CI check of commit
-ad22833: the core's amplitude (circles) and the model's (crosses) at the end of each code's last
+e1124db: the core's amplitude (circles) and the model's (crosses) at the end of each code's last
 400 ns hold in the fit's bench, after its calibration-like history, trim 3, Vtune 0.9 V.
 
 ## Yield (`make yield`)
 
-Bench `yield`, ss_cold and ss_hot on 1.62 V (CI check of commit ad22833): the model refitted
+Bench `yield`, ss_cold and ss_hot on 1.62 V (CI check of commit e1124db): the model refitted
 at the corner; the spread of the comparator's offset (at rep's level), the detector's env − rep
 (at A = 150 mV) and the DAC's bits measured in the same command with the project's own seeds
 (50 instances each; the DAC on munco_dac's schematic), each σ taken at its 95% upper bound;
@@ -140,7 +139,7 @@ low, the final code is at least its own threshold code + 2 and the hold is at le
 |---|---|---|
 | pass | 500 of 500 (100%) | 500 of 500 (100%) |
 | final codes | 10–12 | 13–15 |
-| worst hold amplitude | 215.0 mV | 237.7 mV |
+| worst hold amplitude | 209.2 mV | 238.7 mV |
 | least code margin over the threshold code | 3 | 3 |
 | σ used: comparator, detector | 3.54 mV, 3.89 mV | 3.67 mV, 3.41 mV |
 | σ used: DAC bits 0..4 (relative) | 1.83, 1.79, 1.54, 1.53, 1.42% | 1.26, 1.03, 0.86, 0.90, 0.86% |
@@ -153,7 +152,7 @@ The detector's spread that the yield assumed is bounded in CI by the rows envdet
 ## The calibration logic (`make logic`)
 
 munco_cal through the OpenROAD flow on sky130hd at 5 MHz, slow (ss, 1.60 V, 100 C) and fast (ff,
-1.95 V, −40 C) Liberty in one session (bench logic_flow, CI check of commit ad22833): no DRC or
+1.95 V, −40 C) Liberty in one session (bench logic_flow, CI check of commit e1124db): no DRC or
 antenna error, worst setup slack 156.5 ns, worst hold slack 0.237 ns, no violation; 57 of 57
 cases of the FSM's bench pass on the flow's final netlist, as on the RTL (logic_reset). 204
 cells (27 registers; the flow's count includes 46 tap cells), 1591.5 µm² of cells in a
@@ -190,7 +189,8 @@ cycle peaks 247–284 mV over the four corners, calibrate in the CI check of com
 
 From `signoff sim signoff/munco.toml tank_noise --corner C` at each corner on the extracted core
 (circuits of commit 1240220; the bench of commit 0607b41); the CI check of commit ad22833 gave
-the same L figures to 0.01 dB (rows phase_noise_100k, _600k, _1m). With the tail off the noise is
+the same L figures to 0.01 dB, as did that of commit e1124db (rows phase_noise_100k, _600k,
+_1m). With the tail off the noise is
 0.99 of 4kT/Rp at every corner, as a passive tank's must be; at code 12 the pairs' channel noise
 adds 4.2–6.4 dB. The kit's poly resistors make their thermal noise in these models (the same
 bench: one res_high_po_0p35 of 100 µm gives 1.00 of 4kT/R).

@@ -323,9 +323,10 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     take 134 s of one core at ss_cold and 168 s at ss_hot; the sigmas agree with the
     one-sample benches within about 10%, and a one-instance deck reproduces their samples.
 41. **At tt and ff_cold the model's calibration ends one code below the transistors'**
-    (the model's calibration on the fits of the CI check of commit ad22833: tt code 11 at
-    256 mV against calibrate's 12 at 278 mV; ff_cold 9 at 256 mV against 10 at 280 mV; ss_cold
-    and ss_hot match, rows model_code_diff and model_amp_error). Cause: the transistors' last
+    (the model's calibration on the fits of the CI check of commit ad22833, run by hand: tt
+    code 11 at 256 mV against calibrate's 12 at 278 mV; ff_cold 9 at 256 mV against 10 at
+    280 mV; the stretch rows in the CI check of commit e1124db: −1 code, −10.1% and −9.6%;
+    ss_cold and ss_hot match, rows model_code_diff and model_amp_error). Cause: the transistors' last
     trial there (tt: code 9, 149 mV in calibrate's run) reads lower than the model, fitted on
     a history of two codes, predicts after the calibration's own history; the slow state of
     note 30 is one time constant, and the core's drift has a flat first microsecond that one

@@ -24,10 +24,10 @@ so and the item stands on signoff/pending.
 | R8 DAC headroom at ss_cold and 1.5 V | bench `dac_headroom`: VCO with the DAC at codes 8, 16, 31, delivered current and tail voltage, at ss_cold 1.62 V and 1.5 V; the ith_ac, tune and calibrate benches drive the tail through munco_dac | own rows dac_ratio_c8, _c16, _c31 (at least 0.95, ss_cold), now through the core's ports on the extracted core: 1.045, 1.064, 1.094 (CI check of commit 1240220); on the schematic with the old inner probe, before the body bias: 1.013, 1.045, 1.085 with the tail at 134, 232, 450 mV (design notes 19). At 1.5 V the stretch now calibrates at every corner (design notes 21 and the README) |
 | R9 tank loss beyond the coil | bench `ith_ac`: .ac of VCO, trim, DAC and coil, resonance and Re(Y) against code, trim 0 and 7, every corner; tune runs at code 20 from a 200 mV start | on the extracted core, Rp_eff (code 0, trim 0 / 7): 2.93 / 2.09 kΩ at tt, 2.92 / 1.99 ss_cold, 2.77 / 1.86 ss_hot, 3.24 / 2.39 ff_cold; Ith (trim 0 / 7): 41 / 57 µA at tt, 32 / 47 ss_cold, 53 / 80 ss_hot, 31 / 41 ff_cold (ith_ac through the core's ports, `signoff sim signoff/munco.toml ith_ac --corner tt,ss_cold,ss_hot,ff_cold` on commit 1240220's circuits; not a row, so `signoff run` does not run it). Trim 7 at ss_hot needs 80 µA, code 14, well inside the DAC |
 | R10 comparator kickback on rep | munco_envdet gives rep the same hold capacitor and bias as env; the comparator has a steady tail and integrating input stage; bench `detcmp` (detector + comparator on an ideal sine, trip amplitude by bisection, kick on the holds); `cmp_cm` kick on 1 pF holds | detcmp, tt: trip at 149.8 mV against 150 mV predicted, kick 21.5 µV; cmp_cm: 33–40 µV at every corner (budget 1 mV) |
-| R11 yield rests on unchecked model parts | the model is fitted per corner from transistor benches of every part the verdict rests on (model/fit.py: the core's loss and Gm0 against tail current by .ac, the DAC's delivered current at every code, the amplitude against code after a calibration-like history, the detector's curve and settling, the comparator's trip point); own rows model_code_diff and model_amp_error (bench model_cal) at ss_cold and ss_hot; the same at tt and ff_cold recorded as stretch rows | CI check of commit ad22833: ss_cold code 11 against 11, hold 250.6 against 246.7 mV (+1.6%); ss_hot 14 against 14, 283.0 against 271.4 mV (+4.3%): both rows met. At tt and ff_cold (the model's calibration run by hand on that check's fits) the model ends one code low, −7.9% and −8.4% (design note 41). Yield designed for at least 99.7%: 100% at both corners |
+| R11 yield rests on unchecked model parts | the model is fitted per corner from transistor benches of every part the verdict rests on (model/fit.py: the core's loss and Gm0 against tail current by .ac, the DAC's delivered current at every code, the amplitude against code after a calibration-like history, the detector's curve and settling, the comparator's trip point); own rows model_code_diff and model_amp_error (bench model_cal) at ss_cold and ss_hot; the same at tt and ff_cold recorded as stretch rows | CI check of commit e1124db: ss_cold code 11 against 11, hold 249.8 against 246.7 mV (+1.3%); ss_hot 14 against 14, 284.2 against 271.4 mV (+4.7%): both rows met. At tt and ff_cold (stretch rows) the model ends one code low, −10.1% and −9.6% (design note 41). The check of commit 6926fff failed model_code_diff at ss_cold (−1), cured by the fit of design note 42. Yield designed for at least 99.7%: 100% at both corners |
 | R12 benches that measure the wrong thing | power from the vdd source alone with the 6 µA bias on vdd; dac_bridge out_high = {vdd}; en gates the DAC's branches; no startup figure unless the tank is below 1 mV at the end of the enable-low window | power 174.9 µW at tt on the extracted core (vdd's source, bias included); tank at the end of the enable-low window 0.47 µV (tt) to 8.2 µV (ff_cold), so start-up is measured from a dead tank: 94–122 ns (CI check of commit 1240220) |
 | R13 supply ends missing from the carrier row | own rows tune_reach_ss_hot_1v98 and tune_reach_ff_cold_1v62 (tune at ss_hot with vdd = 1.98 V and at ff_cold with 1.62 V) | on the extracted core: tune_reach_ss_hot_1v98 1.31 MHz (short coil; 3.87 MHz long), neighbouring codes meeting within 0.01 MHz; tune_reach_ff_cold_1v62 10.08 MHz (CI check of commit 1240220). The issue's 3 MHz goal is missed at ss_hot on 1.98 V (signoff/pending tune_goal_3mhz; design notes 22, 25) |
-| R14 CI time | calibrate at 31.7 ps steps, one ngspice process a run; the model's commands fit in their own run folders in a few minutes; the yield's samples on the model alone, one small ngspice process a sample (design note 38: one process for all gave wrong FSM decisions after reset); run times below | CI check of commit ad22833 (.ci/run on a clean clone, empty HOME, 8 cores, 2026-12-23): 31.5 min in all; munco's spec check 1525 s and faults 292 s. Wall time a run, many at once (file times of each run folder): calibrate 270–308 s on the extracted core (11 runs), tune 77–88 s (12), model 167–191 s a corner (fit 120–142 s, transistor bisection 45–49 s, the model's 0.3 s), model_cal 437–446 s (calibrate 301–313 s, fit 132–135 s), yield 325–331 s (fit 124–128 s, mismatch 132–143 s, 500 samples 64 s), logic_flow 156 s, detcmp 170 s, cmp_cm 53–74 s, envdet_curve 23–25 s, dac_headroom 20 s, offset 10–18 s a sample (150), envdet_mm 4–8 s a sample (150), dac_mm and tank_noise, vtune_sweep 1–3 s. Before: the CI check of commit 1240220, 28 min |
+| R14 CI time | calibrate at 31.7 ps steps, one ngspice process a run; the model's commands fit in their own run folders in a few minutes; the yield's samples on the model alone, one small ngspice process a sample (design note 38: one process for all gave wrong FSM decisions after reset); run times below | CI check of commit e1124db (.ci/run on a clean clone, empty HOME, 8 cores, 2026-12-23): 32 min in all; munco's spec check 1530 s and faults 332 s (q_stuck_low and model_gm_high). Wall time a run, many at once (file times of each run folder): calibrate 261–337 s on the extracted core (11 runs), tune 77–96 s (12), model 160–182 s a corner (fit 116–138 s, transistor bisection 41–43 s, the model's 0.3 s), model_cal 419–449 s at four corners (calibrate 297–317 s, fit 113–135 s), yield 317–327 s (fit 117–119 s, mismatch 133–146 s, 500 samples 63–64 s), logic_flow 172 s, detcmp 160 s, cmp_cm 57–72 s, envdet_curve 21–24 s, dac_headroom 19 s, offset 10–16 s a sample (150), envdet_mm 4–7 s a sample (150), dac_mm, tank_noise and vtune_sweep under 3 s. Before: the CI check of commit ad22833, 31.5 min; of commit 1240220, 28 min |
 
 ## Second review (issue 4)
 
@@ -39,13 +39,13 @@ so and the item stands on signoff/pending.
 
 | finding | test or run | result now |
 |---|---|---|
-| R15 one threshold written in three decks | benches/vthr.spice holds the one `.param vthr` (29 mV since the model issue, review R21); calibrate, offset, detcmp, cmp_cm, envdet_mm and the model's commands (model/fit.py reads the file) use it; detcmp_trip re-centred on the new trip point at tt (156.8 mV, ±10%: 141.1–172.5 mV) | `grep -rn "param vthr" benches` shows the one definition; CI check of commit ad22833: detcmp_trip 156.8 mV at tt; every calibrate row, the supply ends, the 1.5 V stretch and the spread (1.15) still met with the new threshold, each corner at its old code (tt 12, ss_cold 11, ss_hot 14, ff_cold 10) |
-| R16 the model-against-transistor rows compare two benches | the command bench model_cal runs the transistor calibrate deck (benches/calibrate.sp through $SIGNOFF_HEADER and $SIGNOFF_NETLIST) and the model's calibration, fitted in the same run, and prints code_diff and amp_error_pct | CI check of commit ad22833: rows model_code_diff (0 at ss_cold and ss_hot) and model_amp_error (+1.6%, +4.3%) met |
+| R15 one threshold written in three decks | benches/vthr.spice holds the one `.param vthr` (29 mV since the model issue, review R21); calibrate, offset, detcmp, cmp_cm, envdet_mm and the model's commands (model/fit.py reads the file) use it; detcmp_trip re-centred on the new trip point at tt (156.8 mV, ±10%: 141.1–172.5 mV) | `grep -rn "param vthr" benches` shows the one definition; CI checks of commits ad22833 and e1124db: detcmp_trip 156.8 mV at tt; every calibrate row, the supply ends, the 1.5 V stretch and the spread (1.15) still met with the new threshold, each corner at its old code (tt 12, ss_cold 11, ss_hot 14, ff_cold 10) |
+| R16 the model-against-transistor rows compare two benches | the command bench model_cal runs the transistor calibrate deck (benches/calibrate.sp through $SIGNOFF_HEADER and $SIGNOFF_NETLIST) and the model's calibration, fitted in the same run, and prints code_diff and amp_error_pct | CI check of commit e1124db: rows model_code_diff (0 at ss_cold and ss_hot) and model_amp_error (+1.3%, +4.7%) met |
 | R17 the tail current has no probe on the drawn core | dac_headroom and ith_ac instantiate munco_core and read the tail current as the core's vdd current at code c less that at code 0, en high, in one run; their headers say so; the DAC's mismatch bench dac_mm is a schematic bench of munco_dac and says so | dac_headroom and ith_ac gave the same figures through the ports as through the old inner probe on the schematic (within 0.004 in ratio, 0.01 µA in Ith: `signoff sim` at ss_cold, ss_hot, tt, commit 8c982bd); on the extracted core 1.045, 1.064, 1.094 at codes 8, 16, 31 (dac_headroom, ss_cold, CI check of commit 1240220; the run's cells.spice is the extracted munco_core) |
 | R18 the pending list saves no CI time | the supply ends are own rows of calibrate in CI: cal_cycles_, cal_amp_min_, cal_amp_max_ × ss_hot_1v98, ss_cold_1v98, ff_cold_1v62; one CI budget, 75 min on 8 cores | on the extracted core, 43 cycles each: ss_hot on 1.98 V 268.1–279.9 mV, ss_cold on 1.98 V 240.3–242.4 mV, ff_cold on 1.62 V 272.5–275.7 mV; all nine rows met (CI check of commit 1240220); bench times in R14 |
-| R19 the hardened netlist is out of the RTL bench's reach | the command bench logic_flow (flow/run_flow.sh) runs munco_cal through the OpenROAD flow in its own run folder and then the FSM's Icarus bench on that run's final netlist (6_final.v, sky130_fd_sc_hd models, unit delay 0.1 ns: design note 33); logic_reset stays the RTL bench | CI check of commit ad22833: flow_failures 0 (routed DRC, antenna, KLayout DRC with the front-end rules), setup slack 156.5 ns, hold slack 0.237 ns, no violation, gate_failures 0 (57 of 57 cases) |
-| R20 the main command fails on a fresh machine | the Makefile makes one venv under build/ (stamp file) for `make typ`, `make test` and .ci/run; `make typ` plots to build/calibrate_typ.png; `make docs-plots` alone writes docs/ | a fresh clone with an empty HOME: `make typ` exited 0 in 5 min 13 s and `git status --porcelain` was empty (commit ed831c5, before the drawn core); again on a fresh clone of commit defdeb6 with an empty HOME, where `make typ` also builds the core's GDS and extracted netlist under build/: exit 0, `git status --porcelain` empty, code 12, 278–284 mV |
-| R21 the threshold is the typical corner's | the threshold moved to 29 mV (benches/vthr.spice, design note 31): every corner's trip about 5% or more from the nearest code's amplitude in its calibration, the yield's worst corner (ss_cold) raised from about 138 to 145 mV; the yield (bench yield) measures the comparator's, detector's and DAC's spread at its corner with its own seeds and draws 500 samples from it; the detector's spread that the yield assumed is bounded by own rows (envdet_mm_sigma_ss_cold ≤ 3.89 mV, envdet_mm_sigma_ss_hot ≤ 3.41 mV) | CI check of commit ad22833: yield 100% at ss_cold and ss_hot (worst hold 215.0 and 237.7 mV, final codes 10–12 and 13–15, every sample at least three codes above its threshold code); σ used: comparator 3.54 / 3.67 mV, detector 3.89 / 3.41 mV, DAC bits 0.86–1.83%; measured by envdet_mm 2.86 / 2.89 mV, comparator 3.03 / 2.88 mV (own rows); the tt envdet_mm sigma rows stay recorded with no bound |
+| R19 the hardened netlist is out of the RTL bench's reach | the command bench logic_flow (flow/run_flow.sh) runs munco_cal through the OpenROAD flow in its own run folder and then the FSM's Icarus bench on that run's final netlist (6_final.v, sky130_fd_sc_hd models, unit delay 0.1 ns: design note 33); logic_reset stays the RTL bench | CI check of commit e1124db: flow_failures 0 (routed DRC, antenna, KLayout DRC with the front-end rules), setup slack 156.5 ns, hold slack 0.237 ns, no violation, gate_failures 0 (57 of 57 cases) |
+| R20 the main command fails on a fresh machine | the Makefile makes one venv under build/ (stamp file) for `make typ`, `make test` and .ci/run; `make typ` plots to build/calibrate_typ.png; `make docs-plots` alone writes docs/ | a fresh clone with an empty HOME: `make typ` exited 0 in 5 min 13 s and `git status --porcelain` was empty (commit ed831c5, before the drawn core); again on a fresh clone of commit defdeb6 with an empty HOME, where `make typ` also builds the core's GDS and extracted netlist under build/: exit 0, `git status --porcelain` empty, code 12, 278–284 mV; a fresh clone of commit e1124db (the model issue) with an empty HOME: `make typ` exited 0 in 6 min 4 s, code 12, 278.1–283.6 mV, and `git status --short` was empty |
+| R21 the threshold is the typical corner's | the threshold moved to 29 mV (benches/vthr.spice, design note 31): every corner's trip about 5% or more from the nearest code's amplitude in its calibration, the yield's worst corner (ss_cold) raised from about 138 to 145 mV; the yield (bench yield) measures the comparator's, detector's and DAC's spread at its corner with its own seeds and draws 500 samples from it; the detector's spread that the yield assumed is bounded by own rows (envdet_mm_sigma_ss_cold ≤ 3.89 mV, envdet_mm_sigma_ss_hot ≤ 3.41 mV) | CI check of commit e1124db: yield 100% at ss_cold and ss_hot (worst hold 209.2 and 238.7 mV, final codes 10–12 and 13–15, every sample at least three codes above its threshold code); σ used: comparator 3.54 / 3.67 mV, detector 3.89 / 3.41 mV, DAC bits 0.86–1.83%; measured by envdet_mm 2.86 / 2.89 mV, comparator 3.03 / 2.88 mV (own rows); the tt envdet_mm sigma rows stay recorded with no bound |
 | R22 size comments that don't match their devices | each size comment read against its device in analog/munco_vco, munco_vref, munco_trim, munco_dac (reading) | munco_dac's header rewritten with the DAC (unit 24/2 µm, 48 µm²; XMC 32/1 µm in 8 fingers); munco_vref's mirror, the varactors, the coupling and fixed MIMs stated at their sizes; the drawn finger counts of XMC and XMN1 written into the schematic |
 | R23 a MIM larger than the kit draws | munco_vco's coupling MIMs are four 26.5 µm units a side in schematic and layout; every MIM of the core is at most 26.5 µm | DRC (Magic and KLayout) and LVS of the drawn core pass (`signoff run signoff/core.toml`) |
 | R8 carried: DAC headroom at ss_cold and 1.5 V | the DAC's reference unit at the tail's level (design notes 19); the PMOS pair's forward body bias (design notes 21); dac_headroom at ss_cold; dac_mm (monotonic in every sample) | on the schematic (`signoff sim dac_headroom --corner ss_cold`, commit 490b02a, before the body bias): 1.013, 1.045, 1.085 at codes 8, 16, 31; dac_mm: least step 5.42 µA over 50 samples (own row dac_monotonic, met), LSB σ 0.087 µA, greatest DNL 0.17 LSB (CI check of commit 1240220; signoff's table shows sample 1's DNL, 0.065, as the row's value, since a stretch row with no statistic has no worst). The 1.5 V stretch calibrates at every corner on the schematic (design notes 21) |
@@ -54,7 +54,7 @@ so and the item stands on signoff/pending.
 
 | item | test or run | result now |
 |---|---|---|
-| calibrate's tank noise sized from .noise (architecture, calibrate row) | bench tank_noise: .noise of the tank's short-circuit current at every corner; calibrate's trrandom from benches/tank_noise.spice (gn_tank = 1.34 mS) at its own temperature; own row noise_sizing (0.7–1.4) | CI check of commit ad22833: 1.03, 0.98, 1.17, 0.86 at tt, ss_cold, ss_hot, ff_cold |
+| calibrate's tank noise sized from .noise (architecture, calibrate row) | bench tank_noise: .noise of the tank's short-circuit current at every corner; calibrate's trrandom from benches/tank_noise.spice (gn_tank = 1.34 mS) at its own temperature; own row noise_sizing (0.7–1.4) | CI check of commit e1124db: 1.03, 0.98, 1.17, 0.86 at tt, ss_cold, ss_hot, ff_cold |
 | the poly resistors make noise (toolchain notes) | bench tank_noise: one res_high_po_0p35 of 100 µm alone against 4kT/R; own row poly_res_noise (0.9–1.1) | 1.000 at every corner (same check) |
-| the model's threshold row catches a wrong model | planted fault model_gm_high (tests/faults/model_gm_high.patch: Gm0 1.3 times the fitted law in the Verilog-A only) must fail ith_error | run in CI's faults from commit 6926fff on |
+| the model's threshold row catches a wrong model | planted fault model_gm_high (tests/faults/model_gm_high.patch: Gm0 1.3 times the fitted law in the Verilog-A only) must fail ith_error | caught: CI checks of commits 6926fff and e1124db, faults 2 of 2 |
 | the yield's samples in one process (review R14) | one small ngspice process a sample instead (design note 38) | open: signoff/pending yield_one_process |
