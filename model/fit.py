@@ -4,21 +4,24 @@ drawn, the detector's and comparator's schematics), and fits the parameters of t
 model model/munco_vco.va and of the detector and comparator lines of model/munco_tx_model.spice.
 
 Benches (each a plain ngspice deck written into the run folder, see model/spice.py):
-  ac     munco_core on the bench coil and 100 fF loads, through its ports alone (review R17):
+  ac     munco_core on the bench coil, the 100 fF loads and the detector's load (en and rst
+         low, as in the hold), through its ports alone (review R17):
          differential admittance Y at the operating point, resonance f0 (Im Y = 0) and net
          conductance G = Re Y(f0); the core's vdd current at each code (tail = i(code) -
          i(code 0)). Sweeps: every trim code at Vtune 0.3..1.5 V (code 0); codes 0..31 at
          trim 3, Vtune 0.9 V.
-  amp    the oscillating core, trim 3, Vtune 0.9 V: the code stepped through the codes around
-         threshold, each held 300 ns; the tank's cycle peaks against time.
+  amp    the oscillating core, trim 3, Vtune 0.9 V, the same loads: a calibration-like history
+         (2.4 us at eight codes above threshold, 2.4 us at four above), then one, two, three
+         and six above, each held 400 ns; the tank's cycle peaks against time.
   det    munco_envdet on ideal antiphase sines around the tank's common mode (from amp), one
          instance per amplitude, the FSM's timing (reset for 200 ns, decision at 1.4 us);
          env - rep against time.
   cmp    munco_cmp's trip point at rep's level (from det) against the threshold, by bisection.
 Fits (numpy, scipy): Gp and Cd against trim and Vtune; the bits' currents; Gm0 = gmk Ib^gma
-from G against tail current near threshold; eta and nlim from the amplitude's trajectory in
-amp (the model's own equation integrated on the same code sequence); the detector's curve and
-time constant; the comparator's offset.
+from G against tail current near threshold; eta, nlim and the slow state (kv, taus, ms) from
+the amplitude at the end of each hold in amp (the model's own equations integrated on the same
+code sequence, the best of four starts); the detector's curve and time constant; the
+comparator's offset.
 """
 import json
 import math
@@ -91,8 +94,8 @@ def core_dut():
 xl tankp tankn munco_coil lcoil=47n
 cl1 tankp 0 100f
 cl2 tankn 0 100f
-xdet tankp tankn 0 %s env rep vdd 0 munco_envdet
-""" % os.environ.get("MUNCO_DET_EN", "0")
+xdet tankp tankn 0 0 env rep vdd 0 munco_envdet
+"""
 
 
 def includes(env, cells=True):

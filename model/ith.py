@@ -5,8 +5,9 @@ Transistors: munco_core through its ports alone (review R17), on the bench coil,
 loads and the detector's load, trim 3, Vtune 0.9 V, the code held at ITH_CODE; the DAC's
 reference ibias is bisected. Each run starts at the balanced operating point, a 1 ns kick of
 0.01 pC puts about 3 mV on the tank at 20 ns, and the tank oscillates when the greatest
-|v(tankp) - v(tankn)| over 260-300 ns exceeds that over 60-100 ns. Twelve halvings of ibias
-between 0.4 and 2.5 times the model's estimate leave it within 0.05%. The threshold current
+|v(tankp) - v(tankn)| over 260-300 ns exceeds that over 60-100 ns. Both ends are checked
+(0.4 and 2.5 times the model's estimate must decay and grow), then ten halvings of the
+interval on a log scale leave ibias within 0.2%. The threshold current
 is the delivered tail current there: the core's vdd current at ITH_CODE less that at code 0,
 same ibias (review R17), each from an operating point.
 Model: the same bisection on the model (model/munco_vco.va in ngspice), its bits' currents
