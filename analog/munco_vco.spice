@@ -23,15 +23,18 @@ XMN2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 
 * junction stays far from conduction at -40 and 27 C; at 125 C the bias source's 2 uA limits it.
 XMP1 tankp tankn vdd vnw sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
 XMP2 tankn tankp vdd vnw sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
-* Varactors (review R1, R2): gate AC-coupled to the tank by a MIM and biased at vvar through
+* Varactors (review R1, R2, R26): gate AC-coupled to the tank by a MIM and biased at vvar through
 * res_high_po, so the C-V step sits near vtune = 0.9 V whatever the tank common mode; S/D on
-* vtune, body on vss. 64 fingers of 5 um x 0.5 um: Cmax about 1.12 pF, Cmin about 0.27 pF a
-* side (an .ac C-V sweep of one 5 um finger gave 21 and 5 fF); L = 0.5 um keeps the channel's
-* series resistance small. 64 fingers, not 48: with the PMOS pair's forward body bias the tank
-* swings harder at the tune bench's code 20, each code's range shrank, and at ss_hot on 1.98 V
-* neighbouring codes left gaps of 1.3 MHz (reach 0.02 MHz, long coil); 64 fingers gave 2.5 MHz
-* there on the schematic, and 1.31 MHz on the extracted core with the short coil (tune, ss_hot,
-* 1.98 V, design notes 22 and 25).
+* vtune, body on vss. nfet_01v8_lvt, not nfet_01v8: the step falls where vgate - vtune is the
+* device's threshold (with Vsb = vtune), and the lvt threshold is about 0.13 V lower (an .ac C-V
+* sweep of the core at each corner), which brings vvar down to 1.33-1.49 V: vvar can then be held
+* from a ground-referenced loop with 0.13 V of headroom at ss_cold on 1.62 V, where nfet_01v8's
+* 1.6 V would have clipped against vdd and followed it (review R26). 64 fingers of 5 um x 0.5 um:
+* Cmax about 1.1 pF, Cmin about 0.27 pF a side; L = 0.5 um keeps the channel's series resistance
+* small. 64 fingers, not 48: with the PMOS pair's forward body bias the tank swings harder at the
+* tune bench's code 20, and at ss_hot on 1.98 V neighbouring codes left gaps with 48 (design notes
+* 22 and 25). A smaller varactor would lower KVCO (pushing and the gates' FM noise) but the gates'
+* noise term stays above the tank's for any varactor that still spans the trim step (design note 43).
 * coupling MIM: four parallel units of 26.5 um x 26.5 um a side (2809 um^2, about 5.6 pF), 5 x
 * the varactor's Cmax (architecture: >= 5x); units, since the kit draws MIMs of at most 30 um (R23)
 XCVP1 tankp gp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
@@ -42,8 +45,8 @@ XCVN1 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 XCVN2 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 XCVN3 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 XCVN4 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XVP vtune gp vtune vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=349 ps=359
-XVN vtune gn vtune vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=349 ps=359
+XVP vtune gp vtune vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=349 ps=359
+XVN vtune gn vtune vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=349 ps=359
 * gate bias: 100 um x 0.35 um of res_high_po, about 95 kOhm a side, 74 x the tank's
 * single-ended Rp (1.28 kOhm), so the bias adds about 1.4% to the tank loss.
 XRBP gp vvar vss sky130_fd_pr__res_high_po_0p35 l=100
