@@ -403,7 +403,7 @@ col $cx(tail) [concat [ys $swlines tail] $ytail]
 # metal3 with a via3 strip on one side). Left-side units are drawn as generated, right-side
 # units mirrored, so each side's strip faces the axis.
 # =============================================================================================
-foreach {c w} {cv 26.5 tu 11.5 fx 17.6 cd 20} {
+foreach {c w} {cv 26.5 tu 11.5 fx 17.6} {
     load $c
     box values 0 0 0 0
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -603,13 +603,13 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 }
 
 # =============================================================================================
-# Varactors (munco_vco XVP, XVN): nfet_01v8 64 fingers of 5 um x 0.5 um a side, source and
+# Varactors (munco_vco XVP, XVN): nfet_01v8_lvt 64 fingers of 5 um x 0.5 um a side, source and
 # drain on vtune, gate on gp / gn (the coupling MIMs' bottom plates, straight above), body vss.
 # Bias resistors (XRBP, XRBN): res_high_po_0p35, 4 segments of 26.0 um (Magic extracts 100.2 um)
 # laid across under the varactors (the row's width leaves no room beside them), gp/gn to vvar;
 # their gp ends join the gate collectors, their vvar ends go down to the vvar line.
 # =============================================================================================
-device var nfet_01v8 w 5 l 0.5 nf 64 guard 1 botc 0
+device var nfet_01v8_lvt w 5 l 0.5 nf 64 guard 1 botc 0
 device rb res_high_po_0p35 l 26.0 nx 4 snake 1
 set vb [cellbox var]
 set xvar [expr {68.4 - [lindex $vb 2]}]
@@ -664,66 +664,110 @@ foreach s {-1 1} g {gp gn} {
 hw m2 $yvt [expr {-$xvo}] $xvo
 
 # =============================================================================================
-# Bias references (munco_vref) in the lower right corner: XCD (20 um MIM, vvar over vss), R1
-# (res_high_po_0p35, 12 segments of 15.975 um: Magic extracts 190.0 um), MN1 (nfet 15/2 as
-# 2 fingers of 7.5 um) and XMNW (nfet 7.5/2) in one row, the PMOS mirror MP1/MP2 (pfet 8/2
-# each, one row p1 vdd vvar vdd p1: MP1's fingers outside, MP2's inside), the diode MD
-# (nfet 2/1) above R1. Edge lines: vss (x = 73.1, down to the DAC's vss at the bottom), vdd
-# (x = 73.9), vvar (x = 70.0, up to the vvar line). XRNW stands on the axis (see below).
+# Bias references (munco_vref) in the lower right corner, one device a row, left-aligned at
+# x = 54.2 so that the NMOS rows' substrate rings line up: from the bottom XCC (the loop's
+# compensation, nfet 12/3 as 4 fingers, source, drain and body on vss), XMNW (the n-well bias
+# mirror, 3 fingers), XSW (its en switch), XMT (the OTA's tail), XMS (the sense sink), XMD (the
+# sense diode, nfet_01v8_lvt 0.42/6 like the varactors), the OTA's input pair XM1/XM2 (4 + 4
+# fingers of 2 um, ABBA ABBA about the middle), then in their n-wells the mirror load XM3/XM4
+# (2 + 2 fingers, ABBA) and the pass device XMP. Collectors (metal3) stand at the left, one per
+# net; vss and vdd are the edge lines on the right (x = 73.1, 73.9). The NMOS rings' metal1
+# left sides are joined by one metal1 spine taken to vss; each PMOS ring goes to its vdd line.
+# XRNW stands on the axis (see below).
 # =============================================================================================
-set xv(vvar) 70.0
-set xv(p1) 60.3
-set xv(r1) 61.1
-set xv(ibias) 61.9
-set xv(vnw) 62.7
-# XCD: top plate to vvar, bottom plate to the vss edge line
-lassign [mim cd 58.5 11.0 -1] tx ty mx m3x m3y
-r m3 [lindex $m3x 1] 10.0 [expr {$xe(vss)+0.25}] 12.0
-r m4 [expr {[lindex $tx 1]-3.0}] [expr {[lindex $ty 1]-0.6}] [expr {[lindex $tx 1]-1.0}] 23.05
-r m4 [expr {[lindex $tx 1]-3.0}] 22.55 [expr {$xv(vvar)+0.25}] 23.05
-via3 $xv(vvar) 22.8
-# R1: r1 to vss
-device r1 res_high_po_0p35 l 15.975 nx 12 snake 1
-set xr1 53.5
-set yr1 32.0
-load munco_core
-box values ${xr1}um ${yr1}um ${xr1}um ${yr1}um
-getcell r1 child 0 0
-foreach q [rects r1 xpolycontact] n {r1 vss} y2 {23.6 22.8} x2 [list $xv(r1) $xe(vss)] {
-    lassign $q x1 y1 xq yq
-    set x [expr {$xr1 + ($x1+$xq)/2}]
-    set y [expr {$yr1 + ($y1+$yq)/2}]
-    r viali [expr {$x-.085}] [expr {$y-.5}] [expr {$x+.085}] [expr {$y+.5}]
-    r m1 [expr {$x-.145}] [expr {$y-.56}] [expr {$x+.145}] [expr {$y+.56}]
-    via1 $x $y
-    col $x [list $y $y2]
-    hw m2 $y2 $x $x2
+foreach {n x} {en 47.2 s 48.0 t 48.8 a 49.6 ibias 50.4 vnw 51.2 d1 52.0 x 52.8 vvar 53.6} {
+    set xv($n) $x
 }
-via2 $xe(vss) 22.8
-# MN1 (two fingers of 7.5 um) and XMNW (one finger of 7.5 um) in one row: vss p1 vss vnw
-device mn1 nfet_01v8 w 7.5 l 2 nf 3 guard 1 botc 0
-place mn1 65.0 28.25
-set l [fingers mn1 {vss p1 vss vnw} {ibias ibias ibias} 59.9 [expr {$xe(vss)+0.3}] {p1 vss vnw}]
-set vl $l
-# MP1/MP2 row; its n-well ring tied to vdd where the vdd track crosses its sides
-device mps pfet_01v8 w 4 l 2 nf 4 guard 1 botc 0 viagl 100 viagr 100
-place mps 65.0 36.5
-set l [fingers mps {p1 vdd vvar vdd p1} {p1 p1 p1 p1} 59.9 [expr {$xe(vdd)+0.25}] {p1 vdd vvar}]
-lappend vl {*}$l
-set nb [bbox mps nsubdiffcont]
-foreach x [list [expr {65.0+[lindex $nb 0]+.085}] [expr {65.0+[lindex $nb 2]-.085}]] { via1 $x [ys $l vdd] }
-# MD
-device md nfet_01v8 w 2 l 1 nf 1 guard 1 botc 0
-place md 54.0 43.5
-set l [fingers md {vvar r1} {vvar} 52.5 70.3 {r1 vvar}]
-lappend vl {*}$l
-col $xv(p1) [ys $vl p1]
-col $xv(r1) [concat [ys $vl r1] 23.6]
+set xvl 54.2                     ;# devices' left edge
+set lxl 46.95                    ;# their lines' left end (the collectors join them there)
+set lxr [expr {$xe(vdd)+0.25}]   ;# and right end (the vss and vdd edge lines)
+# rows: cell type parameters strip-nets gate-nets order pmos
+set vrows {
+    xcc  nfet_01v8     {w 3 l 3 nf 4}      {vss vss vss vss vss}             {x x x x}                   {vss}       0
+    xmnw nfet_01v8     {w 2.5 l 2 nf 3}    {s vnw s vnw}                     {ibias ibias ibias}         {s vnw}     0
+    xsw  nfet_01v8     {w 1 l 0.15 nf 1}   {s vss}                           {en}                        {s vss}     0
+    xmt  nfet_01v8     {w 1.5 l 2 nf 1}    {t vss}                           {ibias}                     {t vss}     0
+    xms  nfet_01v8     {w 2.4 l 4 nf 1}    {a vss}                           {ibias}                     {a vss}     0
+    xmd  nfet_01v8_lvt {w 0.42 l 6 nf 1}   {vvar a}                          {vvar}                      {vvar a}    0
+    ota  nfet_01v8_lvt {w 2 l 1 nf 8}      {d1 t x t d1 t x t d1}            {a ibias ibias a a ibias ibias a} {d1 t x} 0
+    ld   pfet_01v8_lvt {w 2 l 2 nf 4}      {d1 vdd x vdd d1}                 {d1 d1 d1 d1}               {d1 vdd x}  1
+    xmp  pfet_01v8_lvt {w 2 l 0.5 nf 2}    {vvar vdd vvar}                   {x x}                       {vvar vdd}  1
+}
+set vl {}
+set ytop 1.3                     ;# highest extent so far (the DAC's vss join runs at y = 0.3)
+set prevp 0
+set gxs {}
+foreach {cell type par sn gn ord pm} $vrows {
+    if {$pm} {
+        device $cell $type {*}$par guard 1 botc 0 viagl 100 viagr 100
+    } else {
+        device $cell $type {*}$par guard 1 botc 0
+    }
+    set cb [cellbox $cell]
+    set dc [rects $cell ndiffc]
+    if {$dc eq {}} { set dc [rects $cell pdiffc] }
+    set sy1 [lindex [lindex $dc 0] 1]
+    set sy2 [lindex [lindex $dc 0] 3]
+    set pct -1e9
+    foreach q [rects $cell polycont] { set pct [expr {max($pct, ([lindex $q 1]+[lindex $q 3])/2)}] }
+    # lowest and highest metal2 that fingers will draw (cell coordinates): strip lines inside
+    # the diffusion, or below it on a narrow device; gate lines above the top contacts
+    set nt [llength [lsort -unique [concat $ord $sn]]]
+    set ng [llength [lsort -unique $gn]]
+    set h [expr {$sy2 - $sy1}]
+    if {$nt == 1 || $h - 0.6 >= ($nt - 1) * 0.62} {
+        set lo [expr {$sy1 + 0.3 - 0.25}]
+    } else {
+        set lo [expr {$sy1 - 0.75 - ($nt-1)*0.7 - 0.25}]
+    }
+    set hi [expr {$pct + 0.6 + ($ng-1)*0.7 + 0.25}]
+    set lo [expr {min($lo, [lindex $cb 1])}]
+    set hi [expr {max($hi, [lindex $cb 3])}]
+    # gap: 0.45 um between NMOS rows, 1.6 um next to an n-well (nwell.2a: 1.27 um between wells)
+    set gap [expr {($pm || $prevp) ? 1.6 : 0.45}]
+    set yc [expr {$ytop + $gap - $lo}]
+    set xc [expr {$xvl - [lindex $cb 0]}]
+    place $cell $xc $yc
+    set l [fingers $cell $sn $gn $lxl $lxr $ord]
+    lappend vl {*}$l
+    set ytop [expr {$yc + $hi}]
+    set prevp $pm
+    if {$pm} {
+        # the n-well ring to vdd where the vdd line crosses its metal1 sides
+        set nb [bbox $cell nsubdiffcont]
+        foreach x [list [expr {$xc+[lindex $nb 0]+.085}] [expr {$xc+[lindex $nb 2]-.085}]] {
+            foreach y [ys $l vdd] { via1 $x $y }
+        }
+    } else {
+        set rb [bbox $cell psubdiffcont]
+        set gx [expr {$xc + [lindex $rb 0] + 0.085}]
+        lappend gxs $gx [expr {$yc + [lindex $rb 1]}] [expr {$yc + [lindex $rb 3]}]
+        foreach y [ys $l vss] { via1 $gx $y }
+    }
+}
+puts "munco_vref rows: top at $ytop"
+# the NMOS rings' spine (metal1 on their left sides)
+set gx [lindex $gxs 0]
+set ylo 1e9
+set yhi -1e9
+foreach {x y1 y2} $gxs {
+    if {abs($x - $gx) > 0.01} { error "munco_vref: NMOS rings not aligned ($x, $gx)" }
+    set ylo [expr {min($ylo,$y1)}]
+    set yhi [expr {max($yhi,$y2)}]
+}
+r m1 [expr {$gx-.115}] $ylo [expr {$gx+.115}] $yhi
+# collectors
+foreach n {s t a d1 x} { col $xv($n) [ys $vl $n] }
+# en: the DAC switches' en line nearest the bottom carried on to its collector
+set yen [lindex [lsort -real [ys $swlines en]] 0]
+hw m2 $yen $swr [expr {$xv(en)+0.3}]
+col $xv(en) [concat [ys $vl en] $yen]
+# ibias: up to the metal4 hop from XMC's ibias collector
 col $xv(ibias) [ys $vl ibias] [lindex [ys $dlines hop_ibias] 0]
 via3 $xv(ibias) [lindex [ys $dlines hop_ibias] 0]
 hw m4 [lindex [ys $dlines hop_ibias] 0] $xi $xv(ibias) 0.5
-col $xv(vvar) [concat [ys $vl vvar] $yvv] 22.8
-# vnw: from XMNW up to the vnw line, which runs to the PMOS pair's ring and XRNW
+# vvar: up to the vvar line under the varactors
+col $xv(vvar) [concat [ys $vl vvar] $yvv]
 # vnw: from XMNW up to a metal4 line under the tankn trunk's end, along it to the axis, where it
 # meets XRNW's end; the vnw line above the PMOS pair takes it to the pair's ring
 set yvm [expr {53.0 - $sh}]
@@ -734,10 +778,10 @@ via3 5.395 $yvm
 hw m2 $yvn -11.0 11.0
 foreach y [ys $vl vss] { via2 $xe(vss) $y }
 foreach y [ys $vl vdd] { via2 $xe(vdd) $y }
-# edge lines of the vref: vss down to the bottom, vdd down to the PMOS mirror
+# edge lines of the vref: vss down to the bottom, vdd down to the n-wells' rows
 # (metal3, and metal1 for their last stretch beside the lower coupling MIMs)
 col $xe(vss) [list 0.3 [expr {70.5 - $sh}]]
-col $xe(vdd) [list [lindex [ys $vl vdd] 0] [expr {70.5 - $sh}]]
+col $xe(vdd) [list [lindex [lsort -real [ys $vl vdd]] 0] [expr {70.5 - $sh}]]
 foreach n {vss vdd} { m1line $xe($n) [expr {70.5 - $sh}] [set y$n] }
 # the DAC's vss joins the vss edge line along the bottom
 hw m2 0.3 $cx(vss) $xe(vss)
