@@ -117,8 +117,8 @@ The model issue then built the envelope model, its yield, the logic flow and the
    (note 31).
 9. Two FSMs in one netlist crash ngspice, and the yield's samples in one process (alterparam,
    reset) gave wrong FSM decisions in 1–8% of the runs after the first, the FSM alone too;
-   each sample now runs in its own small ngspice process, 500 in about 90 s (notes 29, 38;
-   the plan's one process stands open in signoff/pending).
+   each sample now runs in its own small ngspice process, 500 in about 90 s (notes 29, 38),
+   which the plan now takes as the design.
 10. Calibrate's noise was sized 4–5 dB low by hand from 4kT/Rp; it now comes from a .noise run
     of the tank at the four corners (benches/tank_noise.spice, row noise_sizing; note 35).
 11. The gate-level test of the flow's netlist failed every case at unit delays of 1 ns (the
@@ -188,8 +188,8 @@ or shared between benches. `make yield` runs the bench `yield` at ss_cold and ss
 (model/mc_yield.py): the refit, the spread of the comparator's offset, the detector's env − rep
 and the DAC's bits measured with the project's own seeds through the header (model/mismatch.py,
 50 instances a deck), then 500 seeded samples of the whole calibration on the model, with the
-same FSM in d_cosim, in one ngspice process (model/calib.py, model/munco_tx_model.spice); it
-prints pass_pct and the worst sample's figures.
+same FSM in d_cosim, each sample in its own small ngspice process (model/calib.py,
+model/munco_tx_model.spice; design note 38); it prints pass_pct and the worst sample's figures.
 
 The project needs these tools of its machine: the sign-off command `signoff` (the project's
 sign-off, which runs every bench and judges every row), Magic with the sky130A kit's magicrc
