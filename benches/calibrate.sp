@@ -1,15 +1,19 @@
 munco calibrate: the whole transmitter calibrating, then holding, then restarting
 * Needs `make cosim` (the FSM's d_cosim library). munco_tx with the bench coil and the two
 * 100 fF loads; trim code 3 and Vtune 0.9 V (the carrier's middle at tt).
-* Time step: at most 31.7 ps (about 70 points a carrier period), a value that no 1 ns XSPICE
+* Time step: at most 63.4 ps (about 36 points a carrier period), a value that no 1 ns XSPICE
 * bridge delay divides: at exactly 40 ps an analog time point fell within 1e-22 s of a bridge
-* event and ngspice stopped (timestep too small).
+* event and ngspice stopped (timestep too small). Against 31.7 ps (tt, this branch, both with
+* the zero-crossing windows below): the same code and cycles, amp_min_mv -0.26%, amp_max_mv
+* -0.23%, startup_ns +0.23 ns, power_uw +0.01%, half the CPU (133 s against 262-272 s);
+* 79.3 ps moved amp_min_mv and amp_done_m400_mv by -0.5% for 13% less.
 * Timeline: clock 5 MHz (rising edges at k*200 ns); rst_n rises at 0.5 us, a falling clock
 * edge (review R6: it rises during the clock's 500-501 ns fall); en is high from the start;
 * calibration; done rises 43 edges after rst_n (at 9.0 us); en falls at 10.55 us (so the 1 us
 * hold after done fits for any count up to 45) and rises at 11.05 us with a 40 uV
-* differential kick; 1.5 us more. en's edges sit 50 ns off the clock's so that no two
-* breakpoints coincide.
+* differential kick; 0.7 us more (start-up takes 94-122 ns; its reference is the last 200 ns:
+* 1.5 us more gave the same startup_ns at tt, 110.97 ns). en's edges sit 50 ns off the
+* clock's so that no two breakpoints coincide.
 * Noise: a seeded trrandom current across the tank stands for the tank's noise, so that a trial
 * below threshold decays to the physical floor (about kT/C, 40 uV) and the next trial grows from
 * there, not from 1e-12 V. Its density is the tank's short-circuit noise current from .noise,
@@ -23,12 +27,19 @@ munco calibrate: the whole transmitter calibrating, then holding, then restartin
 * (inoise into 1 Ohm: v(nz) has sigma 1) drives a B-source current across the tank (bnoise) that
 * scales it by sigma at this run's temperature. A trrandom voltage source there in place of
 * inoise and rnoise stopped the run at 802.5 ns (timestep too small) at either sigma.
+* Measured on branch citime (ngspice 45, a 100 ns deck of these lines alone): inoise's
+* trrandom with its 0.037 ns delay never moves, v(nz) stays 0 (a current source with no delay
+* gave rms 0.12, a trrandom voltage source rms 1.006), so this deck runs without tank noise;
+* ts_noise 0.5 ns in place of 0.1 ns left every figure the same to the last digit (tt).
 * Threshold: thn = v(rep), thp = v(rep) + vthr (review R3); vthr comes from benches/vthr.spice,
 * the threshold's one definition (review R15).
 * Figures (locked): cycles (only if fail never rose and done rose), amp_min_mv and amp_max_mv
-* (least and greatest cycle peak of v(tankp) - v(tankn) over the 1 us after done), power_uw
-* (vdd source's own power over that hold, the 6 uA bias included), startup_ns (en to the first
-* peak >= 90% of the mean peak of the last 200 ns; printed only if the tank was below 1 mV at
+* (least and greatest cycle peak of v(tankp) - v(tankn) over the 1 us after done; a cycle runs
+* from one rising zero crossing to the next, so each peak sits mid-window: windows one mean
+* period long drift off the carrier, which slides after done, and at 63.4 ps a peak split
+* between two windows read amp_min_mv 1.1% low at tt), power_uw (vdd source's own power over
+* that hold, the 6 uA bias included), startup_ns (en to the first peak >= 90% of the mean
+* cycle peak of the last 200 ns, windows as above; printed only if the tank was below 1 mV at
 * the end of the enable-low window, review R12).
 * Own figures: final_code; amp_done_m400_mv, amp_done_p200_mv: cycle peaks 400 ns before and
 * 200 ns after done (review R5); tank_off_uv: the tank at the end of the enable-low window.
@@ -66,7 +77,7 @@ ikick tankn tankp PULSE(0 0.115u 11.051u 0.1n 0.1n 0.9n 1)
 .ic v(tankp)=1.0 v(tankn)=1.0
 .control
 save v(rep) v(tankp) v(tankn) v(done) v(fail) v(en) v(clk) v(rst_n) v(vdd) i(vdd) v(xtx.d4) v(xtx.d3) v(xtx.d2) v(xtx.d1) v(xtx.d0)
-tran 31.7p 12.55u 0 31.7p
+tran 63.4p 11.75u 0 63.4p
 let vd = v(tankp) - v(tankn)
 let vh = mean(v(vdd))/2
 meas tran t_rst when v(rst_n)=$&vh rise=1
@@ -85,7 +96,7 @@ let code = 16*(v(xtx.d4) gt vh) + 8*(v(xtx.d3) gt vh) + 4*(v(xtx.d2) gt vh) + 2*
 meas tran codef find code at=$&tend
 echo "final_code = $&codef"
 write calibrate.raw vd code v(done) v(en)
-* ---- hold: per-cycle peaks, windows one carrier period long from a rising zero crossing ----
+* ---- hold: per-cycle peaks, each window from one rising zero crossing to the next ----
 meas tran za when vd=0 rise=2 from=$&tdone
 meas tran zb when vd=0 rise=22 from=$&tdone
 let per = (zb - za)/20
@@ -94,10 +105,11 @@ let pmin = 1e3
 let pmax = -1e3
 let n = 0
 while n < 2000
-  let tb = ta + per
-  if tb > tend
+  if ta + 1.5*per > tend
     break
   end
+  let tf = ta + per/2
+  meas tran tb when vd=0 rise=1 from=$&tf
   meas tran pk max vd from=$&ta to=$&tb
   if pk < pmin
     let pmin = pk
@@ -145,15 +157,18 @@ if -voffmin > voff
 end
 let tank_off_uv = voff*1e6
 echo "tank_off_uv = $&tank_off_uv"
-let tstop = 12.55u
+let tstop = 11.75u
 let ta = tstop - 200n
 let psum = 0
 let n = 0
+meas tran tz when vd=0 rise=1 from=$&ta
+let ta = tz
 while n < 200
-  let tb = ta + per
-  if tb > tstop
+  if ta + 1.5*per > tstop
     break
   end
+  let tf = ta + per/2
+  meas tran tb when vd=0 rise=1 from=$&tf
   meas tran pk max vd from=$&ta to=$&tb
   let psum = psum + pk
   let ta = tb

@@ -33,8 +33,14 @@ xc inp inn thp thn clk en q vdd 0 munco_cmp
 
 .control
 save v(q) v(xc.armed)
-* the step is limited to 25 ps: the decision and its self-timed reset last about 1 ns, and a
-* longer step can jump over them
+* Step and length: clk rises at 10 ns and the decision comes 29.2-29.7 ns later in the slowest
+* case, ss_hot at vcm 0.86 V on 1.62 V (every run of 5 mismatch samples, this branch, at 25 ps
+* and at 100 ps); a run ends at 60 ns, 50 ns after clk's rise as in cmp_cm (it ended at 100
+* ns). The step is at most 100 ps (it was 25 ps): the same offset_mv in all 5 samples to the
+* last digit, and model/mismatch.py's 15-halving runs moved the trip point by at most 5 uV
+* from 25 to 100 ps; a sample takes 2.8-4.2 s of CPU instead of 14-18 s. The decision and its
+* self-timed reset last about 1 ns; with the default step (tstop/50) the whole of it fell
+* between two time points (design note 10).
 setplot const
 let lo = thr - 0.04
 let hi = thr + 0.04
@@ -45,7 +51,7 @@ let qhi = 0
 * end checks: q = 0 at the low end, 1 at the high end; armed low = a decision was made
 let vpv = vcm + lo
 alter vp dc = $&vpv
-tran 0.05n 100n 0 25p
+tran 0.05n 60n 0 100p
 let const.qlo = v(q)[length(v(q))-1]
 if v(xc.armed)[length(v(q))-1] > vddc/2
   let const.nodec = const.nodec + 1
@@ -54,7 +60,7 @@ destroy all
 setplot const
 let vpv = vcm + hi
 alter vp dc = $&vpv
-tran 0.05n 100n 0 25p
+tran 0.05n 60n 0 100p
 let const.qhi = v(q)[length(v(q))-1]
 if v(xc.armed)[length(v(q))-1] > vddc/2
   let const.nodec = const.nodec + 1
@@ -74,7 +80,7 @@ if ok > 0
     let mid = (lo + hi)/2
     let vpv = vcm + mid
     alter vp dc = $&vpv
-    tran 0.05n 100n 0 25p
+    tran 0.05n 60n 0 100p
     let qe = v(q)[length(v(q))-1]
     if v(xc.armed)[length(v(q))-1] > vddc/2
       let const.nodec = const.nodec + 1
@@ -89,7 +95,7 @@ if ok > 0
   end
 end
 if nodec > 0
-  echo "offset: $&nodec runs made no decision within 90 ns"
+  echo "offset: $&nodec runs made no decision within 50 ns"
   let ok = 0
 end
 if ok > 0
