@@ -39,6 +39,10 @@ vtn tankn 0 SIN({vcmt} {amp/2} {fc} 0 0 180)
 xd tankp tankn rst en env rep vdd 0 munco_envdet
 
 * ---- Measure ----
+* Step at most 200 ps (11.5 points a carrier period; it was 40 ps): in two mismatch samples at
+* ss_cold, vcmt 0.89 V (this branch), env_rep_mv and env_rep_mv_a165 moved by at most 1 uV,
+* atrip_mv by 0.002 mV, v_rep_mv not at all; 1.0-1.1 s of CPU a sample instead of 4.3-4.5 s
+* (model/mismatch.py's detector decks found the same from 40 to 300 ps).
 .control
 save v(env) v(rep)
 let t2 = 1.4e-6
@@ -46,7 +50,7 @@ let t1 = t2 - 5/433.92e6
 * A = 150 mV
 alterparam amp = 0.150
 reset
-tran 20p 1.4u 0 40p
+tran 20p 1.4u 0 200p
 let w = (v(env) - v(rep))*1e3
 let wr = v(rep)*1e3
 meas tran env_rep_mv avg w from=$&t1 to=$&t2
@@ -57,7 +61,7 @@ setplot const
 * A = 165 mV, the same instance and draw
 alterparam amp = 0.165
 reset
-tran 20p 1.4u 0 40p
+tran 20p 1.4u 0 200p
 let w = (v(env) - v(rep))*1e3
 meas tran env_rep_mv_a165 avg w from=$&t1 to=$&t2
 set e165s = "$&env_rep_mv_a165"
