@@ -44,6 +44,9 @@ xc inp inn thp thn clk en q vdd 0 munco_cmp
 
 .control
 * ---- 1. trip point against common mode ----
+* Step at most 100 ps here (25 ps in part 2, whose peak kick grew 4% at 100 ps): against 25 ps
+* (this branch, all four corners) the same cm_nodecide, each trip point the same or one
+* halving (0.156 mV) away, kick_uv and tdec_ns the same; 27-35 s of CPU a corner against 61-71.
 save v(q) v(xc.armed)
 setplot const
 let ncm = 0
@@ -64,7 +67,7 @@ foreach cm 0.1 0.2 0.3 0.4 0.55 0.7 0.9 1.0 1.1 1.2
   alter vtp dc = $&vthp
   let vpv = c + lo
   alter vp dc = $&vpv
-  tran 0.05n 60n 0 25p
+  tran 0.05n 60n 0 100p
   if v(q)[length(v(q))-1] > vddc/2
     let const.ok = 0
   end
@@ -75,7 +78,7 @@ foreach cm 0.1 0.2 0.3 0.4 0.55 0.7 0.9 1.0 1.1 1.2
   setplot const
   let vpv = c + hi
   alter vp dc = $&vpv
-  tran 0.05n 60n 0 25p
+  tran 0.05n 60n 0 100p
   if v(q)[length(v(q))-1] < vddc/2
     let const.ok = 0
   end
@@ -89,7 +92,7 @@ foreach cm 0.1 0.2 0.3 0.4 0.55 0.7 0.9 1.0 1.1 1.2
       let mid = (lo + hi)/2
       let vpv = c + mid
       alter vp dc = $&vpv
-      tran 0.05n 60n 0 25p
+      tran 0.05n 60n 0 100p
       let qe = v(q)[length(v(q))-1]
       if v(xc.armed)[length(v(q))-1] > vddc/2
         let const.nodec = const.nodec + 1

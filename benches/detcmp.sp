@@ -29,11 +29,21 @@ save v(q) v(env) v(rep)
 let lo = 0.10
 let hi = 0.20
 let ok = 1
+* Step: the first seven runs at most 100 ps, the last at 25 ps. kick_uv comes from the last
+* run and reads the carrier's ripple on env - rep, so it grows with the step (tt, this branch:
+* 20.79 uV at 25 ps, 22.07 at 50, 25.11 at 100, 26.68 at 200 ps); trip_amp_mv was 156.836 mV
+* at 25, 50, 100 and 200 ps alike. CPU 199 s with every run at 25 ps.
+let nrun = 0
 repeat 8
   let mid = (lo + hi)/2
+  let nrun = nrun + 1
   alterparam amp = $&mid
   reset
-  tran 25p 1450n 0 25p
+  if nrun < 8
+    tran 100p 1450n 0 100p
+  else
+    tran 25p 1450n 0 25p
+  end
   let qe = v(q)[length(v(q))-1]
   let dd = v(env) - v(rep)
   meas tran d1 find dd at=1405n
