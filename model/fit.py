@@ -48,7 +48,13 @@ TRIM = 3             # calibrate's trim code and Vtune
 VTUNE = 0.9
 VTUNES = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5]
 DET_AMPS_MV = [0, 40, 80, 110, 130, 150, 170, 200, 250, 300, 400, 500]
-DET_TIMES_NS = [300, 400, 500, 600, 800, 1000, 1200, 1400]
+# times of the det bench's readings (ns): rst falls at 200-201 ns, and env - rep, 0 during the
+# reset, is thrown to about -0.25 V at the release (tt, A = 0 and 150 mV: -0.26 and -0.25 V at
+# 210 ns, this branch), then relaxes towards its final value within about 200 ns; the first
+# five readings follow that relaxation, which fit_det models
+DET_TIMES_NS = [215, 225, 250, 275, 300, 400, 500, 600, 800, 1000, 1200, 1400]
+DET_T_REL = 201e-9   # s, the end of rst's fall
+DET_WIN = 11.52e-9   # s, each reading's mean: five carrier periods ending at its time
 AMP_HOLD_NS = 400    # each code of the amp bench
 ASL = 0.3            # V, the slow state's reference amplitude (model/munco_vco.va: asl)
 # starts of fit_large: eta, nlim, kv (1/V), taus (us), ms
@@ -194,6 +200,9 @@ def amp_codes(c_th):
     return [min(max(c, 1), 31) for c in cs]
 
 
+# The amp bench steps at most 63.4 ps (31.7 ps before, calibrate's old step): at tt (this
+# branch) every hold's amplitude came within 0.11% of 31.7 ps's (the fit reads the mean cycle
+# peak of the last 30 ns of each hold), in 50 s of CPU against 85 s.
 def amp_deck(env, codes):
     vdd = env["vdd"]
     t = 100e-9
@@ -220,7 +229,7 @@ ikick tankn tankp PULSE(0 0.2m 100n 0.1n 0.1n 0.9n 1)
 * ---- Measure ----
 .control
 save v(tankp) v(tankn) i(vicore)
-tran 31.7p %.6gn 0 31.7p
+tran 63.4p %.6gn 0 63.4p
 let vd = v(tankp) - v(tankn)
 let vc = (v(tankp) + v(tankn))/2
 let idd = i(vicore)
@@ -266,6 +275,9 @@ def measure_amp(env, folder, codes):
 # ---------------------------------------------------------------------------------------------
 # det: the detector's curve and its settling
 # ---------------------------------------------------------------------------------------------
+# The det bench steps at most 200 ps (50 ps before), as model/mismatch.py's detector decks: at
+# tt (this branch) the readings at 1.4 us moved by at most 3 uV and those of the release's
+# relaxation (215-300 ns) by at most 0.4 mV, in 8.7 s of CPU against 30 s.
 def det_deck(env, vcmt):
     inst = []
     for k, a in enumerate(DET_AMPS_MV):
@@ -278,7 +290,7 @@ def det_deck(env, vcmt):
         meas.append("let dd = v(e%d) - v(r%d)\n" % (k, k))
         for tn in DET_TIMES_NS:
             meas.append("meas tran m avg dd from=%gn to=%gn\necho \"det_%d_%d = $&m\"\n"
-                        % (tn - 11.52, tn, k, tn))
+                        % (tn - DET_WIN * 1e9, tn, k, tn))
     meas.append("meas tran rr avg v(r5) from=1388.48n to=1400n\necho \"rep_a150 = $&rr\"\n")
     return """munco model fit, det: munco_envdet's env - rep against amplitude and time
 * Ideal antiphase sines at 433.92 MHz around vcmt = %g V (the oscillating core's common mode,
@@ -296,7 +308,7 @@ vrst rst 0 PWL(0 {vdd} 200n {vdd} 201n 0)
 %s
 * ---- Measure ----
 .control
-tran 0.05n 1400n 0 0.05n
+tran 0.05n 1400n 0 0.2n
 %s
 .endc
 .end
@@ -576,8 +588,12 @@ def fit_large(amp, p):
 
 
 def fit_det(det):
-    """env - rep at the decision (1.4 us) against amplitude, and one time constant for the
-    settling after the reset: v(t) = f(A) + (v0(A) - f(A)) exp(-(t - 200 ns)/tau)."""
+    """env - rep at the decision (1.4 us) against amplitude, and its relaxation after the
+    reset's release at DET_T_REL: v(t) = f(A) + (v0 - f(A)) exp(-(t - DET_T_REL)/tau), each
+    reading the mean of v over the DET_WIN before its time. v0 is where the release throws env
+    - rep (about -0.25 V, see DET_TIMES_NS); the model holds x at v0 while det_rst is high and
+    lets it relax from there after the release (model/munco_tx_model.spice). With the first
+    reading at 300 ns, v0 had ended at its old bound of -0.2 V at every corner."""
     amps = np.array(det["amps_mv"]) / 1e3
     tab = np.array(det["env_rep"])
     times = np.array(det["times_ns"]) * 1e-9
@@ -585,14 +601,17 @@ def fit_det(det):
 
     def res(x):
         tau, v0 = x
+        # the mean of the exponential over [t - DET_WIN, t]
+        g = (np.exp(-(times - DET_T_REL) / tau) * tau / DET_WIN
+             * (np.exp(DET_WIN / tau) - 1))
         r = []
         for k in range(len(amps)):
             if amps[k] < 0.1:
                 continue
-            m = final[k] + (v0 - final[k]) * np.exp(-(times - 200e-9) / tau)
+            m = final[k] + (v0 - final[k]) * g
             r.extend((m - tab[k]) / 1e-3)
         return np.array(r)
-    sol = least_squares(res, [150e-9, 0.0], bounds=([5e-9, -0.2], [2e-6, 0.2]))
+    sol = least_squares(res, [50e-9, -0.2], bounds=([2e-9, -1.0], [2e-6, 1.0]))
     return {"det_a": amps.tolist(), "det_f": final.tolist(), "det_tau": float(sol.x[0]),
             "det_v0": float(sol.x[1]), "det_fit_rms_mv": float(np.sqrt(np.mean(
                 res(sol.x) ** 2)))}
@@ -643,6 +662,7 @@ def main():
     print("c_th = %d" % threshold_code(p))
     print("ith_model_ua = %.4g" % (ith_model(p) * 1e6))
     print("det_tau_ns = %.4g" % (p["det_tau"] * 1e9))
+    print("det_v0_mv = %.4g" % (p["det_v0"] * 1e3))
     print("vos_mv = %.4g" % (p["vos"] * 1e3))
     for k, s in enumerate(p["steady"]):
         print("amp_%02d_c%02d_tran_mv = %.4g" % (k, s["code"], s["amp_tran"] * 1e3))

@@ -14,8 +14,9 @@ Model: the same bisection on the model (model/munco_vco.va in ngspice), its bits
 scaled together as ibias scales them. en rises at 1 ns on a dead tank (A = afl, 40 uV); the
 model oscillates when its amplitude at 5 us exceeds 20 afl (below threshold the noise term holds
 A at afl sqrt(Gp/(Gp - Gm0)), which passes 20 afl only within 0.25% of threshold; 1% above,
-A grows 33-fold in 5 us). Its threshold is the model's tail current there (and, as a check,
-the closed form Gm0(Ith) = Gp).
+A grows 33-fold in 5 us). Its threshold is the model's tail current at the middle of the last
+interval, as the transistors' is (and, as a check, the closed form Gm0(Ith) = Gp). The model's
+parameters and card come from model/calib.py, the same lines as the model's calibration.
 Figures: ith_error_pct = 100 |Ith_model - Ith_tran| / Ith_tran; ith_tran_ua, ith_model_ua,
 ith_closed_ua, ibias_th_ua, and the fit's figures (model/fit.py).
 """
@@ -25,6 +26,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import calib  # noqa: E402
 import fit  # noqa: E402
 import spice  # noqa: E402
 
@@ -32,6 +34,9 @@ ITH_CODE = 8
 HALVINGS = 12
 
 
+# The transistor runs step at most 63.4 ps (31.7 ps before): at tt (this branch) ibias_th_ua and
+# ith_tran_ua came out the same to six digits, 5.32363 and 47.1345 uA, in 26.5 s of CPU
+# against 42.7 s.
 def tran_deck(env, lo, hi):
     vdd = env["vdd"]
     return """munco model, ith: oscillation threshold of munco_core by bisection on ibias, code %d
@@ -63,7 +68,7 @@ while k < %d
   end
   alter ib dc = $&ib
   save v(tankp) v(tankn) i(vicore)
-  tran 31.7p 300n 0 31.7p
+  tran 63.4p 300n 0 63.4p
   let vd = abs(v(tankp) - v(tankn))
   meas tran a1 max vd from=60n to=100n
   meas tran a2 max vd from=260n to=300n
@@ -113,11 +118,18 @@ end
 
 
 def model_deck(p, lo, hi):
-    q = {k: p["ibit"][k] for k in range(5)}
+    """The model's threshold by bisection on sc, which scales every bit's current (lo, hi: the
+    ends of sc); the parameters and the card from model/calib.py, as in the model's
+    calibration. The threshold is the tail current at the middle of the last interval: the
+    last run's ib (the model's own tail current) times the middle's sc over that run's sc."""
     vdd = p["vdd"]
     bits = [(ITH_CODE >> b) & 1 for b in range(5)]
     return """munco model, ith: the model's oscillation threshold by bisection on its tail current
+* ---- Include ----
+.param vdd = %g
 .param sc = 1
+%s%s
+* ---- Sources ----
 vd4 d4 0 %g
 vd3 d3 0 %g
 vd2 d2 0 %g
@@ -128,15 +140,15 @@ vt2 t2 0 0
 vt1 t1 0 %g
 vt0 t0 0 %g
 vtune vtune 0 %g
+* ---- DUT ----
 NVCO d4 d3 d2 d1 d0 en t2 t1 t0 vtune amp fc ib vco
-.model vco munco_vco vth=%g ibit0={%g*sc} ibit1={%g*sc} ibit2={%g*sc} ibit3={%g*sc}
-+ ibit4={%g*sc} kdibl=%g gmk=%g gma=%g eta=%g nlim=%g kv=%g taus=%g ms=%g gp0=%g gpt0=%g
-+ gpt1=%g gpt2=%g ct0=%g ctb0=%g ctb1=%g ctb2=%g cvm=%g cvd=%g vmid=%g vw=%g lcoil=%g afl=%g
+* ---- Measure ----
 .control
 let lo = %g
 let hi = %g
 let ok = 1
 let ibl = 0
+let sl = 1
 let k = 0
 while k < %d
   if k = 0
@@ -173,22 +185,21 @@ while k < %d
     end
   end
   let ibl = ibt
+  let sl = s
   destroy all
   let k = k + 1
 end
 if ok = 1
-  echo "ith_model_ua = $&ibl"
+  let ithm = ibl*sqrt(lo*hi)/sl
+  echo "ith_model_ua = $&ithm"
 else
   echo "ith: the model's bisection ends did not bracket its threshold"
 end
 .endc
 .end
-""" % (tuple(vdd * b for b in reversed(bits)) + (vdd, vdd, vdd, fit.VTUNE, vdd / 2)
-       + tuple(q[k] for k in range(5))
-       + (p["kdibl"], p["gmk"], p["gma"], p["eta"], p["nlim"], p["kv"], p["taus"], p["ms"],
-          p["gp0"], p["gpt"][0], p["gpt"][1], p["gpt"][2], p["ct0"], p["ctb"][0], p["ctb"][1],
-          p["ctb"][2], p["cvm"], p["cvd"], p["vmid"], p["vw"], p["lcoil"], p["afl"], lo, hi,
-          HALVINGS, p["afl"]))
+""" % ((vdd, calib.params_text(p), calib.vco_card("vco", ibit_scale="sc"))
+       + tuple(vdd * b for b in reversed(bits)) + (vdd, vdd, vdd, fit.VTUNE, lo, hi, HALVINGS,
+                                                    p["afl"]))
 
 
 def main():
@@ -221,6 +232,8 @@ def main():
     print("carrier_err_mhz = %.4g" % p["carrier_err_mhz"])
     print("dac_fit_err_ua = %.4g" % p["dac_fit_err_ua"])
     print("det_fit_rms_mv = %.4g" % p["det_fit_rms_mv"])
+    print("det_tau_ns = %.4g" % (p["det_tau"] * 1e9))
+    print("det_v0_mv = %.4g" % (p["det_v0"] * 1e3))
     print("vos_mv = %.4g" % (p["vos"] * 1e3))
     for k, s in enumerate(p["steady"]):
         print("amp_%02d_c%02d_tran_mv = %.4g" % (k, s["code"], s["amp_tran"] * 1e3))

@@ -5,18 +5,18 @@
 *           differential peak, in V) against the code, trim and enable; carrier fc in GHz.
 *   detector  env - rep as one node x (V): after the FSM's det_rst it starts from m_det_v0 and
 *           relaxes towards fdet(A) + m_dos with the time constant m_det_tau; fdet is the
-*           transistor detector's env - rep at the decision (1.4 us) against A, a table.
+*           transistor detector's env - rep at the decision (1.4 us) against A, a table. The
+*           transistors hold env - rep at 0 during the reset and its release throws it to
+*           about -0.25 V (model/fit.py, fit_det): x sits at m_det_v0 while det_rst is high,
+*           when no comparator decision falls, so that it starts from there at the release.
 *   comparator  q = 1 when x > vthr + m_vos, latched at cmp_clk's rise and held till the next
 *           (as munco_cmp holds q); m_vos is its offset at rep's level.
-* Every m_* parameter comes from model/fit.py's fit at the corner (the run folder's
-* model_params.spice), and a yield sample moves m_ibit0..4, m_vos and m_dos.
+* Every m_* parameter comes from model/fit.py's fit at the corner, written into each deck's
+* .param lines by model/calib.py (params_text), a yield sample's m_ibit0..4, m_vos and m_dos
+* in place of the fit's.
 .subckt munco_tx_model vdd clk rst_n en t2 t1 t0 vtune amp x done fail code
+* munco_vco_fit: the deck's card (model/calib.py vco_card), every parameter from its m_* param
 NVCO d4 d3 d2 d1 d0 en t2 t1 t0 vtune amp fc ib munco_vco_fit
-.model munco_vco_fit munco_vco vth={vdd/2} ibit0={m_ibit0} ibit1={m_ibit1} ibit2={m_ibit2}
-+ ibit3={m_ibit3} ibit4={m_ibit4} kdibl={m_kdibl} gmk={m_gmk} gma={m_gma} eta={m_eta}
-+ nlim={m_nlim} kv={m_kv} taus={m_taus} ms={m_ms} gp0={m_gp0} gpt0={m_gpt0} gpt1={m_gpt1} gpt2={m_gpt2} ct0={m_ct0}
-+ ctb0={m_ctb0} ctb1={m_ctb1} ctb2={m_ctb2} cvm={m_cvm} cvd={m_cvd} vmid={m_vmid} vw={m_vw}
-+ lcoil={m_lcoil} afl={m_afl}
 
 * detector: a 1 nF node; det_rst (0..vdd) pulls x to m_det_v0 within 1 ns
 Cx x 0 1n
