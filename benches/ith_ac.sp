@@ -3,10 +3,13 @@ munco ith_ac: small-signal estimate of the oscillation threshold current (review
 * simulates the core's schematic (analog/munco_core.spice and the blocks it names) until
 * signoff/munco.toml gives munco_core a layout, and the extracted core from then on.
 *
-* munco_core with the bench coil and the 100 fF loads. At each DAC code the operating point sits
-* at the balanced (not oscillating) state; a differential .ac current finds the tank's resonance
-* f0 (Im Y = 0) and its net conductance G = Re Y there. G > 0: losses win; G < 0: the pairs'
-* negative conductance wins and the tank oscillates.
+* munco_core with the bench coil, the 100 fF loads and the envelope detector on the tank, off as
+* after done (rst and en low), every block that loads the tank in operation (review R24); the
+* detector's supply hangs on the vdd node ahead of the probe, so its current is not in i(vicore).
+* At each DAC code the operating point sits at the balanced (not oscillating) state; a
+* differential .ac current finds the tank's resonance f0 (Im Y = 0) and its net conductance
+* G = Re Y there. G > 0: losses win; G < 0: the pairs' negative conductance wins and the tank
+* oscillates.
 * Tail current (review R17): a 0 V source vicore feeds the core's vdd port and the 6 uA bias
 * hangs on the vdd node ahead of it. The tail current at code c is i(vicore) at that code's
 * operating point minus i(vicore) at code 0 (en high, every DAC branch off): munco_vref's two
@@ -14,13 +17,15 @@ munco ith_ac: small-signal estimate of the oscillation threshold current (review
 * switches' gates are fed by the bench's own sources, and what is left is the current that
 * enters through the PMOS pair and leaves through the NMOS pair and the DAC, plus leakage.
 *   rp_ohm_tK   1/G at code 0 (no tail current): the tank's whole loss, coil, trim switches,
-*               varactors, bias resistors and the off pairs (Rp_eff of the architecture)
+*               varactors, bias resistors, the off pairs and the detector's common-mode tap
+*               (Rp_eff of the architecture)
 *   ith_ua_tK   tail current where G crosses zero, interpolated between codes
 *   f0_mhz_tK   small-signal resonance at that code
 * for trim codes 0 and 7, Vtune 0.9 V. The corner of interest is ss_hot.
 
 * ---- Include ----
 .include $ROOT/analog/munco_core.spice
+.include $ROOT/analog/munco_envdet.spice
 .include $ROOT/benches/coil.spice
 
 * ---- Parameters ----
@@ -43,11 +48,12 @@ vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vt0 t0 0 {vdd*(trim-2*floor(trim/2))}
 ven en 0 {vdd}
 
-* ---- DUT: munco_core, the bench coil and the 100 fF loads ----
+* ---- DUT: munco_core, the bench coil, the 100 fF loads and the detector (off) ----
 xc tankp tankn vtune ibias d4 d3 d2 d1 d0 t2 t1 t0 en vddc 0 munco_core
 xl tankp tankn munco_coil lcoil={lcoil}
 cl1 tankp 0 100f
 cl2 tankn 0 100f
+xdet tankp tankn 0 0 env rep vdd 0 munco_envdet
 iinj tankn tankp dc 0 ac 1
 
 * ---- Measure ----

@@ -1,26 +1,47 @@
-munco vtune_sweep: small-signal carrier against Vtune at trim code 3 (review R1)
-* munco_core with the bench coil and 100 fF loads at DAC code 0 (no tail current: the tank's
-* small-signal resonance without the pairs' negative conductance, which the oscillating
-* carrier of the tune bench sits a few MHz above). Vtune 0 to 1.8 V in 0.1 V steps.
+munco vtune_sweep: small-signal carrier against Vtune at trim code 3 (review R1, R24)
+* munco_core at DAC code 0 (no tail current: the tank's small-signal resonance without the
+* pairs' negative conductance, which the oscillating carrier of the tune bench sits a few MHz
+* above), with the bench coil, the 100 fF loads and the envelope detector on the tank, off as
+* after done (rst and en low): every block that loads the tank in operation (review R24). An .ac
+* from the operating point at each Vtune, 0 to 1.8 V in 0.1 V steps; the resonance is where the
+* imaginary part of the tank's differential admittance crosses zero.
 *   f_mhz_vNN  resonance at Vtune = NN/10 V
 *   span_pct   (f(1.5 V) - f(0.3 V)) / f(0.9 V), the tuning range inside 0.3-1.5 V
 *   vmid_v     the Vtune where f crosses the middle of f(0) and f(1.8 V), the C-V step's middle
 *   kvco_mhz_v the slope at 0.9 V, from 0.8 and 1.0 V
-.param vt=0.9 lcoil=47n
+* Rows: varactor_mid at each corner's own supply, varactor_mid_1v62 and varactor_mid_1v98 at
+* the supply ends (0.7-1.1 V, review R1, R26). The drawn core alone has its own deck of the same
+* measurement, benches/core_cv.sp (signoff/core.toml).
+
+* ---- Include ----
 .include $ROOT/analog/munco_core.spice
+.include $ROOT/analog/munco_envdet.spice
 .include $ROOT/benches/coil.spice
+
+* ---- Parameters ----
+.param vt=0.9 lcoil=47n
+
+* ---- Sources ----
 vdd vdd 0 {vdd}
+* 6 uA bias from the vdd node, as on chip
 ib vdd ibias 6u
 vtune vtune 0 {vt}
+* trim code 3
 vt2 t2 0 0
 vt1 t1 0 {vdd}
 vt0 t0 0 {vdd}
 ven en 0 {vdd}
+* the probe: 1 A differential across the tank
+iinj tankn tankp dc 0 ac 1
+
+* ---- DUT: munco_core at DAC code 0, the bench coil, the 100 fF loads and the detector (off) ----
 xc tankp tankn vtune ibias 0 0 0 0 0 t2 t1 t0 en vdd 0 munco_core
 xl tankp tankn munco_coil lcoil={lcoil}
 cl1 tankp 0 100f
 cl2 tankn 0 100f
-iinj tankn tankp dc 0 ac 1
+xdet tankp tankn 0 0 env rep vdd 0 munco_envdet
+
+* ---- Measure ----
 .control
 let fv = vector(19)
 let k = 0

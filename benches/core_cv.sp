@@ -1,0 +1,83 @@
+munco core_cv: small-signal carrier against Vtune at trim code 3, the drawn core alone (review R1)
+* The row that signoff/core.toml holds the drawn block to (core_varactor_mid): munco_core with
+* nothing of the chip beside it, only the bench coil and the 100 fF loads, so the block's own
+* sign-off judges the block on its own extraction. The same measurement as
+* benches/vtune_sweep.sp, which adds the blocks that load the tank in operation (the envelope
+* detector) and runs in signoff/munco.toml.
+* munco_core at DAC code 0 (no tail current: the tank's small-signal resonance without the
+* pairs' negative conductance). An .ac from the operating point at each Vtune, 0 to 1.8 V in
+* 0.1 V steps; the resonance is where the imaginary part of the tank's differential admittance
+* crosses zero.
+*   f_mhz_vNN  resonance at Vtune = NN/10 V
+*   span_pct   (f(1.5 V) - f(0.3 V)) / f(0.9 V), the tuning range inside 0.3-1.5 V
+*   vmid_v     the Vtune where f crosses the middle of f(0) and f(1.8 V), the C-V step's middle
+*   kvco_mhz_v the slope at 0.9 V, from 0.8 and 1.0 V
+
+* ---- Include ----
+.include $ROOT/analog/munco_core.spice
+.include $ROOT/benches/coil.spice
+
+* ---- Parameters ----
+.param vt=0.9 lcoil=47n
+
+* ---- Sources ----
+vdd vdd 0 {vdd}
+* 6 uA bias from the vdd node, as on chip
+ib vdd ibias 6u
+vtune vtune 0 {vt}
+* trim code 3
+vt2 t2 0 0
+vt1 t1 0 {vdd}
+vt0 t0 0 {vdd}
+ven en 0 {vdd}
+* the probe: 1 A differential across the tank
+iinj tankn tankp dc 0 ac 1
+
+* ---- DUT: munco_core alone at DAC code 0, with the bench coil and the 100 fF loads ----
+xc tankp tankn vtune ibias 0 0 0 0 0 t2 t1 t0 en vdd 0 munco_core
+xl tankp tankn munco_coil lcoil={lcoil}
+cl1 tankp 0 100f
+cl2 tankn 0 100f
+
+* ---- Measure ----
+.control
+let fv = vector(19)
+let k = 0
+while k < 19
+  let v = k/10
+  alterparam vt = $&v
+  reset
+  ac lin 401 330e6 530e6
+  let y = 1/(v(tankp) - v(tankn))
+  let yi = imag(y)
+  meas ac f0 when yi=0
+  set f0s = "$&f0"
+  destroy all
+  setplot const
+  let fv[k] = $f0s/1e6
+  let fk = fv[k]
+  if k < 10
+    echo "f_mhz_v0$&k = $&fk"
+  else
+    echo "f_mhz_v$&k = $&fk"
+  end
+  let k = k + 1
+end
+let span_pct = 100*(fv[15] - fv[3])/fv[9]
+let kvco = (fv[10] - fv[8])/0.2
+let fmid = (fv[0] + fv[18])/2
+let vmid = -1
+let k = 0
+while k < 18
+  if fv[k] < fmid
+    if fv[k+1] >= fmid
+      let vmid = (k + (fmid - fv[k])/(fv[k+1] - fv[k]))/10
+    end
+  end
+  let k = k + 1
+end
+echo "span_pct = $&span_pct"
+echo "vmid_v = $&vmid"
+echo "kvco_mhz_v = $&kvco"
+.endc
+.end
