@@ -4,22 +4,35 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 * the product, review R24). The DAC at code 20 (120 uA, well above the oscillation threshold at
 * every corner, review R9). Carrier falls as the trim code rises and rises with Vtune.
 *
-* One transient a trim code, from the operating point: no .ic on the tank and no uic, so the
-* tank, the varactor gates and vvar start where the circuit holds them; a 0.4 ns differential
-* current kick across the tank (ikick, tankn -> tankp) starts the oscillation (review R25).
-* Vtune stays at 0.3 V for tsa (start-up, and the varactor gates relaxing after the common-mode
-* step that the growing swing makes), is read, ramps to 1.5 V in tedge (100 ns), settles for tsb
-* and is read again. Each reading is made twice, in two windows of 20 rising zero crossings of
-* v(tankp) - v(tankn) that start tgap apart; the later window gives the figure, and their
-* difference says whether the carrier still moves.
-* Vtune comes from a B-source ramp, which sets no breakpoint: a PWL corner that fell on a
-* multiple of the time step stopped ngspice (timestep too small, 60 ps step, 600 ns corner).
+* One transient from the operating point: no .ic on the tank and no uic, so the tank, the
+* varactor gates and vvar start where the circuit holds them, and a 0.45 ns differential current
+* kick across the tank (ikick, tankn -> tankp) starts the oscillation (review R25). Then:
+*   Vtune 1.5 V, trim codes 0, 1, ..., 7, one slot each;
+*   at T8 the trim code returns to 0 and Vtune ramps to 0.3 V in tedge (100 ns);
+*   Vtune 0.3 V, trim codes 0, 1, ..., 7, one slot each.
+* The order follows the core: each step down in frequency lowers the swing and the tank's common
+* mode, which pulls the varactor gates down, and vvar's loop sources current fast; a step up
+* (the start, a Vtune rise) pushes the gates up, and vvar then falls only at its sense current
+* (about 26 mV/us on the schematic at tt, this branch), for several microseconds. The ramp at T8
+* moves the gates down. Slot lengths: tsa after the start, tsb after T8; tson after a step that
+* only turns t0 on (codes 1, 3, 5, 7); tsoff after a step that turns t0 off (codes 2, 6), whose
+* MIM plates then float up to vdd through their pull-ups (munco_trim) and move the carrier for
+* about 0.7 us; tsoff2 after the step to code 4, which turns t0 and t1 off and t2 on (about
+* 1.5 us; both on the extracted core at ss_hot, this branch).
+* The trim pins and Vtune come from B-sources (1 ns edges), which set no breakpoints: a PWL
+* corner on a multiple of the time step stopped ngspice (timestep too small, 60 ps step, corner
+* at 600 ns).
+* Each reading is made twice, in two windows of 20 periods of v(tankp) - v(tankn) from a rising
+* zero crossing: the later starts twin before its slot ends, the earlier tgap before that. The
+* later window gives the figure; their difference says whether the carrier still moves. A
+* window's length is one trig/targ measure: a measure's result keeps 7 digits, so two crossing
+* times read separately after 10 us each carry up to 10 ps of rounding (90 kHz over 20 periods).
 *
 * Time step: fixed at hstep. Trapezoidal integration of an LC tank at a step h turns the phase
-* by 2 atan(w h/2) a step instead of w h, so it reads the carrier f_true as
-* f_read = atan(pi f_true h)/(pi h), (w h)^2/12 low (109 kHz at 20 ps, 436 kHz at 40 ps, at
-* 444 MHz). Each window's reading is mapped back, f = tan(pi f_read h)/(pi h), with h the
-* window's mean step (its length over its number of time points).
+* by 2 atan(w h/2) a step instead of w h, so it reads a carrier f as atan(pi f h)/(pi h), about
+* (w h)^2/12 low (2.5 MHz at 80 ps and 493 MHz). Each window's reading is mapped back,
+* f = tan(pi f_read h)/(pi h), h = hstep; a window that holds more time points than its length
+* over hstep, plus two, stops the run.
 *
 * Figures:
 *   f_lo_tK, f_hi_tK  trim code K's carrier (MHz) at Vtune 0.3 and 1.5 V, later window (R2)
@@ -34,33 +47,58 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 .include $ROOT/benches/coil.spice
 
 * ---- Parameters ----
-.param lcoil=47n code=20 trim=0
+.param lcoil=47n code=20
 .param vtlo=0.3 vthi=1.5
-* time step, settle times, the windows' spacing and length, the Vtune edge
-.param hstep=40p tsa=300n tsb=600n tgap=200n twin=60n tedge=100n
-.param tup={tsa+tgap+twin}
-.param tb1={tup+tedge+tsb}
-.param tstop={tb1+tgap+twin}
+* time step; slot lengths; the windows' spacing and length; the edges of Vtune and the trim pins
+.param hstep=80p
+.param tsa=4.5u tsb=3u tson=0.6u tsoff=0.9u tsoff2=1.8u
+.param tgap=250n twin=70n tedge=100n tr=1n
+* slot boundaries: T1..T7 the steps at 1.5 V, T8 the return to code 0 and the ramp to 0.3 V,
+* T9..T15 the steps at 0.3 V, tstop the end of the last slot
+.param T1={tsa} T2={T1+tson} T3={T2+tsoff} T4={T3+tson} T5={T4+tsoff2} T6={T5+tson}
+.param T7={T6+tsoff} T8={T7+tson} T9={T8+tsb} T10={T9+tson} T11={T10+tsoff} T12={T11+tson}
+.param T13={T12+tsoff2} T14={T13+tson} T15={T14+tsoff} tstop={T15+tson}
 .csparam hstep={hstep}
-.csparam ta1={tsa}
-.csparam ta2={tsa+tgap}
-.csparam tb1={tb1}
-.csparam tb2={tb1+tgap}
 .csparam tstop={tstop}
+.csparam twin={twin}
+.csparam tgap={tgap}
+* the end of each slot: trim K at 1.5 V ends at te(K), at 0.3 V at te(8+K)
+.csparam te0={T1}
+.csparam te1={T2}
+.csparam te2={T3}
+.csparam te3={T4}
+.csparam te4={T5}
+.csparam te5={T6}
+.csparam te6={T7}
+.csparam te7={T8}
+.csparam te8={T9}
+.csparam te9={T10}
+.csparam te10={T11}
+.csparam te11={T12}
+.csparam te12={T13}
+.csparam te13={T14}
+.csparam te14={T15}
+.csparam te15={tstop}
+* a 0 -> 1 edge of length tr at time ta
+.func rmp(ta) {min(max((time - ta)/tr, 0), 1)}
 
 * ---- Sources ----
 vdd vdd 0 {vdd}
 * 6 uA bias from the vdd node, as on chip
 ib vdd ibias 6u
-bvt vtune 0 v = {vtlo} + ({vthi} - {vtlo})*min(max((time - {tup})/{tedge}, 0), 1)
+bvt vtune 0 v = {vthi} - ({vthi} - {vtlo})*min(max((time - {T8})/{tedge}, 0), 1)
 vd4 d4 0 {vdd*floor(code/16)}
 vd3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vd0 d0 0 {vdd*(code-2*floor(code/2))}
-vt2 t2 0 {vdd*floor(trim/4)}
-vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vt0 t0 0 {vdd*(trim-2*floor(trim/2))}
+* trim code 0..7 counted up twice, the bits' edges at T1..T15
+bt0 t0 0 v = {vdd}*(rmp({T1}) - rmp({T2}) + rmp({T3}) - rmp({T4}) + rmp({T5}) - rmp({T6})
++ + rmp({T7}) - rmp({T8}) + rmp({T9}) - rmp({T10}) + rmp({T11}) - rmp({T12}) + rmp({T13})
++ - rmp({T14}) + rmp({T15}))
+bt1 t1 0 v = {vdd}*(rmp({T2}) - rmp({T4}) + rmp({T6}) - rmp({T8}) + rmp({T10}) - rmp({T12})
++ + rmp({T14}))
+bt2 t2 0 v = {vdd}*(rmp({T4}) - rmp({T8}) + rmp({T12}))
 ven en 0 {vdd}
 * the start: 400 uA for 0.45 ns, 0.18 pC, about 0.1 V across the tank
 ikick tankn tankp PULSE(0 400u 1n 50p 50p 400p 1)
@@ -76,56 +114,59 @@ xdet tankp tankn 0 0 env rep vdd 0 munco_envdet
 .control
 save v(tankp) v(tankn)
 let ftgt = 433.92
+let te = vector(16)
+let s = 0
+while s < 16
+  let te[s] = te$&s
+  let s = s + 1
+end
+let fs = vector(16)
 let flo = vector(8)
 let fhi = vector(8)
-let fw = vector(4)
-let tw = vector(4)
-let tw[0] = ta1
-let tw[1] = ta2
-let tw[2] = tb1
-let tw[3] = tb2
 let settle = 0
-let k = 0
-while k < 8
-  alterparam trim = $&k
-  reset
-  tran $&hstep $&tstop 0 $&hstep
-  let vd = v(tankp) - v(tankn)
-  let tv = time
+tran $&hstep $&tstop 0 $&hstep
+let vd = v(tankp) - v(tankn)
+let tv = time
+let s = 0
+while s < 16
   let w = 0
-  while w < 4
-    let t0w = tw[w]
+  while w < 2
+    let t0w = te[s] - twin - (1 - w)*tgap
     let za = -1
-    let zb = -1
+    let per = -1
     meas tran za when vd=0 rise=1 from=$&t0w
-    meas tran zb when vd=0 rise=21 from=$&t0w
-    if za <= 0 or zb <= za
-      echo "tune: window $&w of trim $&k not read"
+    meas tran per trig vd val=0 rise=1 td=$&t0w targ vd val=0 rise=21 td=$&t0w
+    if za <= 0 or per <= 0 or za + per > te[s]
+      echo "tune: slot $&s window $&w not read"
       quit 1
     end
-    let inwin = (tv ge za) and (tv le zb)
-    let np = mean(inwin)*length(inwin)
-    let h = (zb - za)/np
-    let fr = 20/(zb - za)
-    let fw[w] = tan(pi*fr*h)/(pi*h)/1e6
+    let inwin = (tv ge za) and (tv le za + per)
+    if mean(inwin)*length(inwin) > per/hstep + 2
+      echo "tune: slot $&s window $&w holds steps shorter than hstep"
+      quit 1
+    end
+    let fr = 20/per
+    let fw = tan(pi*fr*hstep)/(pi*hstep)/1e6
+    if w = 0
+      let f1 = fw
+    end
     let w = w + 1
   end
-  let flo[k] = fw[1]
-  let fhi[k] = fw[3]
-  let d = 1000*abs(fw[1] - fw[0])
+  let fs[s] = fw
+  let d = 1000*abs(fw - f1)
   if d > settle
     let settle = d
   end
-  let d = 1000*abs(fw[3] - fw[2])
-  if d > settle
-    let settle = d
-  end
+  let s = s + 1
+end
+let k = 0
+while k < 8
+  let fhi[k] = fs[k]
+  let flo[k] = fs[k+8]
   let a = flo[k]
   let b = fhi[k]
   echo "f_lo_t$&k = $&a"
   echo "f_hi_t$&k = $&b"
-  destroy all
-  setplot const
   let k = k + 1
 end
 let best = -1e3
