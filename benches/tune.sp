@@ -17,16 +17,18 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 * moves the gates down. Slot lengths: tsa after the start, tsb after T8; tson after a step that
 * only turns t0 on (codes 1, 3, 5, 7); tsoff after a step that turns t0 off (codes 2, 6), whose
 * MIM plates then float up to vdd through their pull-ups (munco_trim) and move the carrier for
-* about 0.7 us; tsoff2 after the step to code 4, which turns t0 and t1 off and t2 on (about
-* 1.5 us; both on the extracted core at ss_hot, this branch).
+* about 1 us; tsoff2 after the step to code 4, which turns t0 and t1 off and t2 on (about 2 us;
+* the carrier every 100 ns on the extracted core at ss_cold and ss_hot, this branch).
 * The trim pins and Vtune come from B-sources (1 ns edges), which set no breakpoints: a PWL
 * corner on a multiple of the time step stopped ngspice (timestep too small, 60 ps step, corner
 * at 600 ns).
-* Each reading is made twice, in two windows of 20 periods of v(tankp) - v(tankn) from a rising
-* zero crossing: the later starts twin before its slot ends, the earlier tgap before that. The
-* later window gives the figure; their difference says whether the carrier still moves. A
-* window's length is one trig/targ measure: a measure's result keeps 7 digits, so two crossing
-* times read separately after 10 us each carry up to 10 ps of rounding (90 kHz over 20 periods).
+* Each reading is made twice, in two windows of 20 periods of v(tankp) - v(tankn) from its
+* second rising zero crossing after a start time: the later starts twin before its slot ends,
+* the earlier tgap before that. The later window gives the figure; their difference says whether
+* the carrier still moves. A window's length is one trig/targ measure: a measure's result keeps
+* 7 digits, so two crossing times read separately after 10 us each carry up to 10 ps of rounding
+* (90 kHz over 20 periods). The second crossing, not the first: a crossing inside the time step
+* that holds the start time was read 5.7 ps early (65 kHz, ff_cold, trim 3 at 1.5 V).
 *
 * Time step: fixed at hstep. Trapezoidal integration of an LC tank at a step h turns the phase
 * by 2 atan(w h/2) a step instead of w h, so it reads a carrier f as atan(pi f h)/(pi h), about
@@ -40,6 +42,7 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 *   overlap_min_mhz   least overlap of neighbouring codes' ranges, f_hi(K+1) - f_lo(K) (R2)
 *   settle_khz        greatest difference of the two windows over all 16 readings (kHz);
 *                     own rows tune_settle*: under 100 kHz (R25)
+*   settle_slot       the slot of that reading: K for trim K at 1.5 V, 8 + K at 0.3 V
 
 * ---- Include ----
 .include $ROOT/analog/munco_core.spice
@@ -51,7 +54,7 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 .param vtlo=0.3 vthi=1.5
 * time step; slot lengths; the windows' spacing and length; the edges of Vtune and the trim pins
 .param hstep=80p
-.param tsa=4.5u tsb=3u tson=0.6u tsoff=0.9u tsoff2=1.8u
+.param tsa=4.5u tsb=3.5u tson=0.6u tsoff=1.3u tsoff2=2.2u
 .param tgap=250n twin=70n tedge=100n tr=1n
 * slot boundaries: T1..T7 the steps at 1.5 V, T8 the return to code 0 and the ramp to 0.3 V,
 * T9..T15 the steps at 0.3 V, tstop the end of the last slot
@@ -124,6 +127,7 @@ let fs = vector(16)
 let flo = vector(8)
 let fhi = vector(8)
 let settle = 0
+let sworst = -1
 tran $&hstep $&tstop 0 $&hstep
 let vd = v(tankp) - v(tankn)
 let tv = time
@@ -134,8 +138,8 @@ while s < 16
     let t0w = te[s] - twin - (1 - w)*tgap
     let za = -1
     let per = -1
-    meas tran za when vd=0 rise=1 from=$&t0w
-    meas tran per trig vd val=0 rise=1 td=$&t0w targ vd val=0 rise=21 td=$&t0w
+    meas tran za when vd=0 rise=2 from=$&t0w
+    meas tran per trig vd val=0 rise=2 td=$&t0w targ vd val=0 rise=22 td=$&t0w
     if za <= 0 or per <= 0 or za + per > te[s]
       echo "tune: slot $&s window $&w not read"
       quit 1
@@ -156,6 +160,7 @@ while s < 16
   let d = 1000*abs(fw - f1)
   if d > settle
     let settle = d
+    let sworst = s
   end
   let s = s + 1
 end
@@ -191,5 +196,6 @@ end
 echo "reach_mhz = $&best"
 echo "overlap_min_mhz = $&ovl"
 echo "settle_khz = $&settle"
+echo "settle_slot = $&sworst"
 .endc
 .end
