@@ -233,3 +233,13 @@ test: check-env cosim venv core-ext model-osdi
 .PHONY: clean
 clean:
 	rm -rf build
+
+# docs/fsk_vtune.png: the carrier and the amplitude against Vtune at the calibrated code, the
+# four corners, from a run of the bench fsk (FSK_RUN: a `signoff sim ... fsk --out DIR` folder,
+# or signoff run's build/signoff/munco; scripts/plot_fsk.py reads spec/fsk/<corner>/run.log)
+FSK_RUN ?= $(BUILD)/signoff/munco
+
+.PHONY: fsk-plot
+fsk-plot: venv
+	@test -d $(FSK_RUN)/spec/fsk || { echo "munco: no fsk run in $(FSK_RUN): set FSK_RUN=DIR"; exit 2; }
+	$(PYTHON) scripts/plot_fsk.py $(FSK_RUN) docs/fsk_vtune.png

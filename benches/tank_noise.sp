@@ -1,9 +1,11 @@
 munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's noise sizing, phase noise
 * Source of every figure: munco_core measured through its ports alone (the extracted core once
-* signoff/munco.toml gives munco_core a layout), with the bench coil and the 100 fF loads;
-* trim 3, Vtune 0.9 V, en high, as in calibrate. No detector or comparator on the tank.
+* signoff/munco.toml gives munco_core a layout), but for the varactor gates' term, which senses
+* two inner nets; with the bench coil and the 100 fF loads; trim 3, Vtune 0.9 V, en high, as in
+* calibrate. No detector or comparator on the tank (the figures of noise_sizing were fitted so).
 *
-* Probe: one 0 V source vsc across the tank (tankp to tankn), with the coil still in parallel, so
+* Probe: one 0 V source vsc across the tank (tankp to tankn, through 0.1 mOhm that the
+* transients raise to 1 TOhm), with the coil still in parallel, so
 * its series loss counts. In .ac it carries ac 1: the tank's differential admittance is
 * Y = -i(vsc), the resonance f0 is where Im Y = 0 and the tank's net conductance is G = Re Y there.
 * In .noise it is a differential short: a noiseless CCVS (hsc, 1 V/A) senses its current, and
@@ -36,6 +38,25 @@ munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's 
 * about the calibrated hold amplitude (calibrate in the CI check of commit 6b55582: least and
 * greatest cycle peaks 247-284 mV over the four corners).
 *
+* The varactor gates' term (review R28). The varactors' gates hang on vvar through 95 kOhm each
+* and on the tank through the coupling MIMs; the noise of vvar and of those resistors moves the
+* gates' common mode, which moves both varactors' capacitance as Vtune does (the C-V curve
+* depends on v(gate) - v(vtune)): frequency noise K vn, K the large-signal KVCO at 0.9 V.
+*   vn: .noise of v(gcm), a noiseless E source 0.5*(v(gp) + v(gn)) on the core's inner nets, at
+*     code 12 (the balanced operating point), from 1 kHz to 1 MHz (10 points a decade):
+*     vn_1k_nv, vn_10k_nv, vn_100k_nv, vn_1m_nv, and vn_600k_nv from its own sweep (nV/rtHz);
+*     vgate_cm_v: the gates' operating level.
+*   K: kvco_mhz_v = (f(0.95 V) - f(0.85 V))/0.1 V, code 12, from two oscillating transients
+*     (2.55 us each, from the operating point, started by a 10 mV differential kick; the probe
+*     opened); the carrier from rising zero crossings of v(tankp) - v(tankn) over whole periods
+*     in 2.0-2.5 us (f_tr_mhz_v085, f_tr_mhz_v095), and fwin_khz_v085/_v095: that window's
+*     carrier less the one in 1.0-1.5 us (how far the carrier still moves); amp_tr_mv_v085/_v095.
+*   L_gate(df) = (K vn)^2 / (2 df^2)  (narrow-band FM: a one-sided frequency-noise density
+*     S_f = K^2 vn^2 gives L = S_f / (2 df^2)): pn_gate_100k_dbc, pn_gate_600k_dbc,
+*     pn_gate_1m_dbc; pn_total_*: its power sum with the tank's term above;
+*     gate_margin_100k_db = pn_100k_dbc - pn_gate_100k_dbc (own row: at least 6 dB, R28).
+* The tank's figures above are taken first, unchanged by this part.
+*
 * The poly resistors' noise (the toolchain notes: check that poly resistors make noise): one
 * sky130_fd_pr__res_high_po_0p35 of l = 100 um, the varactor gate bias's size, between an ac 1
 * source and a 0 V source, alone in the deck: res_noise_ratio = its .noise current density over
@@ -48,7 +69,7 @@ munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's 
 .include $ROOT/benches/tank_noise.spice
 
 * ---- Parameters ----
-.param code=0 trim=3 lcoil=47n amp=0.26
+.param code=0 trim=3 lcoil=47n amp=0.26 vt=0.9 kick=0 rsc=100u
 .csparam amp_v={amp}
 .csparam lcoil_h={lcoil}
 .csparam gn_s={gn_tank}
@@ -59,7 +80,7 @@ munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's 
 vdd vdd 0 {vdd}
 * 6 uA bias from the vdd node, as on chip
 ib vdd ibias 6u
-vtune vtune 0 0.9
+vtune vtune 0 {vt}
 vd4 d4 0 {vdd*floor(code/16)}
 vd3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -78,13 +99,32 @@ xl tankp tankn munco_coil lcoil={lcoil}
 cl1 tankp 0 100f
 cl2 tankn 0 100f
 * the probe: 0 V across the tank (ac 1 for the admittance), its current sensed by a noiseless CCVS
-vsc tankp tankn dc 0 ac 1
+vsc tankp tsc dc 0 ac 1
+* in series with the probe, noiseless: 0.1 mOhm for .ac and .noise (against the tank's 2.5 kOhm
+* at resonance: 4e-8 of Y; every figure before the gates' term printed as without it at tt,
+* extracted core; 1 uOhm moved f0_off_mhz by 29 kHz, the solver's rounding), 1 TOhm to open the
+* probe for the oscillating transients
+rsc tsc tankn {rsc} noisy=0
 hsc isc 0 vsc 1
 * the poly resistor alone: 100 um of res_high_po_0p35, its current sensed the same way
 vrr ra 0 dc 0 ac 1
 xrr ra rb 0 sky130_fd_pr__res_high_po_0p35 l=100
 vrs rb 0 0
 hrs ires 0 vrs 1
+* the varactor gates' common mode: a noiseless E source on the core's inner nets, named twice:
+* as in the schematic (xc.xvco.gp, xc.xvco.gn) and as in the extracted core
+* (build/core/ext/munco_core.spice: the coupling MIMs' bottom plates, m3_n8910_20880# on the
+* tankp side and m3_8550_20880# on the tankn side). Only one pair exists in a run; the other
+* two nodes hang on noiseless 1e15 Ohm ties to 0 V, and the Measure section refuses a gate
+* level under 0.3 V (a probe that found no net).
+egcm gcm 0 poly(4) xc.xvco.gp 0 xc.xvco.gn 0 xc.m3_n8910_20880# 0 xc.m3_8550_20880# 0
++ 0 0.5 0.5 0.5 0.5
+rtie1 xc.xvco.gp 0 1e15 noisy=0
+rtie2 xc.xvco.gn 0 1e15 noisy=0
+rtie3 xc.m3_n8910_20880# 0 1e15 noisy=0
+rtie4 xc.m3_8550_20880# 0 1e15 noisy=0
+* the oscillating transients' start: a 10 mV differential kick (28.6 fC into about 2.86 pF)
+ikick tankn tankp PULSE(0 {kick} 1n 0.1n 0.1n 0.9n 1)
 
 * ---- Measure ----
 .control
@@ -191,5 +231,143 @@ let pn_1m_dbc = 10*log10(si_12/(den*df*df))
 echo "pn_100k_dbc = $&pn_100k_dbc"
 echo "pn_600k_dbc = $&pn_600k_dbc"
 echo "pn_1m_dbc = $&pn_1m_dbc"
+* ---- the varactor gates' term (review R28): L_gate(df) = (K vn)^2 / (2 df^2) ----
+* still at code 12 (the loop's last state)
+let vgm = 0
+op
+let vg = v(gcm)
+set vgs = "$&vg"
+destroy all
+setplot const
+let vgm = $vgs
+echo "vgate_cm_v = $&vgm"
+if vgm < 0.3
+  echo "tank_noise: no varactor gate net found (gate level $&vgm V), so no gate figure"
+  quit 1
+end
+noise v(gcm) vsc dec 10 1e3 1e6
+setplot noise1
+let vn1 = onoise_spectrum[0]
+let vn2 = onoise_spectrum[10]
+let vn3 = onoise_spectrum[20]
+let vn4 = onoise_spectrum[30]
+set vns1 = "$&vn1"
+set vns2 = "$&vn2"
+set vns3 = "$&vn3"
+set vns4 = "$&vn4"
+destroy all
+setplot const
+let vn_1k_nv = $vns1*1e9
+let vn_10k_nv = $vns2*1e9
+let vn_100k_nv = $vns3*1e9
+let vn_1m_nv = $vns4*1e9
+echo "vn_1k_nv = $&vn_1k_nv"
+echo "vn_10k_nv = $&vn_10k_nv"
+echo "vn_100k_nv = $&vn_100k_nv"
+echo "vn_1m_nv = $&vn_1m_nv"
+let fa = 599.9e3
+let fb = 600.1e3
+noise v(gcm) vsc lin 3 $&fa $&fb
+setplot noise1
+let vn6 = onoise_spectrum[1]
+set vns = "$&vn6"
+destroy all
+setplot const
+let vn_600k_nv = $vns*1e9
+echo "vn_600k_nv = $&vn_600k_nv"
+* the large-signal KVCO at code 12: oscillating transients at Vtune 0.85 and 0.95 V from the
+* operating point and the kick, 2.55 us; the carrier from rising zero crossings of
+* v(tankp) - v(tankn) over whole periods (interpolated crossings) in 1.0-1.5 us and 2.0-2.5 us
+* step hs as calibrate's; the carrier corrected for the trapezoidal rule's frequency warping at
+* that step (an LC resonance at f runs at f' = atan(pi f h)/(pi h), so f = tan(pi f' h)/(pi h))
+let hs = 31.7e-12
+let pih = 3.14159265358979*hs
+let ftr = vector(2)
+set tags = ( _v085 _v095 )
+let kv = 0
+foreach tag $tags
+  let vtv = 0.85 + 0.1*kv
+  alterparam vt = $&vtv
+  alterparam kick = 28.6u
+  alterparam rsc = 1e12
+  reset
+  save v(tankp) v(tankn)
+  tran $&hs 2.55u 0 $&hs
+  let vd = v(tankp) - v(tankn)
+  let fw = vector(2)
+  let j = 0
+  while j < 2
+    let ta = 1.0u + j*1u
+    let tb = ta + 0.5u
+    let c1 = -1
+    let c2 = -1
+    let c3 = -1
+    meas tran c1 when vd=0 rise=1 from=$&ta
+    meas tran c2 when vd=0 rise=11 from=$&ta
+    if c1 > 0
+      if c2 > c1
+        let np = floor((tb - c1)/((c2 - c1)/10)) + 1
+        let c3 = 2*tb
+        let tries = 0
+        while c3 > tb
+          let np = np - 1
+          let rn = np + 1
+          let c3 = 2*tb
+          meas tran c3 when vd=0 rise=$&rn from=$&ta
+          let tries = tries + 1
+          if tries > 3
+            break
+          end
+        end
+      end
+    end
+    if c3 > tb
+      let c3 = -1
+    end
+    if c3 < c1
+      echo "tank_noise: no carrier in the window at $&ta s, Vtune$tag, so no KVCO"
+      quit 1
+    end
+    if c1 < 0
+      echo "tank_noise: no carrier in the window at $&ta s, Vtune$tag, so no KVCO"
+      quit 1
+    end
+    let fw[j] = tan(pih*np/(c3 - c1))/pih/1e6
+    let j = j + 1
+  end
+  meas tran pk max vd from=2.0u to=2.5u
+  let apk = pk*1000
+  let fa = fw[1]
+  let fdk = (fw[1] - fw[0])*1000
+  set fas = "$&fa"
+  echo "f_tr_mhz$tag = $&fa"
+  echo "fwin_khz$tag = $&fdk"
+  echo "amp_tr_mv$tag = $&apk"
+  destroy all
+  setplot const
+  let ftr[kv] = $fas
+  let kv = kv + 1
+end
+let kvco_mhz_v = (ftr[1] - ftr[0])/0.1
+echo "kvco_mhz_v = $&kvco_mhz_v"
+* the gates' term and the sum with the tank's, in dBc/Hz; gate_margin_100k_db = tank - gate
+let kz = kvco_mhz_v*1e6
+let df = 100e3
+let pn_gate_100k_dbc = 10*log10((kz*vn_100k_nv*1e-9)^2/(2*df*df))
+let df = 600e3
+let pn_gate_600k_dbc = 10*log10((kz*vn_600k_nv*1e-9)^2/(2*df*df))
+let df = 1e6
+let pn_gate_1m_dbc = 10*log10((kz*vn_1m_nv*1e-9)^2/(2*df*df))
+let pn_total_100k_dbc = 10*log10(10^(pn_100k_dbc/10) + 10^(pn_gate_100k_dbc/10))
+let pn_total_600k_dbc = 10*log10(10^(pn_600k_dbc/10) + 10^(pn_gate_600k_dbc/10))
+let pn_total_1m_dbc = 10*log10(10^(pn_1m_dbc/10) + 10^(pn_gate_1m_dbc/10))
+let gate_margin_100k_db = pn_100k_dbc - pn_gate_100k_dbc
+echo "pn_gate_100k_dbc = $&pn_gate_100k_dbc"
+echo "pn_gate_600k_dbc = $&pn_gate_600k_dbc"
+echo "pn_gate_1m_dbc = $&pn_gate_1m_dbc"
+echo "pn_total_100k_dbc = $&pn_total_100k_dbc"
+echo "pn_total_600k_dbc = $&pn_total_600k_dbc"
+echo "pn_total_1m_dbc = $&pn_total_1m_dbc"
+echo "gate_margin_100k_db = $&gate_margin_100k_db"
 .endc
 .end

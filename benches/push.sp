@@ -1,0 +1,177 @@
+munco push: supply pushing of the carrier at Vtune 0.9 V, around both supply ends (review R26)
+* munco_core with the envelope detector on the tank, off as after done (rst and en low: it
+* loads the tank as in the transmit state, review R24), the bench coil and the two 100 fF loads;
+* trim 3, Vtune 0.9 V, en high, the DAC at code 12 at every corner: calibrate's final code at tt
+* (11, 14 and 10 at ss_cold, ss_hot and ff_cold, README), the code of tank_noise's operating
+* point, and above the oscillation threshold at every corner (ss_hot's threshold code, 12, is
+* the highest, and its 150 mV trip lies above the threshold), so one code serves every corner.
+* The supply, vsup, is this deck's own parameter (the corner's vdd sets nothing here): vdd,
+* the bias and the digital pins (en, trim) follow it; temperature and process are the corner's.
+* Small-signal carrier: at each supply the operating point (the balanced, not oscillating state)
+* and the tank's differential admittance Y = 1/(v(tankp) - v(tankn)) under an ac 1 current
+* across it; the resonance is where Im Y = 0 (as benches/vtune_sweep.sp and ith_ac.sp).
+*   f_ss_mhz_1v57, _1v67, _1v93, _2v03   the small-signal resonance at vsup = 1.57 ... 2.03 V
+*   push_1v62_mhz_v = (f(1.67 V) - f(1.57 V))/0.1 V, push_1v98_mhz_v = (f(2.03 V) - f(1.93 V))/0.1 V
+* Oscillating check at the low supply end (1.57 and 1.67 V), where the slow corners run and
+* vvar has the least headroom: a transient from the operating point (no .ic) started by a
+* differential current kick across the tank (10 mV: 28.6 fC into about 2.86 pF), 2.55 us; the
+* carrier from rising zero crossings of v(tankp) - v(tankn) over whole periods (interpolated
+* crossings) in two windows, 1.0-1.5 us and 2.0-2.5 us.
+*   f_tr_mhz_1v57, f_tr_mhz_1v67   the carrier in the second window
+*   fwin_khz_1v57, fwin_khz_1v67   the second window's carrier less the first's (settling check)
+*   amp_tr_mv_1v57, amp_tr_mv_1v67 the peak of v(tankp) - v(tankn) in the second window
+*   push_tr_1v62_mhz_v             (f_tr(1.67 V) - f_tr(1.57 V))/0.1 V
+*   push_agree_pct                 100 (push_1v62 - push_tr_1v62)/push_tr_1v62: the small-signal
+*                                  figure's agreement with the oscillating one
+*   push_diff_mhz_v                push_1v62 - push_tr_1v62
+
+* ---- Include ----
+.include $ROOT/analog/munco_core.spice
+.include $ROOT/analog/munco_envdet.spice
+.include $ROOT/benches/coil.spice
+
+* ---- Parameters ----
+.param vsup=1.62 code=12 trim=3 lcoil=47n kick=0
+
+* ---- Sources ----
+vdd vdd 0 {vsup}
+* 6 uA bias from the vdd node, as on chip
+ib vdd ibias 6u
+vtune vtune 0 0.9
+vd4 d4 0 {vsup*floor(code/16)}
+vd3 d3 0 {vsup*(floor(code/8)-2*floor(code/16))}
+vd2 d2 0 {vsup*(floor(code/4)-2*floor(code/8))}
+vd1 d1 0 {vsup*(floor(code/2)-2*floor(code/4))}
+vd0 d0 0 {vsup*(code-2*floor(code/2))}
+vt2 t2 0 {vsup*floor(trim/4)}
+vt1 t1 0 {vsup*(floor(trim/2)-2*floor(trim/4))}
+vt0 t0 0 {vsup*(trim-2*floor(trim/2))}
+ven en 0 {vsup}
+* the probe of the small-signal resonance (0 in the transient)
+iinj tankn tankp dc 0 ac 1
+* the transient's start: 28.6 uA for 1 ns across the tank at 1 ns, 10 mV differential
+ikick tankn tankp PULSE(0 {kick} 1n 0.1n 0.1n 0.9n 1)
+
+* ---- DUT: munco_core, the detector off, the bench coil and the 100 fF loads ----
+xc tankp tankn vtune ibias d4 d3 d2 d1 d0 t2 t1 t0 en vdd 0 munco_core
+xdet tankp tankn 0 0 env rep vdd 0 munco_envdet
+xl tankp tankn munco_coil lcoil={lcoil}
+cl1 tankp 0 100f
+cl2 tankn 0 100f
+
+* ---- Measure ----
+.control
+let vs = vector(4)
+let vs[0] = 1.57
+let vs[1] = 1.67
+let vs[2] = 1.93
+let vs[3] = 2.03
+set tags = ( _1v57 _1v67 _1v93 _2v03 )
+let fss = vector(4)
+let k = 0
+foreach tag $tags
+  let v = vs[k]
+  alterparam vsup = $&v
+  alterparam kick = 0
+  reset
+  op
+  ac lin 801 330e6 530e6
+  let y = 1/(v(tankp) - v(tankn))
+  let yi = imag(y)
+  let f0 = -1
+  meas ac f0 when yi=0
+  if f0 < 0
+    echo "push: no small-signal resonance at vsup$tag, so no figure"
+    quit 1
+  end
+  set f0s = "$&f0"
+  destroy all
+  setplot const
+  let fss[k] = $f0s/1e6
+  let f = fss[k]
+  echo "f_ss_mhz$tag = $&f"
+  let k = k + 1
+end
+let push_1v62_mhz_v = (fss[1] - fss[0])/0.1
+let push_1v98_mhz_v = (fss[3] - fss[2])/0.1
+echo "push_1v62_mhz_v = $&push_1v62_mhz_v"
+echo "push_1v98_mhz_v = $&push_1v98_mhz_v"
+* ---- the oscillating check at 1.57 and 1.67 V ----
+* step hs as calibrate's; the carrier corrected for the trapezoidal rule's frequency warping at
+* that step (an LC resonance at f runs at f' = atan(pi f h)/(pi h), so f = tan(pi f' h)/(pi h):
+* about +0.28 MHz at 31.7 ps, which runs at the half and the quarter step confirm within 1 kHz)
+let hs = 31.7e-12
+let pih = 3.14159265358979*hs
+let ftr = vector(2)
+set tags = ( _1v57 _1v67 )
+let k = 0
+foreach tag $tags
+  let v = vs[k]
+  alterparam vsup = $&v
+  alterparam kick = 28.6u
+  reset
+  save v(tankp) v(tankn)
+  tran $&hs 2.55u 0 $&hs
+  let vd = v(tankp) - v(tankn)
+  let fw = vector(2)
+  let j = 0
+  while j < 2
+    let ta = 1.0u + j*1u
+    let tb = ta + 0.5u
+    let c1 = -1
+    let c2 = -1
+    let c3 = -1
+    meas tran c1 when vd=0 rise=1 from=$&ta
+    meas tran c2 when vd=0 rise=11 from=$&ta
+    if c2 > c1
+      if c1 > 0
+        let np = floor((tb - c1)/((c2 - c1)/10)) + 1
+        let c3 = 2*tb
+        let tries = 0
+        while c3 > tb
+          let np = np - 1
+          let rn = np + 1
+          let c3 = 2*tb
+          meas tran c3 when vd=0 rise=$&rn from=$&ta
+          let tries = tries + 1
+          if tries > 3
+            break
+          end
+        end
+      end
+    end
+    if c3 > tb
+      let c3 = -1
+    end
+    if c3 < c1
+      echo "push: no carrier in the window at $&ta s, vsup$tag, so no figure"
+      quit 1
+    end
+    if c1 < 0
+      echo "push: no carrier in the window at $&ta s, vsup$tag, so no figure"
+      quit 1
+    end
+    let fw[j] = tan(pih*np/(c3 - c1))/pih/1e6
+    let j = j + 1
+  end
+  meas tran pk max vd from=2.0u to=2.5u
+  let apk = pk*1000
+  let fa = fw[1]
+  let fdk = (fw[1] - fw[0])*1000
+  set fas = "$&fa"
+  echo "f_tr_mhz$tag = $&fa"
+  echo "fwin_khz$tag = $&fdk"
+  echo "amp_tr_mv$tag = $&apk"
+  destroy all
+  setplot const
+  let ftr[k] = $fas
+  let k = k + 1
+end
+let push_tr_1v62_mhz_v = (ftr[1] - ftr[0])/0.1
+let push_diff_mhz_v = push_1v62_mhz_v - push_tr_1v62_mhz_v
+let push_agree_pct = 100*push_diff_mhz_v/push_tr_1v62_mhz_v
+echo "push_tr_1v62_mhz_v = $&push_tr_1v62_mhz_v"
+echo "push_diff_mhz_v = $&push_diff_mhz_v"
+echo "push_agree_pct = $&push_agree_pct"
+.endc
+.end
