@@ -47,10 +47,14 @@ munco fsk: the transmit state: calibration, a 10 us hold, the Vtune walk, en low
 
 * ---- Parameters ----
 * tstep: the largest step that keeps final_code, every amplitude within 0.5% and every carrier
-* within 20 kHz of a run at half the step (see the commit that sets it); not a divisor of the
+* (corrected, see Measure) within 20 kHz of a run at half the step: 63.3 ps against 31.65 ps
+* at ff_cold, munco_vref of commit 0760214, extracted core: the same code, amplitudes within
+* 0.09%, carriers within 17 kHz (the correction's residue, which grows as h^2: 79 ps would
+* leave about 27 kHz); 6-8 minutes a run against 13-14 at 31.65 ps. Not a divisor of the
 * bridges' 1 ns delay (calibrate's header: a time point within 1e-22 s of a bridge event
-* stopped a run at exactly 40 ps)
-.param tstep=31.7p
+* stopped a run at exactly 40 ps). Uncorrected, the trapezoidal rule's carrier moved 207 kHz
+* from 31.7 to 15.85 ps (an oscillating core alone at tt): a step of about 10 ps would be needed.
+.param tstep=63.3p
 .csparam ts_tran={tstep}
 * tank noise: calibrate's, a zero-order-hold step of 0.1 ns
 .param ts_noise = 0.1n

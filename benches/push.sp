@@ -12,11 +12,15 @@ munco push: supply pushing of the carrier at Vtune 0.9 V, around both supply end
 * across it; the resonance is where Im Y = 0 (as benches/vtune_sweep.sp and ith_ac.sp).
 *   f_ss_mhz_1v57, _1v67, _1v93, _2v03   the small-signal resonance at vsup = 1.57 ... 2.03 V
 *   push_1v62_mhz_v = (f(1.67 V) - f(1.57 V))/0.1 V, push_1v98_mhz_v = (f(2.03 V) - f(1.93 V))/0.1 V
-* Oscillating check at the low supply end (1.57 and 1.67 V), where the slow corners run and
-* vvar has the least headroom: a transient from the operating point (no .ic) started by a
-* differential current kick across the tank (10 mV: 28.6 fC into about 2.86 pF), 2.55 us; the
+* Oscillating check at the low supply end (1.57 and 1.67 V), where the slow corners run and a
+* bias runs out of headroom first: a transient from the operating point (no .ic) started by a
+* differential current kick across the tank (10 mV: 28.6 fC into about 2.86 pF), 5.55 us; the
 * carrier from rising zero crossings of v(tankp) - v(tankn) over whole periods (interpolated
-* crossings) in two windows, 1.0-1.5 us and 2.0-2.5 us.
+* crossings) in two windows, 4.0-4.5 us and 5.0-5.5 us. From the operating point the carrier
+* settles in about 4 us (the tank's common mode moves as the amplitude grows, and the varactor
+* gates follow through their 95 kOhm): within 13 kHz of its final value at 4.2 us and 2 kHz at
+* 5.2 us at ss_cold on 1.62 V (an 8 us run of this circuit, munco_vref of commit 0760214,
+* extracted core); read at 1.0-1.5 and 2.0-2.5 us it had moved 1.0-1.2 MHz between the two.
 *   f_tr_mhz_1v57, f_tr_mhz_1v67   the carrier in the second window
 *   fwin_khz_1v57, fwin_khz_1v67   the second window's carrier less the first's (settling check)
 *   amp_tr_mv_1v57, amp_tr_mv_1v67 the peak of v(tankp) - v(tankn) in the second window
@@ -111,12 +115,12 @@ foreach tag $tags
   alterparam kick = 28.6u
   reset
   save v(tankp) v(tankn)
-  tran $&hs 2.55u 0 $&hs
+  tran $&hs 5.55u 0 $&hs
   let vd = v(tankp) - v(tankn)
   let fw = vector(2)
   let j = 0
   while j < 2
-    let ta = 1.0u + j*1u
+    let ta = 4.0u + j*1u
     let tb = ta + 0.5u
     let c1 = -1
     let c2 = -1
@@ -154,7 +158,7 @@ foreach tag $tags
     let fw[j] = tan(pih*np/(c3 - c1))/pih/1e6
     let j = j + 1
   end
-  meas tran pk max vd from=2.0u to=2.5u
+  meas tran pk max vd from=5.0u to=5.5u
   let apk = pk*1000
   let fa = fw[1]
   let fdk = (fw[1] - fw[0])*1000

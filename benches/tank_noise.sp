@@ -47,10 +47,11 @@ munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's 
 *     vn_1k_nv, vn_10k_nv, vn_100k_nv, vn_1m_nv, and vn_600k_nv from its own sweep (nV/rtHz);
 *     vgate_cm_v: the gates' operating level.
 *   K: kvco_mhz_v = (f(0.95 V) - f(0.85 V))/0.1 V, code 12, from two oscillating transients
-*     (2.55 us each, from the operating point, started by a 10 mV differential kick; the probe
-*     opened); the carrier from rising zero crossings of v(tankp) - v(tankn) over whole periods
-*     in 2.0-2.5 us (f_tr_mhz_v085, f_tr_mhz_v095), and fwin_khz_v085/_v095: that window's
-*     carrier less the one in 1.0-1.5 us (how far the carrier still moves); amp_tr_mv_v085/_v095.
+*     (5.55 us each, from the operating point, started by a 10 mV differential kick; the probe
+*     opened; benches/push.sp's header: the carrier settles in about 4 us from the operating
+*     point); the carrier from rising zero crossings of v(tankp) - v(tankn) over whole periods
+*     in 5.0-5.5 us (f_tr_mhz_v085, f_tr_mhz_v095), and fwin_khz_v085/_v095: that window's
+*     carrier less the one in 4.0-4.5 us (how far the carrier still moves); amp_tr_mv_v085/_v095.
 *   L_gate(df) = (K vn)^2 / (2 df^2)  (narrow-band FM: a one-sided frequency-noise density
 *     S_f = K^2 vn^2 gives L = S_f / (2 df^2)): pn_gate_100k_dbc, pn_gate_600k_dbc,
 *     pn_gate_1m_dbc; pn_total_*: its power sum with the tank's term above;
@@ -276,8 +277,8 @@ setplot const
 let vn_600k_nv = $vns*1e9
 echo "vn_600k_nv = $&vn_600k_nv"
 * the large-signal KVCO at code 12: oscillating transients at Vtune 0.85 and 0.95 V from the
-* operating point and the kick, 2.55 us; the carrier from rising zero crossings of
-* v(tankp) - v(tankn) over whole periods (interpolated crossings) in 1.0-1.5 us and 2.0-2.5 us
+* operating point and the kick, 5.55 us; the carrier from rising zero crossings of
+* v(tankp) - v(tankn) over whole periods (interpolated crossings) in 4.0-4.5 us and 5.0-5.5 us
 * step hs as calibrate's; the carrier corrected for the trapezoidal rule's frequency warping at
 * that step (an LC resonance at f runs at f' = atan(pi f h)/(pi h), so f = tan(pi f' h)/(pi h))
 let hs = 31.7e-12
@@ -292,12 +293,12 @@ foreach tag $tags
   alterparam rsc = 1e12
   reset
   save v(tankp) v(tankn)
-  tran $&hs 2.55u 0 $&hs
+  tran $&hs 5.55u 0 $&hs
   let vd = v(tankp) - v(tankn)
   let fw = vector(2)
   let j = 0
   while j < 2
-    let ta = 1.0u + j*1u
+    let ta = 4.0u + j*1u
     let tb = ta + 0.5u
     let c1 = -1
     let c2 = -1
@@ -335,7 +336,7 @@ foreach tag $tags
     let fw[j] = tan(pih*np/(c3 - c1))/pih/1e6
     let j = j + 1
   end
-  meas tran pk max vd from=2.0u to=2.5u
+  meas tran pk max vd from=5.0u to=5.5u
   let apk = pk*1000
   let fa = fw[1]
   let fdk = (fw[1] - fw[0])*1000
