@@ -1,19 +1,15 @@
 munco push: supply pushing of the carrier at Vtune 0.9 V, around both supply ends (review R26)
 * munco_core with the envelope detector on the tank, off as after done (rst and en low: it
 * loads the tank as in the transmit state, review R24), the bench coil and the two 100 fF loads;
-* trim 3, Vtune 0.9 V, en high, the DAC at code 12 at every corner: calibrate's final code at tt
-* (11, 14 and 10 at ss_cold, ss_hot and ff_cold, README), the code of tank_noise's operating
-* point, and above the oscillation threshold at every corner (ss_hot's threshold code, 12, is
-* the highest, and its 150 mV trip lies above the threshold), so one code serves every corner.
+* trim 3, Vtune 0.9 V, en high, the DAC at code 12 at every corner: one code for every corner,
+* inside the calibrated codes' range (fsk on this circuit: 11 at tt and ss_cold, 14 at ss_hot,
+* 10 at ff_cold; 12 at tt before munco_vref's redesign), tank_noise's operating point, and at
+* or above every corner's threshold code (the calibrated code less two: 12 at ss_hot, whose
+* 150 mV trip lies above the oscillation threshold), so the tank oscillates at every corner.
 * The supply, vsup, is this deck's own parameter (the corner's vdd sets nothing here): vdd,
 * the bias and the digital pins (en, trim) follow it; temperature and process are the corner's.
-* Small-signal carrier: at each supply the operating point (the balanced, not oscillating state)
-* and the tank's differential admittance Y = 1/(v(tankp) - v(tankn)) under an ac 1 current
-* across it; the resonance is where Im Y = 0 (as benches/vtune_sweep.sp and ith_ac.sp).
-*   f_ss_mhz_1v57, _1v67, _1v93, _2v03   the small-signal resonance at vsup = 1.57 ... 2.03 V
-*   push_1v62_mhz_v = (f(1.67 V) - f(1.57 V))/0.1 V, push_1v98_mhz_v = (f(2.03 V) - f(1.93 V))/0.1 V
-* Oscillating check at the low supply end (1.57 and 1.67 V), where the slow corners run and a
-* bias runs out of headroom first: a transient from the operating point (no .ic) started by a
+* Carrier at each supply, vsup = 1.57, 1.67, 1.93 and 2.03 V (vdd +- 50 mV about each end):
+* Oscillating (the row figures): a transient from the operating point (no .ic) started by a
 * differential current kick across the tank (10 mV: 28.6 fC into about 2.86 pF), 5.55 us; the
 * carrier from rising zero crossings of v(tankp) - v(tankn) over whole periods (interpolated
 * crossings) in two windows, 4.0-4.5 us and 5.0-5.5 us. From the operating point the carrier
@@ -21,13 +17,21 @@ munco push: supply pushing of the carrier at Vtune 0.9 V, around both supply end
 * gates follow through their 95 kOhm): within 13 kHz of its final value at 4.2 us and 2 kHz at
 * 5.2 us at ss_cold on 1.62 V (an 8 us run of this circuit, munco_vref of commit 0760214,
 * extracted core); read at 1.0-1.5 and 2.0-2.5 us it had moved 1.0-1.2 MHz between the two.
-*   f_tr_mhz_1v57, f_tr_mhz_1v67   the carrier in the second window
-*   fwin_khz_1v57, fwin_khz_1v67   the second window's carrier less the first's (settling check)
-*   amp_tr_mv_1v57, amp_tr_mv_1v67 the peak of v(tankp) - v(tankn) in the second window
-*   push_tr_1v62_mhz_v             (f_tr(1.67 V) - f_tr(1.57 V))/0.1 V
-*   push_agree_pct                 100 (push_1v62 - push_tr_1v62)/push_tr_1v62: the small-signal
-*                                  figure's agreement with the oscillating one
-*   push_diff_mhz_v                push_1v62 - push_tr_1v62
+*   f_tr_mhz_1v57 ... _2v03        the carrier in the second window
+*   fwin_khz_1v57 ... _2v03        the second window's carrier less the first's (settling check)
+*   amp_tr_mv_1v57 ... _2v03       the peak of v(tankp) - v(tankn) in the second window
+*   push_1v62_mhz_v = (f_tr(1.67 V) - f_tr(1.57 V))/0.1 V, push_1v98_mhz_v = (f_tr(2.03 V) -
+*                                  f_tr(1.93 V))/0.1 V (own rows, at most 5 MHz/V either way)
+* Small-signal, for comparison: at each supply the operating point (the balanced, not oscillating
+* state) and the tank's differential admittance Y = 1/(v(tankp) - v(tankn)) under an ac 1 current
+* across it; the resonance is where Im Y = 0 (as benches/vtune_sweep.sp and ith_ac.sp).
+*   f_ss_mhz_1v57 ... _2v03, push_ss_1v62_mhz_v, push_ss_1v98_mhz_v
+*   push_agree_1v62_pct, push_agree_1v98_pct   100 (push_ss - push)/push
+* The small-signal figure was meant to serve where it agrees with the oscillating one within 10%
+* (issue 11); it did not (at 1.62 V: 0.21 against 0.62 MHz/V at tt, -0.06 against 1.66 at
+* ss_cold, this circuit, two transients at 1.57 and 1.67 V): the amplitude grows with the supply
+* (278 to 284 mV at tt) and the varactors' large-signal capacitance with it, which the balanced
+* operating point does not see. So the rows take the oscillating carrier at all four supplies.
 
 * ---- Include ----
 .include $ROOT/analog/munco_core.spice
@@ -96,18 +100,18 @@ foreach tag $tags
   echo "f_ss_mhz$tag = $&f"
   let k = k + 1
 end
-let push_1v62_mhz_v = (fss[1] - fss[0])/0.1
-let push_1v98_mhz_v = (fss[3] - fss[2])/0.1
-echo "push_1v62_mhz_v = $&push_1v62_mhz_v"
-echo "push_1v98_mhz_v = $&push_1v98_mhz_v"
-* ---- the oscillating check at 1.57 and 1.67 V ----
+let push_ss_1v62_mhz_v = (fss[1] - fss[0])/0.1
+let push_ss_1v98_mhz_v = (fss[3] - fss[2])/0.1
+echo "push_ss_1v62_mhz_v = $&push_ss_1v62_mhz_v"
+echo "push_ss_1v98_mhz_v = $&push_ss_1v98_mhz_v"
+* ---- the oscillating carrier at the four supplies ----
 * step hs as calibrate's; the carrier corrected for the trapezoidal rule's frequency warping at
 * that step (an LC resonance at f runs at f' = atan(pi f h)/(pi h), so f = tan(pi f' h)/(pi h):
 * about +0.28 MHz at 31.7 ps, which runs at the half and the quarter step confirm within 1 kHz)
 let hs = 31.7e-12
 let pih = 3.14159265358979*hs
-let ftr = vector(2)
-set tags = ( _1v57 _1v67 )
+let ftr = vector(4)
+set tags = ( _1v57 _1v67 _1v93 _2v03 )
 let k = 0
 foreach tag $tags
   let v = vs[k]
@@ -171,11 +175,13 @@ foreach tag $tags
   let ftr[k] = $fas
   let k = k + 1
 end
-let push_tr_1v62_mhz_v = (ftr[1] - ftr[0])/0.1
-let push_diff_mhz_v = push_1v62_mhz_v - push_tr_1v62_mhz_v
-let push_agree_pct = 100*push_diff_mhz_v/push_tr_1v62_mhz_v
-echo "push_tr_1v62_mhz_v = $&push_tr_1v62_mhz_v"
-echo "push_diff_mhz_v = $&push_diff_mhz_v"
-echo "push_agree_pct = $&push_agree_pct"
+let push_1v62_mhz_v = (ftr[1] - ftr[0])/0.1
+let push_1v98_mhz_v = (ftr[3] - ftr[2])/0.1
+echo "push_1v62_mhz_v = $&push_1v62_mhz_v"
+echo "push_1v98_mhz_v = $&push_1v98_mhz_v"
+let push_agree_1v62_pct = 100*(push_ss_1v62_mhz_v - push_1v62_mhz_v)/push_1v62_mhz_v
+let push_agree_1v98_pct = 100*(push_ss_1v98_mhz_v - push_1v98_mhz_v)/push_1v98_mhz_v
+echo "push_agree_1v62_pct = $&push_agree_1v62_pct"
+echo "push_agree_1v98_pct = $&push_agree_1v98_pct"
 .endc
 .end
