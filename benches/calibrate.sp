@@ -27,10 +27,14 @@ munco calibrate: the whole transmitter calibrating, then holding, then restartin
 * (inoise into 1 Ohm: v(nz) has sigma 1) drives a B-source current across the tank (bnoise) that
 * scales it by sigma at this run's temperature. A trrandom voltage source there in place of
 * inoise and rnoise stopped the run at 802.5 ns (timestep too small) at either sigma.
-* Measured on branch citime (ngspice 45, a 100 ns deck of these lines alone): inoise's
-* trrandom with its 0.037 ns delay never moves, v(nz) stays 0 (a current source with no delay
-* gave rms 0.12, a trrandom voltage source rms 1.006), so this deck runs without tank noise;
-* ts_noise 0.5 ns in place of 0.1 ns left every figure the same to the last digit (tt).
+* trrandom's delay argument must be 0: with any delay (0.037 ns until issue 11, 0.05 ns tried)
+* ngspice 45 never moves the source and v(nz) stays 0 (a 100 ns deck of these lines alone, 63.4 ps
+* step: rms 0 with the delay, 0.977 without), so until issue 11 this deck ran with no tank noise
+* (design note 44). The step ts_noise = 0.0997312 ns is no divisor of 1 ns: over the run no
+* noise update lands within 2e-15 s of an integer nanosecond, where the 1 ns XSPICE bridge
+* events fall (see the time step above). sigma: 0.33 uA at 27 C with this Ts.
+* No .ic: the run starts from the operating point (rst_n low, the tail off); the noise starts
+* the first trial (review R25: no bench pins the tank's common mode).
 * Threshold: thn = v(rep), thp = v(rep) + vthr (review R3); vthr comes from benches/vthr.spice,
 * the threshold's one definition (review R15).
 * Figures (locked): cycles (only if fail never rose and done rose), amp_min_mv and amp_max_mv
@@ -67,14 +71,13 @@ xtx vdd 0 tankp tankn vtune ibias clk rst_n en t2 t1 t0 thp thn rep done fail mu
 xl tankp tankn munco_coil lcoil=47n
 cl1 tankp 0 100f
 cl2 tankn 0 100f
-* tank noise (step ts_noise, delay 0.037 ns), and the 40 uV kick when en rises after the
+* tank noise (step ts_noise, no delay), and the 40 uV kick when en rises after the
 * enable-low window (Q = 2.86 pF * 40 uV in 1 ns)
-.param ts_noise = 0.1n
-inoise 0 nz trrandom(2 {ts_noise} 0.037n 1 0)
+.param ts_noise = 0.0997312n
+inoise 0 nz trrandom(2 {ts_noise} 0 1 0)
 rnoise nz 0 1
 bnoise tankn tankp i = {sqrt(4*1.380649e-23*gn_tank/(2*ts_noise))}*sqrt(temper + 273.15)*v(nz)
 ikick tankn tankp PULSE(0 0.115u 11.051u 0.1n 0.1n 0.9n 1)
-.ic v(tankp)=1.0 v(tankn)=1.0
 .control
 save v(rep) v(tankp) v(tankn) v(done) v(fail) v(en) v(clk) v(rst_n) v(vdd) i(vdd) v(xtx.d4) v(xtx.d3) v(xtx.d2) v(xtx.d1) v(xtx.d0)
 tran 63.4p 11.75u 0 63.4p
