@@ -10,7 +10,7 @@ munco dac_headroom: the tail DAC's delivered current under the oscillating VCO (
 * the last 100 ns. The difference i(vicore, code c) - i(vicore, code 0) holds:
 *   - the DAC's delivered tail current at code c: it enters at vdd through the PMOS pair and
 *     leaves through the NMOS pair, the tail and the DAC's branches (code 0: every branch off);
-*   - not munco_vref's branches (two of 4 uA for vvar, one of 2 uA for the n-well bias vnw):
+*   - not munco_vref's branches (the vvar loop's 0.4 uA tail and 0.3 uA sink, vnw's 2 uA mirror):
 *     mirrored from ibias, the same at every code, they cancel;
 *   - not the DAC's reference (ibias, from the bench source), nor the gate drive of the
 *     switches (d4..d0, en, t2..t0, from their own sources);

@@ -2,7 +2,7 @@
 
 munco is a self-calibrating 433.92 MHz FSK transmitter core on SKY130 for tyre, shaft and
 bearing sensor chips. A complementary cross-coupled LC VCO (nfet_01v8_lvt and pfet_01v8 pairs)
-runs on an off-chip 47 nH coil; inversion-mode nfet_01v8 varactors on Vtune carry the data,
+runs on an off-chip 47 nH coil; inversion-mode nfet_01v8_lvt varactors on Vtune carry the data,
 and three static pins trim the carrier with a switched MIM bank. At every power-up a
 successive-approximation FSM finds the lowest tail-current code of a 5-bit DAC at which the
 tank clears an amplitude threshold, and adds two LSBs: the oscillator then runs at the lowest
@@ -17,8 +17,8 @@ and FSM are schematic and RTL.
  │ munco_vco: nfet_01v8_lvt + pfet_01v8 pairs     │  munco_envdet: 2 followers -> hold C (env)
  │   (PMOS n-well forward-biased on vnw), 64-     │   replica on tank CM -> equal hold C (rep)
  │   finger nfet_01v8 varactors, MIM-coupled      │              │ env, rep
- │ munco_vref: varactor gate bias vvar and the    │  munco_cmp: PMOS-input double-tail latch,
- │   n-well bias vnw, both from ibias             │   q = (env − rep) > (thp − thn)
+ │ munco_vref: vvar = v(ibias) + Vgs(lvt) held by │  munco_cmp: PMOS-input double-tail latch,
+ │   a low-dropout loop; vnw, released by en      │   q = (env − rep) > (thp − thn)
  │ munco_trim: 3-bit cap_mim_m3_1 bank (t2..t0)   │              │
  │ munco_dac: 5-bit binary NMOS tail (d4..d0, en),│              │
  │   reference at the tail's level                │              │
@@ -29,42 +29,50 @@ and FSM are schematic and RTL.
 
 ## Results
 
-Figures from `signoff run signoff/munco.toml` in the CI check of commit e1124db (a clean clone,
-`bash .ci/run` with an empty HOME, 2026-12-23, 32 min on 8 cores: SIGNOFF PASS for the core
-and SIGNOFF PASS for munco), on the **extracted core** (Magic's C-only extraction of the drawn
-munco_core, fingers merged, layout/extract_core.tcl) with the detector, comparator and FSM as
-schematic and RTL, and on the **model** where the row says so. The bench threshold is 29 mV
-(benches/vthr.spice). Limits are the specification's.
+Figures from `signoff run signoff/munco.toml` in the CI check of commit 104762c (a clean clone,
+`bash .ci/run`, 2026-12-23, its spec check run in full; see the note under this table), on the **extracted core** (Magic's C-only extraction
+of the drawn munco_core with the redrawn munco_vref, fingers merged, layout/extract_core.tcl)
+with the detector, comparator and FSM as schematic and RTL, and on the **model** where the row
+says so. The bench threshold is 29 mV (benches/vthr.spice). Limits are the specification's;
+the own rows are the project's (signoff/munco.toml). That CI check did not end green: its fsk
+runs stopped (calibrate's tank-noise fix carried into fsk broke one carrier window; fsk is
+back to its tested deck) and push's rows were refused for a deck that sets its own supply (its
+rows now say so): the fsk rows' figures are from `signoff run signoff/munco.toml` at commit
+aba6617 (the same fsk deck and circuits, calibrate without its noise fix), the pushing figures
+from `signoff sim signoff/munco.toml push` at commit 26d6c75 (branch fsk, the same circuits).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | calibration length (cycles) | ≤ 45 | 43 | 43 | 43 | 43 | met, extracted core |
-| least amplitude in the 1 µs hold (mV) | ≥ 150 | 278.1 | 246.7 | 271.4 | 279.9 | met, extracted core |
-| greatest amplitude in the hold (mV) | ≤ 600 | 283.6 | 248.6 | 282.4 | 283.0 | met, extracted core |
+| least amplitude in the 1 µs hold (mV) | ≥ 150 | 280.0 | 227.5 | 263.8 | 271.7 | met, extracted core |
+| greatest amplitude in the hold (mV) | ≤ 600 | 285.6 | 229.8 | 275.2 | 275.8 | met, extracted core |
 | final code | | 12 | 11 | 14 | 10 | |
-| supply power after calibration (µW), tt only | ≤ 320 | 174.9 | | | | met, extracted core |
-| start-up from en to 90% (ns) | ≤ 1000 | 111.0 | 121.7 | 114.2 | 94.1 | met, extracted core |
-| 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 10.75 | 10.68 | 9.00 | 9.90 | met, extracted core |
-| comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.82 | 3.03 (own row) | 2.88 (own row) | | met (the comparator's schematic) |
+| supply power after calibration (µW), tt only | ≤ 320 | 160.0 | | | | met, extracted core |
+| start-up from en to 90% (ns) | ≤ 1000 | 93.4 | 135.2 | 111.7 | 85.1 | met, extracted core |
+| 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 9.52 | 10.76 | 9.26 | 9.60 | met, extracted core |
+| comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.83 | 3.03 (own row) | 2.88 (own row) | | met (the comparator's schematic) |
 | model Monte Carlo yield, 500 samples, 1.62 V (%) | ≥ 99 (goal 99.8) | | 100 | 100 | | met, model with measured mismatch |
-| model's threshold-current error (%) | ≤ 15 | 2.35 | 1.91 | 1.06 | 5.98 | met, model against extracted core |
-| model against transistors, final code difference (own row, R11) | 0 | (−1, stretch) | 0 | 0 | (−1, stretch) | met at ss_cold and ss_hot |
-| model against transistors, hold amplitude error (own row, R11, %) | ±10 | (−10.1, stretch) | +1.3 | +4.7 | (−9.6, stretch) | met at ss_cold and ss_hot |
-| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 284.5 / 289.8 | 243.7 / 246.0 | 273.1 / 283.9 | 270.8 / 274.2 | met, extracted core (43 cycles, codes 12, 11, 14, 10) |
-| stretch: amplitude spread across corners | ≤ 2 | 283.6 / 246.7 = 1.15 | | | | met |
+| model's threshold-current error (%) | ≤ 15 | 0.40 | 1.15 | 1.52 | 2.33 | met, model against extracted core |
+| own: model against transistors, code difference / hold amplitude error (R11) | 0 / ±10% | (−1, −9.5%, stretch) | 0, +4.0% | 0, +6.1% | (−1, −10.7%, stretch) | met at ss_cold and ss_hot; tt and ff_cold recorded |
+| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 262.0 / 267.4 | 246.8 / 251.5 | 293.3 / 302.1 | 244.8 / 248.2 | met, extracted core (43 cycles, codes 12, 12, 15, 10) |
+| stretch: amplitude spread across corners | ≤ 2 | 285.6 / 227.5 = 1.26 | | | | met |
+| own: C-V middle at 1.62 / 1.98 V (V) | 0.7–1.1 | 0.875 / 0.875 | 0.918 / 0.918 | 0.888 / 0.888 | 0.870 / 0.870 | met, extracted core |
+| own: supply pushing at Vtune 0.9 V, 1.62 / 1.98 V (MHz/V) | ±5 | 0.60 / 0.47 | 1.67 / 0.71 | 0.55 / 0.42 | 0.63 / 0.48 | met, extracted core |
+| own: transmit state, amplitude over Vtune 0.3–1.5 V (mV) | 150–600 | 206.5–277.2 | 199.7–261.3 | 234.6–304.6 | 235.2–307.6 | met, extracted core |
+| own: hold drift over 10 µs (%) | ±10 | −0.09 | +0.11 | −0.27 | −0.33 | met, extracted core |
+| own: carrier settled to 100 kHz after done (µs) | ≤ 2 | 0.1 | 1.4 | 1.1 | 1.5 | met, extracted core |
+| own: carrier settled to 100 kHz after en rises (µs) | ≤ 2 | 2.3 | 2.9 | 2.2 | 2.0 | **not met** (signoff/pending) |
+| own: gates' FM term under the tank's at 100 kHz (dB) | ≥ 6 | −26.0 | −27.0 | −25.3 | −25.6 | **not met** (signoff/pending) |
 
-At the other supply end (own rows, review R18): ss_hot on 1.98 V code 14, 268.1–279.9 mV;
-ss_cold on 1.98 V code 11, 240.3–242.4 mV; ff_cold on 1.62 V code 10, 272.5–275.7 mV, each in 43
-cycles. Carrier reach at the supply ends (review R13): 1.31 MHz at ss_hot on 1.98 V, 10.08 MHz at
-ff_cold on 1.62 V. The issue's goal of 3 MHz there is not met (signoff/pending
-tune_goal_3mhz). The logic (bench logic_flow): munco_cal through the OpenROAD flow at 5 MHz with
-no DRC, antenna or timing violation, setup slack 156.5 ns and hold slack 0.237 ns over the slow
-and fast corners, and 57 of 57 cases of the FSM's bench passing on its gate netlist. The tank's
-noise (bench tank_noise): calibrate's noise within 0.86–1.17 of .noise at every corner, and a
-phase-noise estimate of −120.9 to −122.7 dBc/Hz at 600 kHz. The model's tt and ff_cold lines in
-brackets are stretch rows, recorded: there it ends one code low (design note 41); the
-project's own rows and their figures are in docs/review.md, the datasheet is docs/datasheet.md,
-and every open item, with its reason and best figure, is in signoff/pending.
+The other supply end (own rows, review R18): ss_hot on 1.98 V code 14, 282.8–295.0 mV; ss_cold
+on 1.98 V code 11, 248.0–250.4 mV; ff_cold on 1.62 V code 10, 252.3–255.7 mV, each in 43 cycles.
+Carrier reach at the supply ends (review R13): 9.44 MHz at ss_hot on 1.98 V, 9.79 MHz at ff_cold
+on 1.62 V: the earlier issue's 3 MHz goal is met at every corner and supply end now that the tune
+bench reads a settled carrier (review R25). The two rows not met, each after three recorded
+attempts, are on signoff/pending with their figures and reasons (design notes 44 and 45): the
+varactor gates' FM noise, 25–27 dB above the tank's term at 100 kHz, and the carrier's settling
+after en rises, 2.0–2.9 µs against 2 µs. The logic, the model and the tank's noise as in the
+sections below; every open item, with its reason and best figure, is in signoff/pending.
 
 ## The drawn core
 
@@ -126,6 +134,25 @@ The model issue then built the envelope model, its yield, the logic flow and the
     front-end rules: a run-time copy turns them on (note 34).
 12. The mismatch decks' own seeds were ignored after the header (ngspice keeps the first
     `.option seed`): they now stand before it (model/mismatch.py).
+
+The carrier issue (issue 11) then made the carrier trustworthy:
+
+13. The tune bench read the carrier 250 ns after a common-mode .ic, with the varactor gates
+    still relaxing, and without the detector on the tank (reviews R24, R25): at ss_hot on
+    1.98 V the reach read 0.87 MHz where a settled carrier gives 9.4 MHz. The carrier benches
+    now start from the operating point with a differential kick, carry the detector, read each
+    carrier in two windows and correct the trapezoidal rule's warping (design note 49).
+14. The supply pushed the carrier by 19–46 MHz/V: vvar needed 1.5–1.75 V with nfet_01v8
+    varactors and clipped against vdd (R26). The varactors are now nfet_01v8_lvt and vvar =
+    v(ibias) + Vgs of an lvt diode, held by a low-dropout loop: pushing 0.4–1.7 MHz/V, the
+    C-V middle 0.87–0.92 V at every corner and supply end, both references 2.4–2.7 µA instead
+    of 10 µA (note 43). Redrawn in the core's lower right corner (note 47).
+15. After done the carrier settles within 2 µs now; after en it still takes 2.0–2.9 µs (R27,
+    note 45), and the gates' FM noise stays 25–27 dB above the tank's term at 100 kHz (R28,
+    note 44): both open after three attempts.
+16. calibrate had run without its tank noise since the model issue (a trrandom source with a
+    delay never moves in ngspice 45); it now has it (note 48). CI's CPU was halved bench by
+    bench against each bench's figures (note 51).
 
 ![amplitude against code, model and core](docs/model_amplitude.png)
 
@@ -220,7 +247,8 @@ prints.
 |---|---|---|
 | NMOS pair | nfet_01v8_lvt 36/0.15 µm, 12 fingers | weak inversion, low Vgs for the tail's headroom |
 | PMOS pair | pfet_01v8 120/0.15 µm, 20 fingers, n-well at vdd − 0.31…0.40 V | gm_p near gm_n; the forward body bias lowers Vsg by about 0.1 V |
-| varactors | nfet_01v8 320/0.5 µm (64 × 5 µm) a side, behind 4 × 26.5 µm MIM units | tuning span 6.3–7.2% of f inside 0.3–1.5 V at trim 3, small-signal (vtune_sweep, CI check of 1240220); coupling at 5 × Cmax |
+| varactors | nfet_01v8_lvt 320/0.5 µm (64 × 5 µm) a side, behind 4 × 26.5 µm MIM units | tuning span 6.1–7.1% of f inside 0.3–1.5 V at trim 3, small-signal (vtune_sweep, CI check of 104762c); lvt so that vvar stays 0.14 V under a 1.62 V supply; coupling at 5 × Cmax |
+| munco_vref | vvar = v(ibias) + Vgs(nfet_01v8_lvt 0.42/6 µm) by a low-dropout loop (OTA 8/1 µm lvt inputs, 0.4 µA tail, pfet_01v8_lvt pass 4/0.5 µm); vnw = vdd − 2.1 µA × 150 kΩ, released by en | C-V middle 0.87–0.92 V at every corner and supply end; 2.4–2.7 µA for both references (note 43) |
 | trim bank | 11.5 µm MIM units, 1/2/4 a side; fixed 2 × 17.6 µm crossed | 1.65–2.50% of f a code (tune, CI check of 1240220); the fixed part absorbs the drawn wiring |
 | tail DAC | 31 units of nfet_01v8 24/2 µm, reference at the tail's level | delivers 1.045–1.094 of code × 6 µA at codes 8, 16, 31 under the oscillating VCO at ss_cold (dac_headroom, CI check of 1240220) |
 
@@ -231,9 +259,9 @@ prints.
 | analog/ | one SPICE subcircuit a file: munco_vco, munco_vref, munco_trim, munco_dac, munco_core (drawn), munco_envdet, munco_cmp, munco_tx (top, with the FSM in d_cosim) |
 | layout/ | munco_core.tcl (the drawn core, Magic), extract_core.tcl (its netlist for the benches, fingers merged) |
 | rtl/ | munco_cal.sv (the calibration FSM) and its d_cosim wrapper |
-| benches/ | plain ngspice decks: calibrate, tune, offset (locked rows); vtune_sweep, ith_ac, dac_headroom, envdet_curve, cmp_cm, detcmp, fsm_cosim, envdet_mm, dac_mm (design review); tank_noise (the tank's .noise, calibrate's noise sizing, the phase-noise estimate); vthr.spice (the one threshold); tank_noise.spice (the tank's noise conductance, read by calibrate); coil.spice (the bench coil) |
+| benches/ | plain ngspice decks: calibrate, tune, offset (locked rows); vtune_sweep, ith_ac, dac_headroom, envdet_curve, cmp_cm, detcmp, fsm_cosim, envdet_mm, dac_mm (design review); tank_noise (the tank's .noise, calibrate's noise sizing, the phase-noise estimate with the varactor gates' term); fsk (the transmit state: Vtune walk, hold, settling after done and en) and push (supply pushing) (issue 11); core_cv (the drawn core's own row, core.toml); vthr.spice (the one threshold); tank_noise.spice (the tank's noise conductance, read by calibrate); coil.spice (the bench coil) |
 | flow/ | munco_cal through the OpenROAD flow: config.mk, constraint.sdc, conb_padding.tcl (the tie cell's padding), run_flow.sh (the flow, its figures and the gate-level bench) |
 | tests/ | the FSM's Icarus bench (tests/logic, on the RTL and on the flow's netlist) and planted faults (tests/faults) |
 | signoff/ | munco.toml (cells, benches, own rows, faults), core.toml (the drawn core's DRC, LVS, extraction, area), munco.limits.toml (the locked limits, an equal copy), pending (every open item) |
-| scripts/ | plot_calibrate.py (the calibrate waveform), plot_layout.py (the layout picture) |
+| scripts/ | plot_calibrate.py (the calibrate waveform), plot_layout.py (the layout picture), plot_model.py (the model's plots), plot_fsk.py (docs/fsk_vtune.png, `make fsk-plot`) |
 | docs/ | datasheet.md, review.md (design-review findings and their tests), design-notes.md (each design failure, cause and fix), the two plots |

@@ -8,7 +8,10 @@ as schematic and RTL), **schematic** (a block bench of a schematic), or **model*
 envelope model, model/munco_vco.va, fitted at that corner by its bench). Unless a row says
 otherwise, figures come from the CI check of commit e1124db (`bash .ci/run` on a clean clone
 with an empty HOME, 2026-12-23: SIGNOFF PASS for signoff/core.toml and signoff/munco.toml); the
-check of commit ad22833 before it gave the same transistor figures.
+check of commit ad22833 before it gave the same transistor figures. Issue 11 redesigned munco_vref
+and made the varactors nfet_01v8_lvt: the README's Results table and the two sections marked
+issue 11 below give the figures of that circuit (CI check of commit 104762c and the runs they
+name); the Performance and KVCO tables below are still the earlier circuit's.
 The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners).
 
 ## Pins (munco_tx)
@@ -31,8 +34,8 @@ The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners
 
 | block | what | main sizes |
 |---|---|---|
-| munco_vco | complementary cross-coupled pairs, MIM-coupled inversion-mode varactors | nfet_01v8_lvt 36/0.15 µm, pfet_01v8 120/0.15 µm on a forward-biased n-well; varactors nfet_01v8 320/0.5 µm a side behind 4 × 26.5 µm MIM units (5.6 pF); gate bias 100 µm of res_high_po_0p35 |
-| munco_vref | varactor gate bias vvar and n-well bias vnw from ibias | 4 µA into 190 µm of res_high_po_0p35 plus a threshold-tracking nfet_01v8 diode; 2 µA into 163 µm (vnw = vdd − 0.31…0.40 V) |
+| munco_vco | complementary cross-coupled pairs, MIM-coupled inversion-mode varactors | nfet_01v8_lvt 36/0.15 µm, pfet_01v8 120/0.15 µm on a forward-biased n-well; varactors nfet_01v8_lvt 320/0.5 µm a side behind 4 × 26.5 µm MIM units (5.6 pF); gate bias 100 µm of res_high_po_0p35 |
+| munco_vref | varactor gate bias vvar and n-well bias vnw from ibias (issue 11) | vvar = v(ibias) + Vgs of an nfet_01v8_lvt 0.42/6 µm diode, held by a low-dropout loop (OTA with 8/1 µm lvt inputs, 0.4 µA tail; pfet_01v8_lvt pass device); 2.1 µA into 163 µm of res_high_po_0p35 (vnw = vdd − 0.31…0.40 V), released when en is low; 2.4–2.7 µA in all |
 | munco_trim | 3-bit switched MIM bank and fixed MIM | unit 11.5 µm square a side, NMOS switch 28/0.15 µm a unit; fixed 2 × 17.6 µm crossed |
 | munco_dac | 5-bit binary NMOS tail, 31 separate units, reference at the tail's level | nfet_01v8 24/2 µm a unit, 6 µA LSB; XMC nfet_01v8_lvt 32/1 µm; switches 4/0.15 µm a unit |
 | munco_envdet | two followers and a replica on the tank common mode (schematic) | nfet_01v8_lvt 6/0.5 µm in deep n-well, 1 pF holds, 216 kΩ common-mode tap, 4–7 µA |
@@ -82,6 +85,39 @@ docs/carrier_vtune.png: scripts/plot_model.py on the bench `model` at tt in the 
 commit e1124db: each trim code's small-signal resonance of the core (.ac, code 0, points) and the
 model's carrier 1/(2π√(L·Cd(Vtune, trim))) fitted to them (lines); the model's worst carrier
 error over these points is 0.71 MHz at tt, 0.44 at ss_cold, 0.43 at ss_hot, 0.67 at ff_cold.
+
+## The carrier in the transmit state (issue 11)
+
+After calibration at Vtune 0.9 V, trim 3, the bench fsk holds 10 µs, walks Vtune 0.3 → 1.5 V
+(0.5 µs a level after 100 ns edges) and cycles en (1 µs low, 4 µs high); carriers are corrected
+for the trapezoidal rule's warping (design note 49). Extracted core, `signoff run
+signoff/munco.toml` at commit aba6617 (fsk's deck as now; it runs without tank noise, design
+note 48); pushing from the bench push at commit 26d6c75 (the same circuits); the references'
+current from an .op of the extracted core.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| calibrated code | 11 | 11 | 14 | 10 |
+| carrier at Vtune 0.3 / 0.9 / 1.5 V (MHz) | 428.0 / 444.4 / 457.3 | 411.9 / 425.0 / 439.4 | 412.6 / 425.8 / 438.3 | 444.7 / 464.2 / 477.2 |
+| large-signal KVCO at 0.9 V, ±50 mV (MHz/V) | 60.9 | 63.1 | 42.1 | 81.7 |
+| amplitude over Vtune 0.3–1.5 V (mV) | 206.5–277.2 | 199.7–261.3 | 234.6–304.6 | 235.2–307.6 |
+| hold drift over 10 µs (%) | −0.09 | +0.11 | −0.27 | −0.33 |
+| settling to 100 kHz after done / after en (µs) | 0.1 / 2.3 | 1.4 / 2.9 | 1.1 / 2.2 | 1.5 / 2.0 |
+| supply pushing at 0.9 V, 1.62 / 1.98 V (MHz/V) | 0.60 / 0.47 | 1.67 / 0.71 | 0.55 / 0.42 | 0.63 / 0.48 |
+| C-V step's middle, 1.62 and 1.98 V (V) | 0.875 | 0.918 | 0.888 | 0.870 |
+| both references' current (µA) | 2.56 | 2.43 | 2.50 | 2.71 |
+
+Limits (own rows): amplitude 150–600 mV, drift ±10%, settling ≤ 2 µs, pushing ±5 MHz/V. The
+settling after en is not met (signoff/pending fsk_settle_en, design note 45). The carrier
+figures at 0.3–1.2 V come from 0.5 µs levels and still move by up to 0.56 MHz between their
+two halves (fdrift_vt_khz), so they read the tuning curve to about 0.5 MHz. The fsk table's
+carrier at Vtune 0.3, 0.9 and 1.5 V is from branch fsk's runs of the same deck (the lead's
+review of its logs).
+
+![carrier and amplitude against Vtune](fsk_vtune.png)
+
+docs/fsk_vtune.png: scripts/plot_fsk.py (`make fsk-plot FSK_RUN=build/signoff/munco`) on the
+fsk runs of `signoff run signoff/munco.toml` at commit aba6617.
 
 ## The envelope model (`make model`)
 
@@ -204,6 +240,26 @@ balanced operating point leaves out the switching pairs' cyclostationary noise a
 up-conversion of their 1/f noise, and nothing outside the core (supply, ibias, vtune's source,
 the detector on the tank) is in it. A measurement of munco is expected to lie above this
 estimate; none has been made.
+
+### The varactor gates' term (issue 11, review R28)
+
+The same bench adds the FM noise of the varactor gates: .noise of the gates' common mode at the
+code-12 operating point, times the large-signal KVCO at 0.9 V measured in the same bench,
+L = (K·vn)²/(2Δf²), beside the tank's term. CI check of commit 104762c (bench tank_noise, the
+extracted core):
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gates' noise vn at 100 kHz | 244 nV/√Hz | 201 nV/√Hz | 306 nV/√Hz | 194 nV/√Hz |
+| K, large-signal, at 0.9 V | 59.3 MHz/V | 66.6 MHz/V | 43.7 MHz/V | 75.0 MHz/V |
+| tank's term, 100 kHz / 600 kHz / 1 MHz (dBc/Hz) | −105.8 / −121.3 / −125.8 | −107.4 / −123.0 / −127.4 | −105.8 / −121.3 / −125.8 | −105.3 / −120.9 / −125.3 |
+| gates' term, 100 kHz / 600 kHz / 1 MHz (dBc/Hz) | −79.8 / −103.2 / −111.7 | −80.5 / −103.9 / −111.5 | −80.5 / −107.7 / −116.1 | −79.8 / −101.5 / −110.8 |
+| sum, 100 kHz / 600 kHz / 1 MHz (dBc/Hz) | −79.8 / −103.2 / −111.5 | −80.5 / −103.9 / −111.3 | −80.5 / −107.5 / −115.7 | −79.8 / −101.5 / −110.6 |
+
+The gates' term dominates by 25–27 dB at 100 kHz, against the own row's margin of 6 dB below
+the tank's (not met, signoff/pending gate_margin_100k, design note 44): the estimate of the
+whole VCO at 600 kHz is −101.5 to −107.5 dBc/Hz, near the neural-recording transmitter's
+measured −104.4 dBc/Hz, not the tank's floor above.
 
 ## Not in this datasheet
 - Measurements: none has been made; every figure is a simulation.

@@ -344,3 +344,119 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     of four starts with tight tolerances. On both checks' data the fit then gave worst errors
     of 1.14% and 1.25% and the model's calibration ended at code 11 at ss_cold and 14 at
     ss_hot, as the transistors'; the same data run twice gave the same parameters.
+
+## Issue 11: the carrier read right and held steady
+
+### munco_vref and the varactors
+43. **The supply pushed the carrier through vvar** (review R26: −19 to −46 MHz/V at Vtune
+    0.9 V). Cause: vvar = I·R + Vgs of an nfet_01v8 diode needs 1.49–1.75 V (an .op of the
+    first cut's munco_vref at the four corners, 1.62 and 1.98 V, schematic), which its PMOS
+    mirror cannot deliver under a 1.62 V supply: vvar clipped and followed vdd. The C-V step
+    falls where vgate − vtune is the varactor's threshold with Vsb = vtune, so vvar must sit
+    0.61–0.69 V above the step's middle with nfet_01v8 varactors, and 0.44–0.56 V with
+    nfet_01v8_lvt (an .ac C-V sweep of the core with an ideal vvar, each corner). Fix: lvt
+    varactors (same 64 fingers of 5/0.5 µm), and vvar = v(ibias) + Vgs(XMD) held by a
+    low-dropout loop (an OTA on the DAC's reference node and a sense node a, a PMOS pass device
+    that may run in triode). With an ideal vvar the small-signal carrier moved 0.3–0.4 MHz/V
+    with the supply (schematic), so vvar is the whole lever. XMD's size sets the step's
+    middle: 1/0.5 µm gave 0.65–0.76 V, 0.42/4 µm 0.82–0.85 V, 0.42/6 µm 0.87–0.92 V
+    (vtune_sweep, schematic; the last on the extracted core too, at 1.62 and 1.98 V alike).
+    Pushing now 0.42–1.67 MHz/V, oscillating (bench push, extracted core, branch fsk); both
+    references draw 2.4–2.7 µA (an .op of the extracted core at code 0, four corners), and
+    power at tt fell from 174.9 to about 160 µW.
+44. **The varactor gates' FM noise stays 25–27 dB above the tank's at 100 kHz** (row
+    gate_margin_100k, at least 6 dB below; bench tank_noise: −79.8 to −80.5 against −105.3 to
+    −107.4 dBc/Hz). Three attempts, each a .noise of the gates' common mode at 100 kHz:
+    (1) the loop of note 43 at first-cut sizes: 292 nV/√Hz at tt, 365 at ss_hot, against 269
+    and 86 for the first cut's passive reference; (2) every loop device four times larger in
+    area (inputs 16/4, loads 8/8, XMS 4.8/8, XMD 1.26/18 µm): 227 and 290 nV/√Hz, under 30%
+    less, for an area the corner does not have; the drawn sizes give 194–306 nV/√Hz; (3) an
+    ideal vvar, which leaves the two 95 kΩ gate resistors alone: 43 nV/√Hz at tt, still about
+    10 dB above the tank's term at this KVCO. The per-device listing at tt: the sense sink XMS
+    167 nV (through XMD's 1/gm), XMD 95, each OTA input 77, the DAC's reference 72, each load
+    44, each gate resistor 20. Cause: at µA currents every device that sets vvar has tens to
+    hundreds of nV/√Hz at 100 kHz (flicker-dominated), and the gates' own RC (0.6 µs) passes
+    100 kHz; a lower impedance for settling (note 45) and a lower noise at 100 kHz are the same
+    band. The smaller varactor the issue asks to weigh: the term scales with KVCO² (KVCO
+    42–82 MHz/V large-signal, fsk), so meeting the margin needs KVCO at or below about
+    1/20 of today's (26 dB); the architecture asks the varactors' span to cover 1.3 times the
+    largest trim step (2.5% of f), which today's 6.1–7.1% does with margin, and a varactor a
+    third the size would, scaling its span with its size, already leave gaps at ss_hot (about
+    8.7 MHz of span against trim steps of up to 11 MHz; tune's least overlap is 12.9 MHz at 64
+    fingers). Choice: the 64 fingers stay, for the reach
+    (tune_goal_3mhz now met with 9.26 MHz at the worst corner and supply end) and because no
+    size that keeps the trim coverage gets within 15 dB of the margin. The row stays on
+    signoff/pending with its figure.
+45. **After en rises the carrier settles in 2.0–2.9 µs, not 2 µs** (row fsk_settle_en; after
+    done 0.1–1.5 µs, met). The first cut took 4 and 3 µs (fsk at tt and ff_cold, branch fsk
+    before the redesign), with vvar itself relaxing through 185 kΩ. Attempts: (1) the loop of
+    note 43: vvar is back within 0.7 µs of en's edge (a probe of vvar, schematic, tt), but the
+    carrier still relaxes with τ of about 0.8 µs, from 465.7 to 462.5 MHz over 3 µs (same run);
+    (2) gate resistors of 25 kΩ in place of 95 kΩ: the carrier rang with a period of about
+    3.5 µs (fsk, tt, a trial on branch fsk); (3) vnw held on while en is low (XSW's gate on
+    vdd, a trial on the schematic): the carrier's trace after en was the same within 0.5 MHz,
+    so the n-well's release is not the cause. Cause: en low lets the tank's common mode rise
+    toward vdd; at en's rise it falls by about 0.15 V, kicks both gates through their 5.6 pF,
+    and they relax through 95 kΩ into the gates' 6 pF; the amplitude's own slow state (note 30)
+    adds to it. Open on signoff/pending with its figures.
+46. **vvar recovers slowly from an upward kick** (found by the carrier benches: when the
+    oscillation grows from the operating point the tank's common mode rises about 0.13 V and
+    lifts vvar about 80 mV; the loop's pass device turns off and only the 0.3 µA sense sink
+    pulls vvar back, about 26 mV/µs, schematic, tt). Downward kicks recover with τ of about
+    0.6 µs. In the product the steps that matter (done, en's rise) kick downwards; the tune
+    bench orders its steps so that each after the start kicks downwards and waits 4.5 µs after
+    the start. Not changed: a larger sink costs current the references' 3 µA budget does not
+    have; noted for the next redesign of munco_vref (a push-pull output).
+47. **The drawn references failed nwell.2a** (KLayout and Magic: two n-wells 0.45 µm apart,
+    the OTA's load row and the pass device's row). Fix: 1.6 µm between any row and an n-well
+    row (layout/munco_core.tcl); `signoff run signoff/core.toml` passes.
+
+### Benches
+48. **calibrate ran with no tank noise in every earlier run** (found while timing the deck:
+    ts_noise 0.5 ns in place of 0.1 ns left every figure the same to the last digit). Cause: in
+    ngspice 45 a trrandom source with a nonzero delay never moves (a 100 ns deck of the noise
+    lines alone: rms 0 with a delay of 0.037 or 0.05 ns, 0.977 with none). Fix: no delay, and
+    a step of 0.0997312 ns that no integer nanosecond (the XSPICE bridges' events) meets within
+    2e-15 s over the run. Not in fsk: the same change there (with its .ic removed) made one of
+    its carrier windows find no crossings at every corner in the CI check of commit 104762c;
+    fsk went back to its tested deck, without tank noise, and stands on signoff/pending. The tank now idles at about 120 µV with en low (tank_off_uv,
+    tt) and trials start from the noise; at tt the calibration then ended at code 12 with
+    280–286 mV, where the noiseless run of the redesigned core ended at 11 with 251–256 mV.
+    Design note 35's "kept every figure" followed from the same fault.
+49. **The carrier benches' own faults** (branch benches): a `{vthi-vtlo}` inside a B-source was
+    pasted as text without brackets (Vtune wrong; fix: `({vthi} - {vtlo})`); a PWL corner on an
+    exact multiple of the step stopped ngspice (timestep too small; fix: Vtune and the trim
+    pins from B-sources, which set no breakpoints); a measure keeps 7 digits, so crossing times
+    after 10 µs round to 10 ps, up to 90 kHz over 20 periods (fix: one trig/targ measure for the
+    window's length); the first crossing after a window's start, inside the step holding it,
+    read 5.7 ps early (fix: start from the second); correcting the trapezoidal rule's warping
+    with each window's own step count added ±10 kHz (fix: the fixed step, with a guard); two
+    windows 250 ns apart missed a straight drift of 0.7 MHz (fix: settle times set from 100 ns
+    carrier traces, not from the windows' difference alone). The trapezoidal rule reads an LC
+    carrier low by about (ωh)²/12: 1.07 MHz at 63.4 ps; every carrier figure is corrected as
+    f = tan(π f' h)/(π h), which brought 10–63.4 ps runs within 7 kHz of each other (tune, tt).
+50. **The transmit-state benches' faults** (branch fsk): the gates' common mode on the
+    extracted core has Magic's names, not xvco.gp/gn (fix: the E source sums both namings with
+    1e15 Ω ties, and a gate level under 0.3 V stops the deck); tank_noise's 0 V probe shorted
+    the tank, so its transients never oscillated (fix: 0.1 mΩ in series, raised to 1 TΩ for the
+    transients); fsk stopped at 24.251 µs (timestep too small) with a kick starting as en's
+    edge ended (fix: 0.7 ns later); windows ran past the run's end at ff_cold (fix: 28.3 µs and
+    searches that step back one period); figure tags that began with a digit printed cut short
+    (fix: tags start with `_` or `v`); the small-signal resonance disagreed with the oscillating
+    carrier's pushing by 52–104% (the amplitude and with it the varactors' large-signal
+    capacitance follow the supply), so the pushing rows take the oscillating carrier.
+
+### CI time and the model
+51. **CI used 199.6 CPU-minutes** (review, before this issue's benches). Fixes, each checked
+    against its figures (branch citime): calibrate at 63.4 ps (codes and cycles the same,
+    amplitudes within 0.31%), its hold peaks read between rising zero crossings (fixed-length
+    windows drifted against the sliding carrier and split a peak, 1.1% low at 63.4 ps), and the
+    run ended 0.7 µs after en rises (startup_ns the same); offset's runs end at 60 ns at 100 ps
+    (the slowest decision is at 29.7 ns; sigma the same to 0.01 mV); envdet_mm at 200 ps;
+    detcmp's first seven bisection runs and cmp_cm's trip-point runs at 100 ps (kick figures
+    kept at 25 ps: they grow with the step); the model's amplitude and threshold runs at
+    63.4 ps. A branch run took 102 CPU-minutes before this issue's benches.
+52. **The model's detector reset level ended at its bound** (fit_det's det_v0 at −0.2 V at
+    every corner). Cause: the real release step is about −0.25 V and the fit read nothing before
+    300 ns. Fix: the fit reads from 215 ns with each reading's own averaging window and bounds
+    of ±1 V: det_v0 −137 to −289 mV; no decision moves (they come 1.2 µs after release).

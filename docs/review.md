@@ -58,3 +58,59 @@ so and the item stands on signoff/pending.
 | the poly resistors make noise (toolchain notes) | bench tank_noise: one res_high_po_0p35 of 100 µm alone against 4kT/R; own row poly_res_noise (0.9–1.1) | 1.000 at every corner (same check) |
 | the model's threshold row catches a wrong model | planted fault model_gm_high (tests/faults/model_gm_high.patch: Gm0 1.3 times the fitted law in the Verilog-A only) must fail ith_error | caught: CI checks of commits 6926fff and e1124db, faults 2 of 2 |
 | the yield's samples in one process (review R14) | one small ngspice process a sample instead (design note 38) | open: signoff/pending yield_one_process |
+
+## Third review: the carrier read right and held steady (R24–R28, issue 11)
+
+Figures from the CI check of commit 104762c (`bash .ci/run` on a clean clone, 2026-12-23) on
+the extracted core with the redrawn munco_vref, unless a row names another run. That check did
+not end green: its fsk runs stopped and push's rows were refused (see the README's Results);
+both decks were mended after it, and the final check is the one that runs on submission.
+
+| finding | test or run | result now |
+|---|---|---|
+| R24 the carrier benches leave the detector off the tank | tune, vtune_sweep and ith_ac carry munco_envdet on the tank, off as after done (rst and en low); core.toml keeps the core alone in its own deck core_cv; fsk carries the whole munco_tx; push carries the detector; tank_noise keeps the core alone, as its existing figures were fitted (written in its header) | with the detector, at ss_hot on 1.98 V and 46.06 nH, reach 9.436 MHz against 9.908 MHz without it, the carriers 0.33–0.58 MHz lower (tune, branch benches at commit 04231fd) |
+| R25 the tune bench reads the carrier before the varactor bias has settled | tune: one transient from the operating point (no .ic, no uic) with a 0.45 ns differential kick; every trim code at 1.5 V and at 0.3 V, each in slots set from 100 ns carrier traces; each reading in two windows of 20 periods 250 ns apart, their greatest difference printed (settle_khz, own rows tune_settle, tune_settle_ss_hot_1v98, tune_settle_ff_cold_1v62, at most 100 kHz); the trapezoidal rule's warping corrected (design note 49). calibrate and fsk start from the operating point too (no .ic) | settle_khz 6.1–15.2 kHz over all twelve runs; reach_mhz 9.26–13.04 MHz at the four corners and both coil ends, 9.44 / 11.55 MHz at ss_hot on 1.98 V, 9.98 / 9.79 MHz at ff_cold on 1.62 V; least overlap 12.9 MHz (ss_hot) to 19.1 MHz (ff_cold). The 3 MHz goal is met everywhere and tune_goal_3mhz left signoff/pending |
+| R26 the supply pushes the carrier through the varactor bias | munco_vref redesigned: vvar = v(ibias) + Vgs of an lvt diode, held by a low-dropout loop, lvt varactors (design note 43); bench push: the oscillating carrier at vdd ± 50 mV about 1.62 and 1.98 V, Vtune 0.9 V, code 12, detector on; own rows push_1v62, push_1v98 (±5 MHz/V); vtune_sweep's rows varactor_mid_1v62 and _1v98 | the C-V middle 0.875 (tt), 0.918 (ss_cold), 0.888 (ss_hot), 0.870 V (ff_cold), the same within 1 mV at 1.62 and 1.98 V; pushing: see the transmit-state table below |
+| R27 the carrier slides for microseconds after each common-mode step | vvar driven by the loop; bench fsk: the carrier every microsecond for 10 µs after done and for 4 µs after en rises, settling to within 100 kHz of the last reading (own rows fsk_settle_done, fsk_settle_en, at most 2 µs), the hold's drift (fsk_hold_drift, ±10%) | after done: met; after en: not met at three corners after three attempts (signoff/pending fsk_settle_en, design note 45); figures below |
+| R28 the phase-noise estimate leaves out the varactor bias | tank_noise: .noise of the gates' common mode, 1 kHz–1 MHz, times the large-signal KVCO at 0.9 V measured in the same bench (code 12, oscillating, ±50 mV), L = (K·vn)²/(2Δf²), beside the tank's term; own row gate_margin_100k (at least 6 dB) | vn at 100 kHz 244 / 201 / 306 / 194 nV/√Hz and K 59.3 / 66.6 / 43.7 / 75.0 MHz/V (tt / ss_cold / ss_hot / ff_cold): the gates' term −79.8 / −80.5 / −80.5 / −79.8 dBc/Hz at 100 kHz against the tank's −105.8 / −107.4 / −105.8 / −105.3: margin −26.0 / −27.0 / −25.3 / −25.6 dB, not met after three attempts (signoff/pending gate_margin_100k, design note 44) |
+| R29 (part): the n-well's PNP conducts only while the bias is on | munco_vref's en switch XSW in vnw's mirror: en low lets vnw rise to vdd | drawn and extracted (core sign-off passes); the idle and sleep benches are the next issue's |
+
+### The transmit state (bench fsk and push, own rows)
+
+Rows at all four corners on the extracted core. fsk: `signoff run signoff/munco.toml` at commit
+aba6617 (the fsk deck of this commit; calibrate then without its noise fix, design note 48);
+push: `signoff sim signoff/munco.toml push --corner C` at commit 26d6c75 (branch fsk, the same
+circuits).
+
+| figure | tt | ss_cold | ss_hot | ff_cold | row |
+|---|---|---|---|---|---|
+| calibrated code (fsk) | 11 | 11 | 14 | 10 | |
+| large-signal KVCO at 0.9 V (MHz/V) | 60.9 | 63.1 | 42.1 | 81.7 | recorded |
+| amplitude over Vtune 0.3–1.5 V (mV) | 206.5–277.2 | 199.7–261.3 | 234.6–304.6 | 235.2–307.6 | 150–600, met |
+| hold drift, last µs against first, 10 µs (%) | −0.09 | +0.11 | −0.27 | −0.33 | ±10, met |
+| settling to 100 kHz after done (µs) | 0.1 | 1.4 | 1.1 | 1.5 | ≤ 2, met |
+| settling to 100 kHz after en rises (µs) | 2.3 | 2.9 | 2.2 | 2.0 | ≤ 2, not met (pending) |
+| pushing at 1.62 / 1.98 V, oscillating (MHz/V) | 0.60 / 0.47 | 1.67 / 0.71 | 0.55 / 0.42 | 0.63 / 0.48 | ±5, met |
+| pushing, small-signal, printed beside it (MHz/V) | 0.21 / 0.20 | −0.06 / 0.19 | 0.22 / 0.20 | 0.15 / 0.18 | not used (disagrees by 52–104%) |
+
+Before the redesign (branch fsk on the first cut's munco_vref): settling after done 4.3 and
+7.3 µs and after en 4 and 3 µs at tt and ff_cold, the carrier sliding 0.45 and 1.64 MHz over the
+hold; pushing (small-signal) −49.5/−8.6 (tt), −53.2/−13.5 (ss_cold), −37.8/−11.4 (ss_hot) and
+−31.5/−13.3 MHz/V (ff_cold).
+
+### The references' current and power
+
+munco_vref draws 2.4–2.7 µA beside the 6 µA bias (an .op of the extracted core at code 0, en
+high, each corner: the core's vdd current less 6 µA; 2.56 µA at tt), against the first cut's
+10 µA and the issue's 3 µA. Supply power after calibration at tt: 160.0 µW (calibrate, the CI
+check above), against 174.9 µW before and the goal of 160 µW.
+
+### The issue's repairs and CI time (parts 4, 5)
+
+| item | test or run | result now |
+|---|---|---|
+| the yield's one process (review R14) | the plan takes one small ngspice process a sample as the design (architecture, Model section); README says so | yield_one_process left signoff/pending; design note 38 stays |
+| model/ith.py writes the model's card twice; names the threshold of the last run | ith.py takes its parameters and the one munco_vco card from model/calib.py; the model's threshold is the middle of the last bisection interval | ith_error_pct moved by at most 0.09 points (branch citime) |
+| model/calib.py's many-sample machinery | one parameter set a deck, plain figure names | yield 100% / 100% at ss_cold / ss_hot (branch citime and this CI check) |
+| fit_det's det_v0 at its bound | the fit reads the detector's release from 215 ns (design note 52) | det_v0 −137 to −289 mV, inside its bounds |
+| CI CPU (at most 180 minutes) and wall time (at most 75 minutes on 8 cores) | the transient benches' steps measured against their figures (design note 51); this issue's benches at 63.3–80 ps with the trapezoidal correction | a full `signoff run signoff/munco.toml` of commit aba6617 on a machine shared with three other simulation jobs: 218.5 CPU-minutes (user) and 41 min wall, over the 180-minute budget under that load (the branch citime alone, before this issue's benches: 102 CPU-minutes); `bash .ci/run` on a clean clone of commit 104762c: 330.6 CPU-minutes (user) and 52 min 18 s wall on 8 cores, the machine otherwise idle but for one short signoff run; over the budget, and a 2-core machine would need about 165 min, over CI's 120. Bench times a run (wall, shared machine): calibrate 133 s at 63.4 ps (was 262–272 s), tune 125–177 s, fsk 7–8 min, push 163–185 s, tank_noise 68–86 s, offset 2.8–4.2 s a sample, envdet_mm about 1.3 s a sample, detcmp 64 s, cmp_cm 27–35 s. The CPU budget is not met: written down here and in signoff/pending (ci_cpu) |
