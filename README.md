@@ -16,7 +16,7 @@ and FSM are schematic and RTL.
  ┌ munco_core (drawn) ─┼──────────────────────────┐      │
  │ munco_vco: nfet_01v8_lvt + pfet_01v8 pairs     │  munco_envdet: 2 followers -> hold C (env)
  │   (PMOS n-well forward-biased on vnw), 64-     │   replica on tank CM -> equal hold C (rep)
- │   finger nfet_01v8 varactors, MIM-coupled      │              │ env, rep
+ │   finger nfet_01v8_lvt varactors, MIM-coupled  │              │ env, rep
  │ munco_vref: vvar = v(ibias) + Vgs(lvt) held by │  munco_cmp: PMOS-input double-tail latch,
  │   a low-dropout loop; vnw, released by en      │   q = (env − rep) > (thp − thn)
  │ munco_trim: 3-bit cap_mim_m3_1 bank (t2..t0)   │              │
