@@ -460,3 +460,11 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     every corner). Cause: the real release step is about −0.25 V and the fit read nothing before
     300 ns. Fix: the fit reads from 215 ns with each reading's own averaging window and bounds
     of ±1 V: det_v0 −137 to −289 mV; no decision moves (they come 1.2 µs after release).
+53. **The CI check of commit 104762c ended in ERROR** (spec 51 of 59): (1) fsk stopped at
+    every corner ("carrier windows without crossings") once calibrate's tank-noise fix (note
+    48, no delay, no .ic) was carried into it; cause not found; fix: fsk back to the deck that
+    ran at all four corners in the full signoff run of commit aba6617, its noise inactive and on
+    signoff/pending (fsk_tank_noise). (2) signoff refused push's rows because the deck never
+    uses {vdd} (it sets its own supply, vdd ± 50 mV about each end); fix: each row's reason
+    says so, and a run of a scratch configuration holding push and its rows alone then passed
+    them (spec 2 of 2).
