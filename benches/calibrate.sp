@@ -14,25 +14,13 @@ munco calibrate: the whole transmitter calibrating, then holding, then restartin
 * differential kick; 0.7 us more (start-up takes 94-122 ns; its reference is the last 200 ns:
 * 1.5 us more gave the same startup_ns at tt, 110.97 ns). en's edges sit 50 ns off the
 * clock's so that no two breakpoints coincide.
-* Noise: a seeded trrandom current across the tank stands for the tank's noise, so that a trial
-* below threshold decays to the physical floor (about kT/C, 40 uV) and the next trial grows from
-* there, not from 1e-12 V. Its density is the tank's short-circuit noise current from .noise,
-* S_i = 4 k T gn_tank (benches/tank_noise.spice: gn_tank fitted to benches/tank_noise.sp at the four
-* corners, the pairs at code 12, the coil's and every other loss and the pairs' channel noise in
-* it; row noise_sizing holds it within 1.5 dB of .noise at every corner), at this run's own
-* temperature. Zero-order-hold white noise of step Ts has a one-sided density 2*sigma^2*Ts at low
-* frequency, so sigma = sqrt(4 k T gn_tank/(2 Ts)): 0.33 uA at 27 C with Ts = 0.1 ns (0.29 uA at
-* -40 C, 0.38 uA at 125 C). The hold's sinc^2 lowers the density at the carrier by 0.27 dB.
-* temper is not known to .param or to a source's trrandom arguments, so a unit trrandom current
-* (inoise into 1 Ohm: v(nz) has sigma 1) drives a B-source current across the tank (bnoise) that
-* scales it by sigma at this run's temperature. A trrandom voltage source there in place of
-* inoise and rnoise stopped the run at 802.5 ns (timestep too small) at either sigma.
-* trrandom's delay argument must be 0: with any delay (0.037 ns until issue 11, 0.05 ns tried)
-* ngspice 45 never moves the source and v(nz) stays 0 (a 100 ns deck of these lines alone, 63.4 ps
-* step: rms 0 with the delay, 0.977 without), so until issue 11 this deck ran with no tank noise
-* (design note 44). The step ts_noise = 0.0997312 ns is no divisor of 1 ns: over the run no
-* noise update lands within 2e-15 s of an integer nanosecond, where the 1 ns XSPICE bridge
-* events fall (see the time step above). sigma: 0.33 uA at 27 C with this Ts.
+* Noise: the seeded tank noise munco_tank_noise of benches/tank_noise.spice across the tank
+* (a zero-order-hold current of step 0.9968 ns whose density at the carrier is the tank's
+* short-circuit noise from .noise, S_i = 4 k T gn_tank at this run's temperature; row noise_sizing
+* holds it within 1.5 dB of .noise at every corner), so that a trial below threshold decays to the
+* physical floor and the next trial grows from there. Its step was 0.0997 ns until issue 16:
+* every step is a breakpoint, and at that step they tripled the time points (review R32; the
+* comparison of the two at tt is design note 54).
 * No .ic: the run starts from the operating point (rst_n low, the tail off); the noise starts
 * the first trial (review R25: no bench pins the tank's common mode).
 * Threshold: thn = v(rep), thp = v(rep) + vthr (review R3); vthr comes from benches/vthr.spice,
@@ -71,12 +59,9 @@ xtx vdd 0 tankp tankn vtune ibias clk rst_n en t2 t1 t0 thp thn rep done fail mu
 xl tankp tankn munco_coil lcoil=47n
 cl1 tankp 0 100f
 cl2 tankn 0 100f
-* tank noise (step ts_noise, no delay), and the 40 uV kick when en rises after the
+* tank noise (benches/tank_noise.spice), and the 40 uV kick when en rises after the
 * enable-low window (Q = 2.86 pF * 40 uV in 1 ns)
-.param ts_noise = 0.0997312n
-inoise 0 nz trrandom(2 {ts_noise} 0 1 0)
-rnoise nz 0 1
-bnoise tankn tankp i = {sqrt(4*1.380649e-23*gn_tank/(2*ts_noise))}*sqrt(temper + 273.15)*v(nz)
+xnoise tankn tankp munco_tank_noise
 ikick tankn tankp PULSE(0 0.115u 11.051u 0.1n 0.1n 0.9n 1)
 .control
 save v(rep) v(tankp) v(tankn) v(done) v(fail) v(en) v(clk) v(rst_n) v(vdd) i(vdd) v(xtx.d4) v(xtx.d3) v(xtx.d2) v(xtx.d1) v(xtx.d0)

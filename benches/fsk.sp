@@ -56,8 +56,6 @@ munco fsk: the transmit state: calibration, a 10 us hold, the Vtune walk, en low
 * from 31.7 to 15.85 ps (an oscillating core alone at tt): a step of about 10 ps would be needed.
 .param tstep=63.3p
 .csparam ts_tran={tstep}
-* tank noise: calibrate's, a zero-order-hold step of 0.1 ns
-.param ts_noise = 0.1n
 
 * ---- Sources ----
 vdd vdd 0 {vdd}
@@ -76,15 +74,9 @@ ven en 0 PWL(0 {vdd} 23.25u {vdd} 23.251u 0 24.25u 0 24.251u {vdd})
 Ethn thn 0 rep 0 1
 Ethp threp 0 rep 0 1
 vthr thp threp {vthr}
-* tank noise as calibrate: a unit trrandom current into 1 Ohm, scaled by a B-source at this
-* run's temperature to 4 k T gn_tank. NOT ACTIVE: with its 0.037 ns delay ngspice 45 never moves
-* this source (design note 48), so fsk runs without tank noise, as every run of it so far has.
-* calibrate's fix (no delay, step 0.0997312 ns) broke one of fsk's carrier windows in the CI
-* check of commit 104762c (run stopped, "carrier windows without crossings"), and was not
-* carried over for lack of time to find why; the .ic below stays for the same reason.
-inoise 0 nz trrandom(2 {ts_noise} 0.037n 1 0)
-rnoise nz 0 1
-bnoise tankn tankp i = {sqrt(4*1.380649e-23*gn_tank/(2*ts_noise))}*sqrt(temper + 273.15)*v(nz)
+* tank noise: calibrate's, munco_tank_noise of benches/tank_noise.spice (issue 16; until then
+* this deck's source carried a delay with which ngspice 45 never moved it, design note 48)
+xnoise tankn tankp munco_tank_noise
 * calibrate's 40 uV differential kick when en rises again (Q = 2.86 pF * 40 uV in 1 ns), 0.7 ns
 * after en's edge ends: with both at 24.251 us the run stopped there (timestep too small, tt,
 * extracted core, tstep 31.7 ps)
@@ -95,7 +87,6 @@ xtx vdd 0 tankp tankn vtune ibias clk rst_n en t2 t1 t0 thp thn rep done fail mu
 xl tankp tankn munco_coil lcoil=47n
 cl1 tankp 0 100f
 cl2 tankn 0 100f
-.ic v(tankp)=1.0 v(tankn)=1.0
 
 * ---- Measure ----
 .control
@@ -179,7 +170,12 @@ while k < 40
   let k = k + 1
 end
 * carrier in each window: the first rising crossing c1 after wa, the period estimated from ten,
-* then the crossing np periods later that still lies inside the window
+* then np, the number of whole periods from c1 that end inside the window, found exactly: down
+* while crossing np + 1 (c1 is crossing 1) lies past wb or is missing, then up while crossing
+* np + 2 still lies inside. Until issue 16 the search went down only, and gave up after three
+* tries: in the first microsecond after en rises the carrier slides by more than 1% (design note
+* 45), the ten periods after c1 mispredicted the count by more than three, and the window read
+* nothing (design note 56). A search that needs more than 100 steps is a fault.
 let fw = vector(nw)
 let k = 0
 while k < nw
@@ -192,28 +188,50 @@ while k < nw
   meas tran c2 when vd=0 rise=11 from=$&ta
   if c1 > 0
     if c2 > c1
-      let np = floor((tb - c1)/((c2 - c1)/10)) + 1
+      let np = floor((tb - c1)/((c2 - c1)/10))
+      if np < 1
+        let np = 1
+      end
+      let steps = 0
+      let rn = np + 1
       let c3 = 2*tb
-      let tries = 0
+      meas tran c3 when vd=0 rise=$&rn from=$&ta
       while c3 > tb
+        if np < 2
+          break
+        end
+        if steps > 99
+          break
+        end
         let np = np - 1
         let rn = np + 1
         let c3 = 2*tb
         meas tran c3 when vd=0 rise=$&rn from=$&ta
-        let tries = tries + 1
-        if tries > 3
+        let steps = steps + 1
+      end
+      while steps < 100
+        let rn = np + 2
+        let c4 = 2*tb
+        meas tran c4 when vd=0 rise=$&rn from=$&ta
+        if c4 > tb
           break
         end
+        let np = np + 1
+        let c3 = c4
+        let steps = steps + 1
       end
-      if c3 > c1
-        if c3 <= tb
-          let fw[k] = np/(c3 - c1)/1e6
+      if steps < 100
+        if c3 > c1
+          if c3 <= tb
+            let fw[k] = np/(c3 - c1)/1e6
+          end
         end
       end
     end
   end
   if fw[k] < 0
     let bad = bad + 1
+    echo "fsk: carrier window $&k ($&ta to $&tb s) without a reading: c1 $&c1, c2 $&c2"
   end
   let k = k + 1
 end

@@ -105,10 +105,13 @@ let push_ss_1v98_mhz_v = (fss[3] - fss[2])/0.1
 echo "push_ss_1v62_mhz_v = $&push_ss_1v62_mhz_v"
 echo "push_ss_1v98_mhz_v = $&push_ss_1v98_mhz_v"
 * ---- the oscillating carrier at the four supplies ----
-* step hs as calibrate's; the carrier corrected for the trapezoidal rule's frequency warping at
-* that step (an LC resonance at f runs at f' = atan(pi f h)/(pi h), so f = tan(pi f' h)/(pi h):
-* about +0.28 MHz at 31.7 ps, which runs at the half and the quarter step confirm within 1 kHz)
-let hs = 31.7e-12
+* step hs as calibrate's, 63.4 ps; the carrier corrected for the trapezoidal rule's frequency
+* warping at that step (an LC resonance at f runs at f' = atan(pi f h)/(pi h), so
+* f = tan(pi f' h)/(pi h): about +1.1 MHz at 63.4 ps). Against 31.7 ps (issue 11's step, whose
+* correction runs at the half and the quarter step confirmed within 1 kHz): the four carriers
+* 6-8 kHz lower, push_1v62_mhz_v 0.60 against 0.62 and push_1v98_mhz_v 0.46 against 0.46, at
+* half the CPU (142 s against 275 s; tt, extracted core, design note 55)
+let hs = 63.4e-12
 let pih = 3.14159265358979*hs
 let ftr = vector(4)
 set tags = ( _1v57 _1v67 _1v93 _2v03 )

@@ -22,8 +22,10 @@ munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's 
 *     benches/tank_noise.spice fits.
 *   c_tank_pf = 1/((2 pi f0)^2 L) at code 12: the whole differential capacitance across the coil
 *     (core, loads and the coil's own 0.319 pF).
-* Calibrate's sizing (row noise_sizing): in_ratio = 4 k T gn_tank / S_i(code 12), gn_tank from
-* benches/tank_noise.spice (the one noise figure benches/calibrate.sp reads), T this run's.
+* Calibrate's sizing (row noise_sizing): in_ratio = S_src(f0) / S_i(code 12), where S_src is the
+* density of calibrate's and fsk's source munco_tank_noise (benches/tank_noise.spice) at this
+* run's own carrier f0 (code 12): 4 k T gn_tank sinc^2(f0 Ts) / sinc^2(f_noise Ts), its
+* zero-order hold's slope between the nominal carrier f_noise and f0 included; T this run's.
 *
 * Phase noise, an estimate from this linear .noise, not a measurement and not a transient noise
 * run. Oscillating, the tank's net conductance is zero (the pairs cancel the loss on average), so
@@ -74,6 +76,8 @@ munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's 
 .csparam amp_v={amp}
 .csparam lcoil_h={lcoil}
 .csparam gn_s={gn_tank}
+.csparam ts_nz={ts_noise}
+.csparam sinc_nz={sinc_noise}
 * KLU breaks .noise: Sparse, whatever the default
 .options sparse
 
@@ -199,7 +203,9 @@ let ctank = 1/(w0*w0*lcoil_h)
 let c_tank_pf = ctank*1e12
 let res_r_kohm = rres/1e3
 let res_noise_ratio = si_res/(s4kt/rres)
-let si_file = s4kt*gn_s
+let x0 = pi*f0_12*ts_nz
+let sinc0 = sin(x0)/x0
+let si_file = s4kt*gn_s*(sinc0/sinc_nz)^2
 let in_ratio = si_file/si_12
 let gn_file_us = gn_s*1e6
 let temp_k = tk
@@ -279,9 +285,11 @@ echo "vn_600k_nv = $&vn_600k_nv"
 * the large-signal KVCO at code 12: oscillating transients at Vtune 0.85 and 0.95 V from the
 * operating point and the kick, 5.55 us; the carrier from rising zero crossings of
 * v(tankp) - v(tankn) over whole periods (interpolated crossings) in 4.0-4.5 us and 5.0-5.5 us
-* step hs as calibrate's; the carrier corrected for the trapezoidal rule's frequency warping at
-* that step (an LC resonance at f runs at f' = atan(pi f h)/(pi h), so f = tan(pi f' h)/(pi h))
-let hs = 31.7e-12
+* step hs as calibrate's, 63.4 ps; the carrier corrected for the trapezoidal rule's frequency
+* warping at that step (an LC resonance at f runs at f' = atan(pi f h)/(pi h), so
+* f = tan(pi f' h)/(pi h)). Against issue 11's 31.7 ps: both carriers 8 kHz lower, kvco_mhz_v
+* 59.25 at both, at half the CPU (65 s against 123 s a run; tt, extracted core, design note 55)
+let hs = 63.4e-12
 let pih = 3.14159265358979*hs
 let ftr = vector(2)
 set tags = ( _v085 _v095 )

@@ -12,3 +12,30 @@
 * loss (1/Rp = 355-439 uS at code 0) is 23-38% of each corner's gn, the pairs' channel noise
 * the rest.
 .param gn_tank = 1.34m
+
+* munco_tank_noise: the seeded tank noise of the transient decks (calibrate and fsk, and the
+* transistor calibrate that model_cal runs), so that a trial below threshold decays to the
+* physical floor (about kT/C, 40 uV) and the next grows from there, not from 1e-12 V. One
+* definition, placed across the tank (a, b).
+* Source: a unit zero-order-hold Gaussian (trrandom type 2, step ts_noise, no delay: with any
+* delay ngspice 45 never moves the source, design note 48) into 1 Ohm, scaled by a B-source at
+* the run's own temperature (temper is not known to .param or to trrandom's arguments). Such a
+* source has the one-sided density 2 sigma^2 Ts sinc^2(f Ts); sigma puts 4 k T gn_tank at the
+* nominal carrier f_noise, the hold's sinc^2 loss (-2.86 dB at 433.92 MHz) put back:
+*   sigma = sqrt(4 k T gn_tank / (2 Ts)) / sinc(f_noise Ts)
+* 0.15 uA at 27 C. Over the carriers the decks meet (415-455 MHz) the density stays within
+* +0.26 / -0.31 dB of the nominal; tank_noise.sp's in_ratio takes the density at its own f0.
+* Step (review R32): every step is a breakpoint, after which ngspice shortens its next time step;
+* at 0.0997 ns (issue 11) the steps tripled calibrate's time points. 0.9968427 ns is ten times
+* longer, still 2.3 of them a carrier period (the sinc's first null stays at 1.003 GHz), and no
+* divisor of 1 ns: over 30000 steps (30 us) no update lands within 1.6e-14 s of a multiple of
+* 0.5 ns, where the clock's edges and the 1 ns XSPICE bridge events fall (calibrate's header:
+* an analog point within 1e-22 s of a bridge event stopped a run).
+.param ts_noise = 0.9968427n
+.param f_noise = 433.92e6
+.param sinc_noise = {sin(3.14159265358979*f_noise*ts_noise)/(3.14159265358979*f_noise*ts_noise)}
+.subckt munco_tank_noise a b
+inz 0 nz trrandom(2 {ts_noise} 0 1 0)
+rnz nz 0 1
+bnz a b i = {sqrt(4*1.380649e-23*gn_tank/(2*ts_noise))/sinc_noise}*sqrt(temper + 273.15)*v(nz)
+.ends munco_tank_noise
