@@ -29,19 +29,23 @@ $(COSIM_LIB): $(CAL_RTL)
 	mv $(COSIM_DIR)/work/.so $@
 
 # Icarus Verilog bench of munco_cal: reset phase sweep, SAR result per threshold, enable cases.
-# Prints one line per case and "failures = N"; exits non-zero unless it ran to the end with
-# no failure. Under signoff each run builds in its own $SIGNOFF_DIR, so parallel runs never
-# share an object.
+# Prints one line per case and "failures = N". logic-bench (signoff's command bench logic_reset)
+# exits non-zero only when the bench did not run to its end and print that line (a compile error,
+# a crash), so that the row logic_failures judges N; logic-test fails on any failed case too.
+# Under signoff each run builds in its own $SIGNOFF_DIR, so parallel runs never share an object.
 LOGIC_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/logic,$(BUILD)/logic)
 
-.PHONY: logic-test
-logic-test:
+.PHONY: logic-bench logic-test
+logic-bench:
 	@mkdir -p $(LOGIC_DIR)
 	@iverilog -g2012 -Wall -o $(LOGIC_DIR)/tb_munco_cal.vvp -s tb_munco_cal \
 	    tests/logic/tb_munco_cal.sv rtl/munco_cal.sv
 	@vvp -n $(LOGIC_DIR)/tb_munco_cal.vvp > $(LOGIC_DIR)/tb_munco_cal.log; \
 	    rc=$$?; cat $(LOGIC_DIR)/tb_munco_cal.log; \
-	    test $$rc -eq 0 && grep -qx 'failures = 0' $(LOGIC_DIR)/tb_munco_cal.log
+	    test $$rc -eq 0 && grep -Eq '^failures = [0-9]+$$' $(LOGIC_DIR)/tb_munco_cal.log
+
+logic-test: logic-bench
+	@grep -qx 'failures = 0' $(LOGIC_DIR)/tb_munco_cal.log
 
 # munco_cal through the OpenROAD flow (ORFS under $FLOW_HOME: flow/config.mk,
 # flow/constraint.sdc) on sky130hd at 5 MHz with the slow and fast corners, KLayout's DRC of its

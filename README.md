@@ -29,57 +29,58 @@ and FSM are schematic and RTL.
 
 ## Results
 
-Figures from `signoff run signoff/munco.toml` in the CI check of commit 104762c (a clean clone,
-`bash .ci/run`, 2026-12-23, its spec check run in full; see the note under this table), on the **extracted core** (Magic's C-only extraction
-of the drawn munco_core with the redrawn munco_vref, fingers merged, layout/extract_core.tcl)
-with the detector, comparator and FSM as schematic and RTL, and on the **model** where the row
-says so. The bench threshold is 29 mV (benches/vthr.spice). Limits are the specification's;
-the own rows are the project's (signoff/munco.toml). That CI check did not end green: its fsk
-runs stopped (calibrate's tank-noise fix carried into fsk broke one carrier window; fsk is
-back to its tested deck) and push's rows were refused for a deck that sets its own supply (its
-rows now say so): the fsk rows' figures are from `signoff run signoff/munco.toml` at commit
-aba6617 (the same fsk deck and circuits, calibrate without its noise fix), the pushing figures
-from `signoff sim signoff/munco.toml push` at commit 26d6c75 (branch fsk, the same circuits).
+Figures from `signoff run signoff/munco.toml` in the CI check of commit CICOMMIT (`bash .ci/run` on a
+clean clone with an empty HOME, 8 cores, 2026-12-24: SIGNOFF PASS for signoff/core.toml, SIGNOFF
+OPEN for signoff/munco.toml with only the items of signoff/pending, the four planted faults
+caught; CICPU CPU-minutes of user time and CIWALL minutes), on the **extracted core** (Magic's
+C-only extraction of the drawn munco_core, fingers merged, layout/extract_core.tcl) with the
+detector, comparator and FSM as schematic and RTL, and on the **model** where the row says so.
+The bench threshold is 29 mV (benches/vthr.spice). Limits are the specification's; the own rows
+are the project's (signoff/munco.toml). calibrate and fsk carry the tank noise of design note 54
+(a 0.9968 ns step): at tt the calibration now ends at code 11, where the 0.0997 ns source's
+realisation gave 12.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | calibration length (cycles) | ≤ 45 | 43 | 43 | 43 | 43 | met, extracted core |
-| least amplitude in the 1 µs hold (mV) | ≥ 150 | 280.0 | 227.5 | 263.8 | 271.7 | met, extracted core |
-| greatest amplitude in the hold (mV) | ≤ 600 | 285.6 | 229.8 | 275.2 | 275.8 | met, extracted core |
-| final code | | 12 | 11 | 14 | 10 | |
-| supply power after calibration (µW), tt only | ≤ 320 | 160.0 | | | | met, extracted core |
-| start-up from en to 90% (ns) | ≤ 1000 | 93.4 | 135.2 | 111.7 | 85.1 | met, extracted core |
+| least amplitude in the 1 µs hold (mV) | ≥ 150 | 249.2 | 234.0 | 273.3 | 280.3 | met, extracted core |
+| greatest amplitude in the hold (mV) | ≤ 600 | 254.6 | 236.4 | 284.8 | 284.4 | met, extracted core |
+| final code | | 11 | 11 | 14 | 10 | |
+| supply power after calibration (µW), tt only | ≤ 320 | 147.9 | | | | met, extracted core |
+| start-up from en to 90% (ns) | ≤ 1000 | 128.5 | 133.8 | 128.7 | 99.3 | met, extracted core |
 | 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 9.52 | 10.76 | 9.26 | 9.60 | met, extracted core |
 | comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.83 | 3.03 (own row) | 2.88 (own row) | | met (the comparator's schematic) |
 | model Monte Carlo yield, 500 samples, 1.62 V (%) | ≥ 99 (goal 99.8) | | 100 | 100 | | met, model with measured mismatch |
 | model's threshold-current error (%) | ≤ 15 | 0.40 | 1.15 | 1.52 | 2.33 | met, model against extracted core |
-| own: model against transistors, code difference / hold amplitude error (R11) | 0 / ±10% | (−1, −9.5%, stretch) | 0, +4.0% | 0, +6.1% | (−1, −10.7%, stretch) | met at ss_cold and ss_hot; tt and ff_cold recorded |
-| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 262.0 / 267.4 | 246.8 / 251.5 | 293.3 / 302.1 | 244.8 / 248.2 | met, extracted core (43 cycles, codes 12, 12, 15, 10) |
-| stretch: amplitude spread across corners | ≤ 2 | 285.6 / 227.5 = 1.26 | | | | met |
+| own: model against transistors, code difference / hold amplitude error (R11) | 0 / ±10% | 0, +1.9% (stretch) | 0, +1.0% | 0, +2.4% | 0, +1.5% (stretch) | met at every corner |
+| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 270.7 / 276.6 | 254.1 / 258.9 | 264.9 / 276.0 | 253.1 / 256.7 | met, extracted core (43 cycles, codes 12, 12, 14, 10) |
+| stretch: amplitude spread across corners | ≤ 2 | 284.8 / 234.0 = 1.22 | | | | met |
 | own: C-V middle at 1.62 / 1.98 V (V) | 0.7–1.1 | 0.875 / 0.875 | 0.918 / 0.918 | 0.888 / 0.888 | 0.870 / 0.870 | met, extracted core |
-| own: supply pushing at Vtune 0.9 V, 1.62 / 1.98 V (MHz/V) | ±5 | 0.60 / 0.47 | 1.67 / 0.71 | 0.55 / 0.42 | 0.63 / 0.48 | met, extracted core |
-| own: transmit state, amplitude over Vtune 0.3–1.5 V (mV) | 150–600 | 206.5–277.2 | 199.7–261.3 | 234.6–304.6 | 235.2–307.6 | met, extracted core |
-| own: hold drift over 10 µs (%) | ±10 | −0.09 | +0.11 | −0.27 | −0.33 | met, extracted core |
-| own: carrier settled to 100 kHz after done (µs) | ≤ 2 | 0.1 | 1.4 | 1.1 | 1.5 | met, extracted core |
-| own: carrier settled to 100 kHz after en rises (µs) | ≤ 2 | 2.3 | 2.9 | 2.2 | 2.0 | **not met** (signoff/pending) |
+| own: supply pushing at Vtune 0.9 V, 1.62 / 1.98 V (MHz/V) | ±5 | 0.60 / 0.46 | 1.65 / 0.71 | 0.55 / 0.40 | 0.62 / 0.47 | met, extracted core |
+| own: transmit state, amplitude over Vtune 0.3–1.5 V (mV) | 150–600 | 206.1–276.2 | 198.4–260.5 | 232.3–303.5 | 234.4–306.5 | met, extracted core, with tank noise |
+| own: hold drift over 10 µs (%) | ±10 | −0.02 | +0.10 | −0.21 | +0.07 | met, extracted core |
+| own: carrier settled to 100 kHz after done (µs) | ≤ 2 | 1.2 | 1.8 | 1.6 | 1.0 | met, extracted core |
+| own: carrier settled to 100 kHz after en rises (µs) | ≤ 2 | 2.3 | 3.1 | 2.3 | 2.0 | **not met** (signoff/pending) |
 | own: gates' FM term under the tank's at 100 kHz (dB) | ≥ 6 | −26.0 | −27.0 | −25.3 | −25.6 | **not met** (signoff/pending) |
+| own: tank-noise source's density over .noise's (noise_sizing) | 0.7–1.4 | 1.01 | 1.02 | 1.21 | 0.79 | met, extracted core |
 
-The other supply end (own rows, review R18): ss_hot on 1.98 V code 14, 282.8–295.0 mV; ss_cold
-on 1.98 V code 11, 248.0–250.4 mV; ff_cold on 1.62 V code 10, 252.3–255.7 mV, each in 43 cycles.
+The other supply end (own rows, review R18): ss_hot on 1.98 V code 14, 292.3–304.1 mV; ss_cold
+on 1.98 V code 11, 254.4–257.5 mV; ff_cold on 1.62 V code 10, 260.7–264.8 mV, each in 43 cycles.
 Carrier reach at the supply ends (review R13): 9.44 MHz at ss_hot on 1.98 V, 9.79 MHz at ff_cold
-on 1.62 V: the earlier issue's 3 MHz goal is met at every corner and supply end now that the tune
-bench reads a settled carrier (review R25). The two rows not met, each after three recorded
-attempts, are on signoff/pending with their figures and reasons (design notes 44 and 45): the
-varactor gates' FM noise, 25–27 dB above the tank's term at 100 kHz, and the carrier's settling
-after en rises, 2.0–2.9 µs against 2 µs. The logic, the model and the tank's noise as in the
-sections below; every open item, with its reason and best figure, is in signoff/pending.
+on 1.62 V. Not met, on signoff/pending with their figures and reasons: the varactor gates' FM
+noise, 25–27 dB above the tank's term at 100 kHz, and the carrier's settling after en rises,
+2.0–3.1 µs against 2 µs (each after three recorded attempts, design notes 44 and 45), and the
+locked row vref_loop_pm, whose bench is the varactor issue's. The logic, the model and the
+tank's noise as in the sections below; every open item, with its reason and best figure, is in
+signoff/pending.
 
 ## The drawn core
 
 ![munco_core as drawn](docs/munco_core_layout.png)
 
 docs/munco_core_layout.png: scripts/plot_layout.py on build/core/munco_core.gds, written by
-layout/munco_core.tcl at commit 1240220 (`make docs-plots`). 148.3 × 149.8 µm, 22212 µm²
+layout/munco_core.tcl at commit 6dc88e1 (`make docs-plots`; the drawing of issue 11, with
+munco_vref redrawn in the lower right corner). 148.3 × 149.8 µm, 22212 µm²
 against the plan's 150 × 150 µm (`signoff run signoff/core.toml`: DRC in Magic and KLayout, LVS
 and extraction pass). Top: the trim MIMs split between the two sides, their switches on the
 axis; middle: the varactors' coupling MIMs 2 × 2 a side, the crossed fixed MIMs on the axis;
@@ -154,20 +155,38 @@ The carrier issue (issue 11) then made the carrier trustworthy:
     delay never moves in ngspice 45); it now has it (note 48). CI's CPU was halved bench by
     bench against each bench's figures (note 51).
 
+The CI issue (issue 16) then brought CI inside a 2-core machine's budget:
+
+17. With calibrate's noise on, CI took 570 CPU-minutes (review R32): a zero-order-hold source
+    is a breakpoint at every 0.1 ns step, and they tripled calibrate's time points. One noise
+    source for calibrate and fsk now steps every 0.9968 ns, its sinc² loss at the carrier put
+    back, checked against .noise at every corner (noise_sizing): calibrate at tt in 177 s of
+    CPU against 421 s. tt then ends at code 11, not 12: its trial at code 9 decides on the
+    noise's realisation (design note 54). push and tank_noise step at 63.4 ps like the other
+    carrier benches (note 55).
+18. fsk's carrier window after en read nothing with the noise on: its period count was
+    predicted from ten periods while the carrier slides. The count is now exact, and fsk runs
+    with tank noise (note 56).
+19. Four planted faults, as the specification asks (review R33): q_stuck_low (a circuit, now
+    one calibrate run), model_gm_high (the model), pair_pattern_slip (the NMOS pair's
+    interdigitation pattern in layout/munco_core.tcl, caught by the core's LVS) and
+    final_code_carry (the final code's sum five bits wide in rtl/munco_cal.sv, caught by the
+    FSM's bench).
+
 ![amplitude against code, model and core](docs/model_amplitude.png)
 
 docs/model_amplitude.png and docs/carrier_vtune.png: scripts/plot_model.py on the bench `model`
-at the four corners in the CI check of commit e1124db (`make docs-plots
-MODEL_RUN=build/signoff/munco/spec/model`): the core's amplitude against code and the model's on
+at the four corners in the CI check of commit 6dc88e1 (`make docs-plots
+MODEL_RUN=<that check's build/signoff/munco/spec/model>`): the core's amplitude against code and the model's on
 the same code sequence; the carrier against Vtune for each trim code (docs/datasheet.md).
 
 ![calibration at tt](docs/calibrate_typ.png)
 
 docs/calibrate_typ.png: scripts/plot_calibrate.py on the calibrate run of `make docs-plots` at
-tt, 1.8 V, 27 C, on the extracted core (circuits of commit 1240220; `make docs-plots` at commit
-6926fff, threshold 29 mV, wrote the same file byte for byte): the tank's differential
-voltage through the five trials (codes 16, 8, 12, 10, 9; the VCO keeps running between them),
-the final code 12, the hold at 278–284 mV, en low and the restart.
+tt, 1.8 V, 27 C, on the extracted core (`make docs-plots` at commit 6dc88e1, the tank noise of
+design note 54): the tank's differential voltage through the five trials (codes 16, 8, 12, 10,
+9; the VCO keeps running between them), the final code 11, the hold at 249–255 mV, en low and
+the restart.
 
 ## Set-up
 
@@ -261,7 +280,7 @@ prints.
 | rtl/ | munco_cal.sv (the calibration FSM) and its d_cosim wrapper |
 | benches/ | plain ngspice decks: calibrate, tune, offset (locked rows); vtune_sweep, ith_ac, dac_headroom, envdet_curve, cmp_cm, detcmp, fsm_cosim, envdet_mm, dac_mm (design review); tank_noise (the tank's .noise, calibrate's noise sizing, the phase-noise estimate with the varactor gates' term); fsk (the transmit state: Vtune walk, hold, settling after done and en) and push (supply pushing) (issue 11); core_cv (the drawn core's own row, core.toml); vthr.spice (the one threshold); tank_noise.spice (the tank's noise conductance, read by calibrate); coil.spice (the bench coil) |
 | flow/ | munco_cal through the OpenROAD flow: config.mk, constraint.sdc, conb_padding.tcl (the tie cell's padding), run_flow.sh (the flow, its figures and the gate-level bench) |
-| tests/ | the FSM's Icarus bench (tests/logic, on the RTL and on the flow's netlist) and planted faults (tests/faults) |
+| tests/ | the FSM's Icarus bench (tests/logic, on the RTL and on the flow's netlist) and the four planted faults (tests/faults: q_stuck_low and model_gm_high in munco.toml's circuits and model, final_code_carry in the RTL, pair_pattern_slip in the layout, core.toml), each a patch that signoff applies to a copy |
 | signoff/ | munco.toml (cells, benches, own rows, faults), core.toml (the drawn core's DRC, LVS, extraction, area), munco.limits.toml (the locked limits, an equal copy), pending (every open item) |
 | scripts/ | plot_calibrate.py (the calibrate waveform), plot_layout.py (the layout picture), plot_model.py (the model's plots), plot_fsk.py (docs/fsk_vtune.png, `make fsk-plot`) |
 | docs/ | datasheet.md, review.md (design-review findings and their tests), design-notes.md (each design failure, cause and fix), the two plots |

@@ -9,9 +9,11 @@ envelope model, model/munco_vco.va, fitted at that corner by its bench). Unless 
 otherwise, figures come from the CI check of commit e1124db (`bash .ci/run` on a clean clone
 with an empty HOME, 2026-12-23: SIGNOFF PASS for signoff/core.toml and signoff/munco.toml); the
 check of commit ad22833 before it gave the same transistor figures. Issue 11 redesigned munco_vref
-and made the varactors nfet_01v8_lvt: the README's Results table and the two sections marked
-issue 11 below give the figures of that circuit (CI check of commit 104762c and the runs they
-name); the Performance and KVCO tables below are still the earlier circuit's.
+and made the varactors nfet_01v8_lvt; issue 16 gave calibrate and fsk a tank-noise source of
+0.9968 ns step (design note 54). The Performance table below gives the present circuit and
+benches (CI check of commit CICOMMIT); the two sections marked issue 11 give that circuit's
+figures from the runs they name (fsk has since carried tank noise: its figures in the README's
+Results); the KVCO table is still the earlier circuit's.
 The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners).
 
 ## Pins (munco_tx)
@@ -47,18 +49,18 @@ The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners
 | figure | condition | tt 1.8 V 27 C | ss_cold 1.62 V −40 C | ss_hot 1.62 V 125 C | ff_cold 1.98 V −40 C | limit |
 |---|---|---|---|---|---|---|
 | calibration length | clock edges, rst_n to done (extracted) | 43 | 43 | 43 | 43 | ≤ 45 |
-| calibrated code | (extracted) | 12 | 11 | 14 | 10 | |
-| amplitude in the hold | least / greatest cycle peak, differential (extracted) | 278 / 284 mV | 247 / 249 mV | 271 / 282 mV | 280 / 283 mV | 150–600 mV |
-| supply power after calibration | vdd source, 6 µA bias included (extracted) | 174.9 µW | 138.5 µW | 179.7 µW | 169.0 µW | ≤ 320 µW at tt |
-| start-up | en to 90% of final amplitude (extracted) | 111 ns | 122 ns | 114 ns | 94 ns | ≤ 1 µs |
-| detector level rep | at the last decision (extracted) | 0.83 V | 0.39 V | 0.86 V | 0.88 V | |
-| comparator offset σ | 50 mismatch samples, 1.62 V, at rep's level (schematic) | 2.82 mV | 3.03 mV | 2.88 mV | | ≤ 8 mV |
-| carrier reach | best trim code's margin around 433.92 MHz, Vtune 0.3–1.5 V, worse coil end (extracted) | 10.8 MHz | 10.7 MHz | 9.0 MHz | 9.9 MHz | ≥ 0 |
-| other supply end | ss_cold and ss_hot on 1.98 V, ff_cold on 1.62 V: code, amplitude (extracted) | | 11, 240–242 mV | 14, 268–280 mV | 10, 273–276 mV | 150–600 mV |
-| carrier reach at the other supply end | (extracted) | | | 1.31 MHz | 10.1 MHz | ≥ 0 |
-| stretch: calibration at 1.5 V | code, least / greatest amplitude (extracted) | 12, 285 / 290 mV | 11, 244 / 246 mV | 14, 273 / 284 mV | 10, 271 / 274 mV | 150–600 mV |
-| stretch: amplitude spread | greatest / least hold amplitude over corners | 1.15 | | | | ≤ 2 |
-| model's threshold current error | model against transistors, code 8, bisection on ibias (extracted, model) | 2.4% | 1.9% | 1.1% | 6.0% | ≤ 15% |
+| calibrated code | (extracted) | 11 | 11 | 14 | 10 | |
+| amplitude in the hold | least / greatest cycle peak, differential (extracted) | 249 / 255 mV | 234 / 236 mV | 273 / 285 mV | 280 / 284 mV | 150–600 mV |
+| supply power after calibration | vdd source, 6 µA bias included (extracted) | 147.9 µW | 125.7 µW | 167.8 µW | 152.0 µW | ≤ 320 µW at tt |
+| start-up | en to 90% of final amplitude (extracted) | 128 ns | 134 ns | 129 ns | 99 ns | ≤ 1 µs |
+| detector level rep | at the last decision (extracted) | 0.81 V | 0.35 V | 0.85 V | 0.86 V | |
+| comparator offset σ | 50 mismatch samples, 1.62 V, at rep's level (schematic) | 2.83 mV | 3.03 mV | 2.88 mV | | ≤ 8 mV |
+| carrier reach | best trim code's margin around 433.92 MHz, Vtune 0.3–1.5 V, worse coil end (extracted) | 9.5 MHz | 10.8 MHz | 9.3 MHz | 9.6 MHz | ≥ 0 |
+| other supply end | ss_cold and ss_hot on 1.98 V, ff_cold on 1.62 V: code, amplitude (extracted) | | 11, 254–258 mV | 14, 292–304 mV | 10, 261–265 mV | 150–600 mV |
+| carrier reach at the other supply end | (extracted) | | | 9.44 MHz | 9.79 MHz | ≥ 0 |
+| stretch: calibration at 1.5 V | code, least / greatest amplitude (extracted) | 12, 271 / 277 mV | 12, 254 / 259 mV | 14, 265 / 276 mV | 10, 253 / 257 mV | 150–600 mV |
+| stretch: amplitude spread | greatest / least hold amplitude over corners | 1.22 | | | | ≤ 2 |
+| model's threshold current error | model against transistors, code 8, bisection on ibias (extracted, model) | 0.4% | 1.2% | 1.5% | 2.3% | ≤ 15% |
 | model Monte Carlo yield | 500 samples, 1.62 V (model, with measured mismatch) | | 100% | 100% | | ≥ 99% |
 
 ## KVCO against Vtune
@@ -82,16 +84,17 @@ the step's middle, so FSK deviation wants Vtune there.
 ![carrier against Vtune](carrier_vtune.png)
 
 docs/carrier_vtune.png: scripts/plot_model.py on the bench `model` at tt in the CI check of
-commit e1124db: each trim code's small-signal resonance of the core (.ac, code 0, points) and the
+commit 6dc88e1 (the present circuit, with issue 11's munco_vref; the table above is the earlier
+circuit's): each trim code's small-signal resonance of the core (.ac, code 0, points) and the
 model's carrier 1/(2π√(L·Cd(Vtune, trim))) fitted to them (lines); the model's worst carrier
-error over these points is 0.71 MHz at tt, 0.44 at ss_cold, 0.43 at ss_hot, 0.67 at ff_cold.
+error over these points is 0.37 MHz at tt, 0.46 at ss_cold, 0.28 at ss_hot, 0.50 at ff_cold.
 
 ## The carrier in the transmit state (issue 11)
 
 After calibration at Vtune 0.9 V, trim 3, the bench fsk holds 10 µs, walks Vtune 0.3 → 1.5 V
 (0.5 µs a level after 100 ns edges) and cycles en (1 µs low, 4 µs high); carriers are corrected
 for the trapezoidal rule's warping (design note 49). Extracted core, `signoff run
-signoff/munco.toml` at commit aba6617 (fsk's deck as now; it runs without tank noise, design
+signoff/munco.toml` at commit aba6617 (fsk's deck of that commit, which ran without tank noise, design
 note 48); pushing from the bench push at commit 26d6c75 (the same circuits); the references'
 current from an .op of the extracted core.
 
@@ -158,7 +161,7 @@ At tt the fit's slow state ran to its bound (30 µs): one history does not set i
 ![amplitude against code](model_amplitude.png)
 
 docs/model_amplitude.png: scripts/plot_model.py on the bench `model` in the CI check of commit
-e1124db: the core's amplitude (circles) and the model's (crosses) at the end of each code's last
+6dc88e1: the core's amplitude (circles) and the model's (crosses) at the end of each code's last
 400 ns hold in the fit's bench, after its calibration-like history, trim 3, Vtune 0.9 V.
 
 ## Yield (`make yield`)

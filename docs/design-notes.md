@@ -468,3 +468,56 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     uses {vdd} (it sets its own supply, vdd ± 50 mV about each end); fix: each row's reason
     says so, and a run of a scratch configuration holding push and its rows alone then passed
     them (spec 2 of 2).
+
+## Issue 16: CI inside a small machine's budget
+
+54. **The tank-noise source's breakpoints tripled calibrate's time points** (review R32). Cause:
+    a zero-order-hold source is a breakpoint at every step, and ngspice cuts its next time step
+    after each; at 0.0997 ns (note 48) a 3 µs slice of calibrate at tt took 150762 time points
+    against 47613 with no noise source at all (ngspice's `rusage`, the deck of `make typ`). Fix:
+    one source for calibrate and fsk, munco_tank_noise in benches/tank_noise.spice, with a step
+    of 0.9968427 ns: ten times fewer breakpoints (57411 time points in the same slice), still
+    2.3 steps a carrier period, and no update within 1.6e-14 s of a multiple of 0.5 ns over
+    30 µs (the clock's edges and the XSPICE bridges' events; the old step came within 2e-21 s
+    over fsk's 28.3 µs). The hold's sinc² loss at the carrier, −2.86 dB at 433.92 MHz, is put
+    back in sigma; tank_noise.sp's in_ratio now takes the source's density at its own f0
+    (1.014 at tt, 1.045 before with the nominal density). Calibrate at tt, 1.8 V, 27 C, one run
+    each (`signoff sim signoff/munco.toml calibrate --corner tt --at vdd=1.8 --at temp=27`):
+    | source | code | cycles | hold (mV) | power (µW) | start-up (ns) | CPU (s) |
+    |---|---|---|---|---|---|---|
+    | 0.0997 ns step (commit 9e74374) | 12 | 43 | 280.0–285.6 | 160.0 | 93.4 | 421 |
+    | 0.9968 ns step (this issue) | 11 | 43 | 249.2–254.6 | 147.9 | 128.5 | 177 |
+    The code differs, as the review's 0.5 ns run had found: at tt the trial at code 9 decides on
+    the noise's realisation (it grows from the noise floor for six cycles close to its
+    oscillation threshold), and this realisation clears it, so c* = 9 and the hold runs at 11.
+    The model's deterministic calibration ends at 11 at tt too (model_cal at tt: code
+    difference 0, +1.8%), where it was one code under the transistors' 12 (note 41).
+55. **CI took 570 CPU-minutes** (the review's check of commit 9e74374) against 180. Fixes
+    besides note 54, each checked against its figures at tt: push's and tank_noise's
+    transients ran at 31.7 ps though every other carrier bench runs at 63.4 ps with the
+    trapezoidal correction; at 63.4 ps push's four carriers read 6–8 kHz lower, push_1v62
+    0.60 against 0.62 MHz/V and push_1v98 0.46 against 0.46, in 142 s against 275 s; tank_noise's
+    two carriers 8 kHz lower, kvco_mhz_v 59.25 at both, in 65 s against 123 s. The planted
+    fault q_stuck_low reran calibrate at four corners; it now aims at the one-corner row
+    cal_cycles_ff_cold_1v62 (the slip is in munco_tx's wiring and fails every corner alike).
+    The project's longest runs are listed first among its own rows (fsk, model_cal, yield,
+    push, tank_noise), so that they start before the short ones. Each run's CPU on this
+    machine, one run at tt (user time of `signoff sim`): fsk 426–440 s (ss_cold, ss_hot and
+    ff_cold 400 s each), model_cal 236 s, yield 219 s (ss_cold), calibrate 177 s, push 142 s,
+    tune 133 s, logic_flow 147 s, model 89 s, tank_noise 65 s, detcmp 58 s, cmp_cm 28 s, the
+    mismatch samples 1–2.5 s each, the core's sign-off 76 s. Eight such runs side by side took
+    42 s each where one alone took 41.5 s (a 3 µs slice of calibrate), so the review's
+    per-run minutes were not this machine's CPU.
+56. **fsk's carrier window read nothing once the tank noise was on** (the CI check of commit
+    104762c, note 53). Reproduced with the 0.0997 ns source at tt: window 31, the first
+    microsecond after en rises, had its first crossing 2.6 ns after its start and its eleventh
+    22.2 ns later (a 450 MHz period), and no reading. Cause: the measure, not the noise. It
+    predicted the window's whole periods from the first ten and then stepped down at most
+    three times; after en the carrier slides by 2.2 MHz over that microsecond (f_en_00us
+    445.98 against f_en_01us 444.36 MHz, tt), so the prediction from the window's first ten
+    periods missed the count by more than three. Fix: the count found exactly (down while
+    crossing np + 1 lies past the window's end, up while crossing np + 2 lies inside, at most
+    100 steps). The same 0.0997 ns run at tt with the exact count read every window
+    (f_en_00us 446.878 MHz) and printed every figure. With the 0.9968 ns source every reading at tt is the same to 1 kHz but that
+    window's (445.978 against 445.985 MHz: the old search ended its count short of the end);
+    fsk runs with tank noise at all four corners and fsk_tank_noise left signoff/pending.

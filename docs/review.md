@@ -20,7 +20,7 @@ so and the item stands on signoff/pending.
 | R4 the detector's law is logarithmic | bench `envdet_curve`: env − rep against A = 50–300 mV, at tt, −40 C, 125 C, ss_cold, ss_hot, ff_cold | at A = 150 mV: 26.7 mV (tt), 30.1 mV (−40 C), 22.3 mV (125 C); fits nUt·ln I0(A/2nUt) within 1% with n = 1.65–2.00 per corner (envdet_curve at tt with --at temp=-40 and 125; the corner figures also in the CI check). The calibrate deck takes Vthr = 26.7 mV, the tt value for a 150 mV trip. The bench's tank common mode is vdd − 0.8 V at every corner; calibrate measures vdd − 0.62 V (tt), − 0.83 V (ss_cold), − 0.48 V (ss_hot), − 0.69 V (ff_cold); a 0.15 V shift moved the curve by under 1% except at 1.5 V |
 | R5 done with the final code | munco_cal applies the final code on the edge that reads the last q and raises done one edge later; asserted by `logic_reset` (Icarus) and shown by `calibrate`'s amp_done_m400_mv / amp_done_p200_mv | logic_reset: 57 passed, 0 failed. calibrate on the extracted core: the peak 400 ns before done (last trial, its own code) is 149 mV at tt, 175 ss_cold, 135 ss_hot, 144 ff_cold; 200 ns after done it already equals the hold's (278, 247, 273, 280 mV) (CI check of commit 1240220) |
 | R6 the 45-cycle budget and reset's phase | `logic_reset` sweeps rst_n's release over 16 phases of one period and counts as the deck does; `calibrate` releases rst_n at a falling clock edge and counts rising edges to done's | 43 edges at every phase (logic_reset); cycles = 43 (calibrate, tt) |
-| R7 a failed calibration passes the rows | the deck prints no cycles figure when fail rises; planted fault tests/faults/q_stuck_low.patch (q tied low) with fails = "spec:cal_cycles"; `logic_reset` threshold 32 (nothing clears): fail with code 31 | fault q_stuck_low caught: cal_cycles fails at every corner (faults check of `signoff run`, 729 s); logic_reset: threshold 32 gives fail with code 31 |
+| R7 a failed calibration passes the rows | the deck prints no cycles figure when fail rises; planted fault tests/faults/q_stuck_low.patch (q tied low) with fails = "spec:cal_cycles" (since issue 16 "spec:cal_cycles_ff_cold_1v62", one calibrate run, review R33); `logic_reset` threshold 32 (nothing clears): fail with code 31 | fault q_stuck_low caught: cal_cycles fails at every corner (faults check of `signoff run`, 729 s); logic_reset: threshold 32 gives fail with code 31 |
 | R8 DAC headroom at ss_cold and 1.5 V | bench `dac_headroom`: VCO with the DAC at codes 8, 16, 31, delivered current and tail voltage, at ss_cold 1.62 V and 1.5 V; the ith_ac, tune and calibrate benches drive the tail through munco_dac | own rows dac_ratio_c8, _c16, _c31 (at least 0.95, ss_cold), now through the core's ports on the extracted core: 1.045, 1.064, 1.094 (CI check of commit 1240220); on the schematic with the old inner probe, before the body bias: 1.013, 1.045, 1.085 with the tail at 134, 232, 450 mV (design notes 19). At 1.5 V the stretch now calibrates at every corner (design notes 21 and the README) |
 | R9 tank loss beyond the coil | bench `ith_ac`: .ac of VCO, trim, DAC and coil, resonance and Re(Y) against code, trim 0 and 7, every corner; tune runs at code 20 from a 200 mV start | on the extracted core, Rp_eff (code 0, trim 0 / 7): 2.93 / 2.09 kΩ at tt, 2.92 / 1.99 ss_cold, 2.77 / 1.86 ss_hot, 3.24 / 2.39 ff_cold; Ith (trim 0 / 7): 41 / 57 µA at tt, 32 / 47 ss_cold, 53 / 80 ss_hot, 31 / 41 ff_cold (ith_ac through the core's ports, `signoff sim signoff/munco.toml ith_ac --corner tt,ss_cold,ss_hot,ff_cold` on commit 1240220's circuits; not a row, so `signoff run` does not run it). Trim 7 at ss_hot needs 80 µA, code 14, well inside the DAC |
 | R10 comparator kickback on rep | munco_envdet gives rep the same hold capacitor and bias as env; the comparator has a steady tail and integrating input stage; bench `detcmp` (detector + comparator on an ideal sine, trip amplitude by bisection, kick on the holds); `cmp_cm` kick on 1 pF holds | detcmp, tt: trip at 149.8 mV against 150 mV predicted, kick 21.5 µV; cmp_cm: 33–40 µV at every corner (budget 1 mV) |
@@ -114,3 +114,35 @@ check above), against 174.9 µW before and the goal of 160 µW.
 | model/calib.py's many-sample machinery | one parameter set a deck, plain figure names | yield 100% / 100% at ss_cold / ss_hot (branch citime and this CI check) |
 | fit_det's det_v0 at its bound | the fit reads the detector's release from 215 ns (design note 52) | det_v0 −137 to −289 mV, inside its bounds |
 | CI CPU (at most 180 minutes) and wall time (at most 75 minutes on 8 cores) | the transient benches' steps measured against their figures (design note 51); this issue's benches at 63.3–80 ps with the trapezoidal correction | a full `signoff run signoff/munco.toml` of commit aba6617 on a machine shared with three other simulation jobs: 218.5 CPU-minutes (user) and 41 min wall, over the 180-minute budget under that load (the branch citime alone, before this issue's benches: 102 CPU-minutes); `bash .ci/run` on a clean clone of commit 104762c: 330.6 CPU-minutes (user) and 52 min 18 s wall on 8 cores, the machine otherwise idle but for one short signoff run; over the budget, and a 2-core machine would need about 165 min, over CI's 120. Bench times a run (wall, shared machine): calibrate 133 s at 63.4 ps (was 262–272 s), tune 125–177 s, fsk 7–8 min, push 163–185 s, tank_noise 68–86 s, offset 2.8–4.2 s a sample, envdet_mm about 1.3 s a sample, detcmp 64 s, cmp_cm 27–35 s. The CPU budget is not met: written down here and in signoff/pending (ci_cpu) |
+
+## Fourth review: CI on a small machine (R32, R33, issue 16)
+
+Figures from the CI check of commit CICOMMIT (`bash .ci/run` on a clean clone with an empty HOME,
+8 cores, 2026-12-24) unless a row names another run.
+
+| finding | test or run | result now |
+|---|---|---|
+| R32 the tank-noise source's breakpoints dominate CI's cost | one source for calibrate and fsk, munco_tank_noise (benches/tank_noise.spice): a zero-order hold of 0.9968427 ns, ten times longer than 0.0997 ns, no update within 1.6e-14 s of a multiple of 0.5 ns over 30 µs, its sinc² loss at 433.92 MHz (−2.86 dB) put back in sigma; tank_noise's in_ratio takes the source's density at each corner's own carrier (row noise_sizing); calibrate at tt with both sources, one run each (design note 54); fsk with the new source at every corner | noise_sizing 1.01 / 1.02 / 1.21 / 0.79 (tt / ss_cold / ss_hot / ff_cold), within 1.5 dB of .noise. calibrate at tt: 0.0997 ns step code 12, 43 cycles, 280.0–285.6 mV, 160.0 µW, start-up 93.4 ns, 421 s of CPU; 0.9968 ns step code 11, 43 cycles, 249.2–254.6 mV, 147.9 µW, 128.5 ns, 177 s (`signoff sim` at tt, 1.8 V, 27 C; the code differs at tt's knife-edge trial, code 9, which the noise's realisation decides). fsk runs with tank noise at all four corners (fsk_tank_noise left signoff/pending); its carrier window after en had read nothing because the measure predicted its period count from ten periods of a sliding carrier: the count is now exact (design note 56) |
+| R33 planted faults in the layout and in the logic are missing | four faults, each a patch that signoff applies to a copy, its first lines saying it is a deliberate test bug: q_stuck_low (munco_tx: q tied to vss; fails = spec:cal_cycles_ff_cold_1v62, one calibrate run where it was four), model_gm_high (the Verilog-A's Gm0 1.3 times the fitted law; fails = spec:ith_error), final_code_carry (rtl/munco_cal.sv: the final code's sum r_new + 3 five bits wide, so the code wraps at the top instead of saturating; fails = spec:logic_failures, a run of a few seconds), pair_pattern_slip (layout/munco_core.tcl: one finger pair of the NMOS pair's interdigitation pattern given to the wrong device; core.toml, fails = lvs) | pair_pattern_slip caught by the core's LVS (XMN1 W = 30 against 36 µm, XMN2 42 against 36) in the CI check of commit 6dc88e1 and CICOMMIT; q_stuck_low and model_gm_high caught in both; final_code_carry: in the check of 6dc88e1 the bench's command exited non-zero with the fault (4 of 57 cases failed), which signoff counts as no value, not as a catch; the bench's command (make logic-bench) now exits non-zero only when the bench does not run to its end, and the row fails on its figure (`signoff sim` on a patched copy: logic_failures 4 cases, missed). In the check of CICOMMIT: FAULTS |
+| CI on a small machine (at most 180 CPU-minutes and 45 minutes on 8 cores) | the steps of note 54 and 55; the project's longest runs listed first among its own rows; each run's CPU below | `bash .ci/run` on a clean clone of commit 6dc88e1: 163.7 CPU-minutes (user) and 25.1 min wall on 8 cores (the review's check of 9e74374: 570 and 84); of commit CICOMMIT: CICPU and CIWALL. ci_cpu left signoff/pending |
+
+Each bench's runs in the CI check of commit 6dc88e1: the minutes from each run folder's first to
+its last file, eight runs side by side, so a little above each run's own CPU (one run of
+calibrate alone at tt: 177 s of CPU against 198 s here).
+
+| bench | runs | minutes, all runs | a run (s) |
+|---|---|---|---|
+| calibrate | 11 | 36.3 | 198 |
+| tune | 12 | 29.8 | 149 |
+| fsk | 4 | 29.1 | 437 |
+| model_cal | 4 | 16.6 | 249 |
+| yield | 2 | 10.3 | 309 |
+| push | 4 | 9.8 | 148 |
+| model | 4 | 7.3 | 110 |
+| offset | 150 | 6.8 | 2.7 |
+| tank_noise | 4 | 4.3 | 65 |
+| envdet_mm | 150 | 3.1 | 1.2 |
+| logic_flow | 1 | 2.9 | 174 |
+| cmp_cm, envdet_curve, detcmp, vtune_sweep, dac_headroom, dac_mm, fsm_cosim, logic_reset | 74 | 5.4 | |
+| faults (q_stuck_low, model_gm_high, final_code_carry; in parallel) | | 3.7 wall | |
+| the core's sign-off (signoff/core.toml: DRC, LVS, extraction, core_cv, its fault) | | 1.3 CPU (76 s) | |
