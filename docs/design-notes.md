@@ -507,7 +507,25 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     tune 133 s, logic_flow 147 s, model 89 s, tank_noise 65 s, detcmp 58 s, cmp_cm 28 s, the
     mismatch samples 1–2.5 s each, the core's sign-off 76 s. Eight such runs side by side took
     42 s each where one alone took 41.5 s (a 3 µs slice of calibrate), so the review's
-    per-run minutes were not this machine's CPU.
+    per-run minutes were not this machine's CPU. `bash .ci/run` on a clean clone then took
+    163.7 CPU-minutes (user) and 25.1 min on 8 cores at commit 6dc88e1 (red: the logic fault of
+    note 57), and 180.3 and 26.6 at commit c635738 (green), whose benches and circuits are the
+    same: the machine's own speed moved the figure by 10% between two checks an hour apart
+    (each bench's run folders took 4% longer in all, tune, fsk and model_cal 6-10%). Against
+    that spread the planted fault model_gm_high, which reran the model bench at four corners
+    (about 7 CPU-minutes), now aims at an own row at one corner, ith_error_ss_hot (the locked
+    ith_error's figure and limit at ss_hot, which shares its run). Steps tried and dropped: tune
+    at 97.3 and 113.7 ps in place of 80 ps took 144 and 138 s against 133 s (its step is set by
+    the error control, not by the cap), with reach 9.524 and 9.531 MHz against 9.519; KLU in
+    place of Sparse cut a calibrate slice by 5% only (matrix load, the devices' evaluation,
+    is 72% of the time).
+57. **The RTL fault was not caught** (CI check of commit 6dc88e1: faults 2 of 3). Cause: the
+    logic bench's command (`make logic-test`) exited non-zero whenever a case failed, so with
+    the fault signoff found no figure, and an item with no value is an error, not a failure
+    ("a crash is no catch"). Fix: signoff runs `make logic-bench`, which exits non-zero only
+    when the bench does not run to its end (no "failures = N" line: a compile error, a crash);
+    the row logic_failures then fails on its figure (a patched copy: 4 cases, missed).
+    `make logic-test` still fails on any failed case.
 56. **fsk's carrier window read nothing once the tank noise was on** (the CI check of commit
     104762c, note 53). Reproduced with the 0.0997 ns source at tt: window 31, the first
     microsecond after en rises, had its first crossing 2.6 ns after its start and its eleventh
