@@ -29,10 +29,10 @@ and FSM are schematic and RTL.
 
 ## Results
 
-Figures from `signoff run signoff/munco.toml` in the CI check of commit CICOMMIT (`bash .ci/run` on a
+Figures from `signoff run signoff/munco.toml` in the CI check of commit 0f8d449 (`bash .ci/run` on a
 clean clone with an empty HOME, 8 cores, 2026-12-24: SIGNOFF PASS for signoff/core.toml, SIGNOFF
 OPEN for signoff/munco.toml with only the items of signoff/pending, the four planted faults
-caught; CICPU CPU-minutes of user time and CIWALL minutes), on the **extracted core** (Magic's
+caught; 180.4 CPU-minutes of user time and 27.3 minutes: over the 180-minute budget by a hair, on signoff/pending as ci_cpu), on the **extracted core** (Magic's
 C-only extraction of the drawn munco_core, fingers merged, layout/extract_core.tcl) with the
 detector, comparator and FSM as schematic and RTL, and on the **model** where the row says so.
 The bench threshold is 29 mV (benches/vthr.spice). Limits are the specification's; the own rows
@@ -52,7 +52,7 @@ realisation gave 12.
 | comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.83 | 3.03 (own row) | 2.88 (own row) | | met (the comparator's schematic) |
 | model Monte Carlo yield, 500 samples, 1.62 V (%) | ≥ 99 (goal 99.8) | | 100 | 100 | | met, model with measured mismatch |
 | model's threshold-current error (%) | ≤ 15 | 0.40 | 1.15 | 1.52 | 2.33 | met, model against extracted core |
-| own: model against transistors, code difference / hold amplitude error (R11) | 0 / ±10% | 0, +1.9% (stretch) | 0, +1.0% | 0, +2.4% | 0, +1.5% (stretch) | met at every corner |
+| own: model against transistors, code difference / hold amplitude error (R11) | 0 / ±10% | 0, +2.2% (stretch) | 0, +1.2% | 0, +4.0% | 0, +1.5% (stretch) | met at every corner |
 | stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 270.7 / 276.6 | 254.1 / 258.9 | 264.9 / 276.0 | 253.1 / 256.7 | met, extracted core (43 cycles, codes 12, 12, 14, 10) |
 | stretch: amplitude spread across corners | ≤ 2 | 284.8 / 234.0 = 1.22 | | | | met |
 | own: C-V middle at 1.62 / 1.98 V (V) | 0.7–1.1 | 0.875 / 0.875 | 0.918 / 0.918 | 0.888 / 0.888 | 0.870 / 0.870 | met, extracted core |
@@ -163,12 +163,14 @@ The CI issue (issue 16) then brought CI inside a 2-core machine's budget:
     back, checked against .noise at every corner (noise_sizing): calibrate at tt in 177 s of
     CPU against 421 s. tt then ends at code 11, not 12: its trial at code 9 decides on the
     noise's realisation (design note 54). push and tank_noise step at 63.4 ps like the other
-    carrier benches (note 55).
+    carrier benches, and the faults aim at one run each (note 55). CI then took 164–180
+    CPU-minutes and 25–27 min on 8 cores over three checks, the machine's own speed deciding
+    where: at the budget's line, so ci_cpu stays on signoff/pending.
 18. fsk's carrier window after en read nothing with the noise on: its period count was
     predicted from ten periods while the carrier slides. The count is now exact, and fsk runs
     with tank noise (note 56).
 19. Four planted faults, as the specification asks (review R33): q_stuck_low (a circuit, now
-    one calibrate run), model_gm_high (the model), pair_pattern_slip (the NMOS pair's
+    one calibrate run), model_gm_high (the model, now one model run), pair_pattern_slip (the NMOS pair's
     interdigitation pattern in layout/munco_core.tcl, caught by the core's LVS) and
     final_code_carry (the final code's sum five bits wide in rtl/munco_cal.sv, caught by the
     FSM's bench).

@@ -11,7 +11,7 @@ with an empty HOME, 2026-12-23: SIGNOFF PASS for signoff/core.toml and signoff/m
 check of commit ad22833 before it gave the same transistor figures. Issue 11 redesigned munco_vref
 and made the varactors nfet_01v8_lvt; issue 16 gave calibrate and fsk a tank-noise source of
 0.9968 ns step (design note 54). The Performance table below gives the present circuit and
-benches (CI check of commit CICOMMIT); the two sections marked issue 11 give that circuit's
+benches (CI check of commit 0f8d449); the two sections marked issue 11 give that circuit's
 figures from the runs they name (fsk has since carried tank noise: its figures in the README's
 Results); the KVCO table is still the earlier circuit's.
 The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners).

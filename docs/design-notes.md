@@ -518,7 +518,18 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     at 97.3 and 113.7 ps in place of 80 ps took 144 and 138 s against 133 s (its step is set by
     the error control, not by the cap), with reach 9.524 and 9.531 MHz against 9.519; KLU in
     place of Sparse cut a calibrate slice by 5% only (matrix load, the devices' evaluation,
-    is 72% of the time).
+    is 72% of the time). The check of commit 0f8d449 (model_gm_high at one corner) then took
+    180.4 CPU-minutes and 27.3 min: the machine had slowed further (the same 3 µs calibrate
+    slice took 41.5 s of CPU at 01:50 and 53.0 s at 04:48; each bench's run folders in the three
+    checks summed 162, 169 and 174 minutes). A third attempt: a narrow-band noise source,
+    i = sigma (nI cos 2π f t − nQ sin 2π f t) about 444 MHz with 5 ns holds for nI and nQ
+    (Rice's form; 50 times fewer breakpoints than 0.0997 ns, the density within 0.41 dB over
+    410–478 MHz): the slice's time points fell from 57411 to 49127 and its iterations by 13%,
+    but the B-source's evaluation at every iteration cost as much (54.3 s against 53.0 s, run
+    side by side), so it was not kept. ci_cpu stays on signoff/pending with these figures; what
+    is left is the carrier benches' long settling slots (tune's 4.5 and 3.5 µs, push's and
+    tank_noise's 4 µs waits), set by vvar's slow recovery (note 46), which the varactor issue's
+    stiff bias is to remove.
 57. **The RTL fault was not caught** (CI check of commit 6dc88e1: faults 2 of 3). Cause: the
     logic bench's command (`make logic-test`) exited non-zero whenever a case failed, so with
     the fault signoff found no figure, and an item with no value is an error, not a failure
@@ -526,6 +537,13 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     when the bench does not run to its end (no "failures = N" line: a compile error, a crash);
     the row logic_failures then fails on its figure (a patched copy: 4 cases, missed).
     `make logic-test` still fails on any failed case.
+58. **model_cal's amplitude error moved between two checks of the same model** (found, not
+    mended): +1.0 / +2.4% (ss_cold / ss_hot) in the CI check of commit 6dc88e1 and +1.2 / +4.0%
+    in that of 0f8d449, with the same transistor codes and amplitudes and the same fit code
+    (tt +1.9 / +2.2%, ff_cold +1.5 / +1.5%); fsk's figures moved in their sixth digit. Cause not
+    found in this issue: the fit (model/fit.py, best of four starts, note 42) lands on slightly
+    different parameters. The rows (±10%) hold with margin; written down for the model's next
+    issue.
 56. **fsk's carrier window read nothing once the tank noise was on** (the CI check of commit
     104762c, note 53). Reproduced with the 0.0997 ns source at tt: window 31, the first
     microsecond after en rises, had its first crossing 2.6 ns after its start and its eleventh

@@ -44,7 +44,7 @@ so and the item stands on signoff/pending.
 | R17 the tail current has no probe on the drawn core | dac_headroom and ith_ac instantiate munco_core and read the tail current as the core's vdd current at code c less that at code 0, en high, in one run; their headers say so; the DAC's mismatch bench dac_mm is a schematic bench of munco_dac and says so | dac_headroom and ith_ac gave the same figures through the ports as through the old inner probe on the schematic (within 0.004 in ratio, 0.01 µA in Ith: `signoff sim` at ss_cold, ss_hot, tt, commit 8c982bd); on the extracted core 1.045, 1.064, 1.094 at codes 8, 16, 31 (dac_headroom, ss_cold, CI check of commit 1240220; the run's cells.spice is the extracted munco_core) |
 | R18 the pending list saves no CI time | the supply ends are own rows of calibrate in CI: cal_cycles_, cal_amp_min_, cal_amp_max_ × ss_hot_1v98, ss_cold_1v98, ff_cold_1v62; one CI budget, 75 min on 8 cores | on the extracted core, 43 cycles each: ss_hot on 1.98 V 268.1–279.9 mV, ss_cold on 1.98 V 240.3–242.4 mV, ff_cold on 1.62 V 272.5–275.7 mV; all nine rows met (CI check of commit 1240220); bench times in R14 |
 | R19 the hardened netlist is out of the RTL bench's reach | the command bench logic_flow (flow/run_flow.sh) runs munco_cal through the OpenROAD flow in its own run folder and then the FSM's Icarus bench on that run's final netlist (6_final.v, sky130_fd_sc_hd models, unit delay 0.1 ns: design note 33); logic_reset stays the RTL bench | CI check of commit e1124db: flow_failures 0 (routed DRC, antenna, KLayout DRC with the front-end rules), setup slack 156.5 ns, hold slack 0.237 ns, no violation, gate_failures 0 (57 of 57 cases) |
-| R20 the main command fails on a fresh machine | the Makefile makes one venv under build/ (stamp file) for `make typ`, `make test` and .ci/run; `make typ` plots to build/calibrate_typ.png; `make docs-plots` alone writes docs/ | a fresh clone with an empty HOME: `make typ` exited 0 in 5 min 13 s and `git status --porcelain` was empty (commit ed831c5, before the drawn core); again on a fresh clone of commit defdeb6 with an empty HOME, where `make typ` also builds the core's GDS and extracted netlist under build/: exit 0, `git status --porcelain` empty, code 12, 278–284 mV; a fresh clone of commit e1124db (the model issue) with an empty HOME: `make typ` exited 0 in 6 min 4 s, code 12, 278.1–283.6 mV, and `git status --short` was empty |
+| R20 the main command fails on a fresh machine | the Makefile makes one venv under build/ (stamp file) for `make typ`, `make test` and .ci/run; `make typ` plots to build/calibrate_typ.png; `make docs-plots` alone writes docs/ | a fresh clone with an empty HOME: `make typ` exited 0 in 5 min 13 s and `git status --porcelain` was empty (commit ed831c5, before the drawn core); again on a fresh clone of commit defdeb6 with an empty HOME, where `make typ` also builds the core's GDS and extracted netlist under build/: exit 0, `git status --porcelain` empty, code 12, 278–284 mV; a fresh clone of commit e1124db (the model issue) with an empty HOME: `make typ` exited 0 in 6 min 4 s, code 12, 278.1–283.6 mV, and `git status --short` was empty; a fresh clone of commit 0f8d449 (issue 16) with an empty HOME: `make typ` exited 0 in 4 min 52 s (the review's fresh clone of 9e74374: 17 min 14 s), code 11, 249.2–254.6 mV, and `git status --short` was empty |
 | R21 the threshold is the typical corner's | the threshold moved to 29 mV (benches/vthr.spice, design note 31): every corner's trip about 5% or more from the nearest code's amplitude in its calibration, the yield's worst corner (ss_cold) raised from about 138 to 145 mV; the yield (bench yield) measures the comparator's, detector's and DAC's spread at its corner with its own seeds and draws 500 samples from it; the detector's spread that the yield assumed is bounded by own rows (envdet_mm_sigma_ss_cold ≤ 3.89 mV, envdet_mm_sigma_ss_hot ≤ 3.41 mV) | CI check of commit e1124db: yield 100% at ss_cold and ss_hot (worst hold 209.2 and 238.7 mV, final codes 10–12 and 13–15, every sample at least three codes above its threshold code); σ used: comparator 3.54 / 3.67 mV, detector 3.89 / 3.41 mV, DAC bits 0.86–1.83%; measured by envdet_mm 2.86 / 2.89 mV, comparator 3.03 / 2.88 mV (own rows); the tt envdet_mm sigma rows stay recorded with no bound |
 | R22 size comments that don't match their devices | each size comment read against its device in analog/munco_vco, munco_vref, munco_trim, munco_dac (reading) | munco_dac's header rewritten with the DAC (unit 24/2 µm, 48 µm²; XMC 32/1 µm in 8 fingers); munco_vref's mirror, the varactors, the coupling and fixed MIMs stated at their sizes; the drawn finger counts of XMC and XMN1 written into the schematic |
 | R23 a MIM larger than the kit draws | munco_vco's coupling MIMs are four 26.5 µm units a side in schematic and layout; every MIM of the core is at most 26.5 µm | DRC (Magic and KLayout) and LVS of the drawn core pass (`signoff run signoff/core.toml`) |
@@ -117,14 +117,14 @@ check above), against 174.9 µW before and the goal of 160 µW.
 
 ## Fourth review: CI on a small machine (R32, R33, issue 16)
 
-Figures from the CI check of commit CICOMMIT (`bash .ci/run` on a clean clone with an empty HOME,
+Figures from the CI check of commit 0f8d449 (`bash .ci/run` on a clean clone with an empty HOME,
 8 cores, 2026-12-24) unless a row names another run.
 
 | finding | test or run | result now |
 |---|---|---|
 | R32 the tank-noise source's breakpoints dominate CI's cost | one source for calibrate and fsk, munco_tank_noise (benches/tank_noise.spice): a zero-order hold of 0.9968427 ns, ten times longer than 0.0997 ns, no update within 1.6e-14 s of a multiple of 0.5 ns over 30 µs, its sinc² loss at 433.92 MHz (−2.86 dB) put back in sigma; tank_noise's in_ratio takes the source's density at each corner's own carrier (row noise_sizing); calibrate at tt with both sources, one run each (design note 54); fsk with the new source at every corner | noise_sizing 1.01 / 1.02 / 1.21 / 0.79 (tt / ss_cold / ss_hot / ff_cold), within 1.5 dB of .noise. calibrate at tt: 0.0997 ns step code 12, 43 cycles, 280.0–285.6 mV, 160.0 µW, start-up 93.4 ns, 421 s of CPU; 0.9968 ns step code 11, 43 cycles, 249.2–254.6 mV, 147.9 µW, 128.5 ns, 177 s (`signoff sim` at tt, 1.8 V, 27 C; the code differs at tt's knife-edge trial, code 9, which the noise's realisation decides). fsk runs with tank noise at all four corners (fsk_tank_noise left signoff/pending); its carrier window after en had read nothing because the measure predicted its period count from ten periods of a sliding carrier: the count is now exact (design note 56) |
-| R33 planted faults in the layout and in the logic are missing | four faults, each a patch that signoff applies to a copy, its first lines saying it is a deliberate test bug: q_stuck_low (munco_tx: q tied to vss; fails = spec:cal_cycles_ff_cold_1v62, one calibrate run where it was four), model_gm_high (the Verilog-A's Gm0 1.3 times the fitted law; fails = spec:ith_error_ss_hot, an own row of the locked ith_error's figure at one corner, one model run where it was four), final_code_carry (rtl/munco_cal.sv: the final code's sum r_new + 3 five bits wide, so the code wraps at the top instead of saturating; fails = spec:logic_failures, a run of a few seconds), pair_pattern_slip (layout/munco_core.tcl: one finger pair of the NMOS pair's interdigitation pattern given to the wrong device; core.toml, fails = lvs) | pair_pattern_slip caught by the core's LVS (XMN1 W = 30 against 36 µm, XMN2 42 against 36) in the CI checks of commits 6dc88e1, c635738 and CICOMMIT; q_stuck_low caught in all three; final_code_carry: in the check of 6dc88e1 the bench's command exited non-zero with the fault (4 of 57 cases failed), which signoff counts as no value, not as a catch (design note 57); with `make logic-bench` it was caught in the checks of c635738 and CICOMMIT; model_gm_high caught at four corners in the checks of 6dc88e1 and c635738 and at ss_hot alone in that of CICOMMIT. Faults in the check of CICOMMIT: FAULTS |
-| CI on a small machine (at most 180 CPU-minutes and 45 minutes on 8 cores) | the steps of note 54 and 55; the project's longest runs listed first among its own rows; each run's CPU below | `bash .ci/run` on a clean clone, 8 cores, CPU-minutes (user) and minutes wall: the review's check of 9e74374 570 and 84; commit 6dc88e1 163.7 and 25.1 (red: the logic fault, design note 57); commit c635738 180.3 and 26.6 (green; the same benches, the machine 10% slower that hour, design note 55); commit CICOMMIT, with model_gm_high aimed at one corner: CICPU and CIWALL. ci_cpu left signoff/pending; the margin is thin, so the next issues' benches must come with cuts of their own |
+| R33 planted faults in the layout and in the logic are missing | four faults, each a patch that signoff applies to a copy, its first lines saying it is a deliberate test bug: q_stuck_low (munco_tx: q tied to vss; fails = spec:cal_cycles_ff_cold_1v62, one calibrate run where it was four), model_gm_high (the Verilog-A's Gm0 1.3 times the fitted law; fails = spec:ith_error_ss_hot, an own row of the locked ith_error's figure at one corner, one model run where it was four), final_code_carry (rtl/munco_cal.sv: the final code's sum r_new + 3 five bits wide, so the code wraps at the top instead of saturating; fails = spec:logic_failures, a run of a few seconds), pair_pattern_slip (layout/munco_core.tcl: one finger pair of the NMOS pair's interdigitation pattern given to the wrong device; core.toml, fails = lvs) | pair_pattern_slip caught by the core's LVS (XMN1 W = 30 against 36 µm, XMN2 42 against 36) in the CI checks of commits 6dc88e1, c635738 and 0f8d449; q_stuck_low caught in all three; final_code_carry: in the check of 6dc88e1 the bench's command exited non-zero with the fault (4 of 57 cases failed), which signoff counts as no value, not as a catch (design note 57); with `make logic-bench` it was caught in the checks of c635738 and 0f8d449; model_gm_high caught at four corners in the checks of 6dc88e1 and c635738 and at ss_hot alone in that of 0f8d449. Faults in the check of 0f8d449: 3 of 3 caught in munco.toml, 1 of 1 in core.toml |
+| CI on a small machine (at most 180 CPU-minutes and 45 minutes on 8 cores) | the steps of note 54 and 55; the project's longest runs listed first among its own rows; each run's CPU below | `bash .ci/run` on a clean clone, 8 cores, CPU-minutes (user) and minutes wall: the review's check of 9e74374 570 and 84; commit 6dc88e1 163.7 and 25.1 (red: the logic fault, design note 57); commit c635738 180.3 and 26.6 (green; the same benches, the machine 10% slower that hour, design note 55); commit 0f8d449, with model_gm_high aimed at one corner: 180.4 and 27.3. The wall budget is met; the CPU budget is met only in the fastest of the three checks, and ci_cpu stays on signoff/pending with these figures: this machine's speed moved by about 28% within the session (one 3 µs slice of calibrate: 41.5 s of CPU at 01:50, 53.0 s at 04:48), and the three attempts of design note 55 are recorded. The next issues' benches must come with cuts of their own |
 
 Each bench's runs in the CI check of commit 6dc88e1: the minutes from each run folder's first to
 its last file, eight runs side by side, so a little above each run's own CPU (one run of
