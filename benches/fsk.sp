@@ -173,9 +173,9 @@ end
 * then np, the number of whole periods from c1 that end inside the window, found exactly: down
 * while crossing np + 1 (c1 is crossing 1) lies past wb or is missing, then up while crossing
 * np + 2 still lies inside. Until issue 16 the search went down only, and gave up after three
-* tries: in the first microsecond after en rises the carrier slides by more than 1% (design note
-* 45), the ten periods after c1 mispredicted the count by more than three, and the window read
-* nothing (design note 56). A search that needs more than 100 steps is a fault.
+* tries: in the first microsecond after en rises the carrier still slides (design note 45), the
+* ten periods after c1 mispredicted that window's count by more than three, and it read nothing
+* with the tank noise on (design note 56). A search that needs more than 100 steps is a fault.
 let fw = vector(nw)
 let k = 0
 while k < nw

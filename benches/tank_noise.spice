@@ -19,12 +19,15 @@
 * definition, placed across the tank (a, b).
 * Source: a unit zero-order-hold Gaussian (trrandom type 2, step ts_noise, no delay: with any
 * delay ngspice 45 never moves the source, design note 48) into 1 Ohm, scaled by a B-source at
-* the run's own temperature (temper is not known to .param or to trrandom's arguments). Such a
+* the run's own temperature (temper is not known to .param or to trrandom's arguments; a
+* trrandom voltage source in place of the current and its 1 Ohm stopped calibrate at 802.5 ns,
+* timestep too small, issue 11). Such a
 * source has the one-sided density 2 sigma^2 Ts sinc^2(f Ts); sigma puts 4 k T gn_tank at the
 * nominal carrier f_noise, the hold's sinc^2 loss (-2.86 dB at 433.92 MHz) put back:
 *   sigma = sqrt(4 k T gn_tank / (2 Ts)) / sinc(f_noise Ts)
-* 0.15 uA at 27 C. Over the carriers the decks meet (415-455 MHz) the density stays within
-* +0.26 / -0.31 dB of the nominal; tank_noise.sp's in_ratio takes the density at its own f0.
+* 0.15 uA at 27 C. Over the carriers the decks meet (412-477 MHz: fsk's Vtune walk at every
+* corner, calibrate's 425-464 MHz inside it) the density stays within +0.30 / -0.65 dB of the
+* nominal; tank_noise.sp's in_ratio takes the density at its own f0 (code 12, Vtune 0.9 V).
 * Step (review R32): every step is a breakpoint, after which ngspice shortens its next time step;
 * at 0.0997 ns (issue 11) the steps tripled calibrate's time points. 0.9968427 ns is ten times
 * longer, still 2.3 of them a carrier period (the sinc's first null stays at 1.003 GHz), and no
