@@ -163,9 +163,9 @@ The CI issue (issue 16) then brought CI inside a 2-core machine's budget:
     back, checked against .noise at every corner (noise_sizing): calibrate at tt in 177 s of
     CPU against 421 s. tt then ends at code 11, not 12: its trial at code 9 decides on the
     noise's realisation (design note 54). push and tank_noise step at 63.4 ps like the other
-    carrier benches, and the faults aim at one run each (note 55). CI then took 164–180
-    CPU-minutes and 25–27 min on 8 cores over three checks, the machine's own speed deciding
-    where: at the budget's line, so ci_cpu stays on signoff/pending.
+    carrier benches, and the faults aim at one run each (note 55). CI then took 164–193
+    CPU-minutes and 25–29 min on 8 cores over four checks, the machine's own speed deciding
+    where: at and over the budget's line, so ci_cpu stays on signoff/pending.
 18. fsk's carrier window after en read nothing with the noise on: its period count was
     predicted from ten periods while the carrier slides. The count is now exact, and fsk runs
     with tank noise (note 56).

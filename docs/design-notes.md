@@ -529,7 +529,9 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     side by side), so it was not kept. ci_cpu stays on signoff/pending with these figures; what
     is left is the carrier benches' long settling slots (tune's 4.5 and 3.5 µs, push's and
     tank_noise's 4 µs waits), set by vvar's slow recovery (note 46), which the varactor issue's
-    stiff bias is to remove.
+    stiff bias is to remove. The issue's last check (commit 53e823f, comments beyond 0f8d449)
+    took 193.3 CPU-minutes and 29.1 min: its benches' run folders summed 187 minutes, 15% over
+    the first check's 162 for the same decks.
 57. **The RTL fault was not caught** (CI check of commit 6dc88e1: faults 2 of 3). Cause: the
     logic bench's command (`make logic-test`) exited non-zero whenever a case failed, so with
     the fault signoff found no figure, and an item with no value is an error, not a failure

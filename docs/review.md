@@ -124,7 +124,7 @@ Figures from the CI check of commit 0f8d449 (`bash .ci/run` on a clean clone wit
 |---|---|---|
 | R32 the tank-noise source's breakpoints dominate CI's cost | one source for calibrate and fsk, munco_tank_noise (benches/tank_noise.spice): a zero-order hold of 0.9968427 ns, ten times longer than 0.0997 ns, no update within 1.6e-14 s of a multiple of 0.5 ns over 30 µs, its sinc² loss at 433.92 MHz (−2.86 dB) put back in sigma; tank_noise's in_ratio takes the source's density at each corner's own carrier (row noise_sizing); calibrate at tt with both sources, one run each (design note 54); fsk with the new source at every corner | noise_sizing 1.01 / 1.02 / 1.21 / 0.79 (tt / ss_cold / ss_hot / ff_cold), within 1.5 dB of .noise. calibrate at tt: 0.0997 ns step code 12, 43 cycles, 280.0–285.6 mV, 160.0 µW, start-up 93.4 ns, 421 s of CPU; 0.9968 ns step code 11, 43 cycles, 249.2–254.6 mV, 147.9 µW, 128.5 ns, 177 s (`signoff sim` at tt, 1.8 V, 27 C; the code differs at tt's knife-edge trial, code 9, which the noise's realisation decides). fsk runs with tank noise at all four corners (fsk_tank_noise left signoff/pending); its carrier window after en had read nothing because the measure predicted its period count from ten periods of a sliding carrier: the count is now exact (design note 56) |
 | R33 planted faults in the layout and in the logic are missing | four faults, each a patch that signoff applies to a copy, its first lines saying it is a deliberate test bug: q_stuck_low (munco_tx: q tied to vss; fails = spec:cal_cycles_ff_cold_1v62, one calibrate run where it was four), model_gm_high (the Verilog-A's Gm0 1.3 times the fitted law; fails = spec:ith_error_ss_hot, an own row of the locked ith_error's figure at one corner, one model run where it was four), final_code_carry (rtl/munco_cal.sv: the final code's sum r_new + 3 five bits wide, so the code wraps at the top instead of saturating; fails = spec:logic_failures, a run of a few seconds), pair_pattern_slip (layout/munco_core.tcl: one finger pair of the NMOS pair's interdigitation pattern given to the wrong device; core.toml, fails = lvs) | pair_pattern_slip caught by the core's LVS (XMN1 W = 30 against 36 µm, XMN2 42 against 36) in the CI checks of commits 6dc88e1, c635738 and 0f8d449; q_stuck_low caught in all three; final_code_carry: in the check of 6dc88e1 the bench's command exited non-zero with the fault (4 of 57 cases failed), which signoff counts as no value, not as a catch (design note 57); with `make logic-bench` it was caught in the checks of c635738 and 0f8d449; model_gm_high caught at four corners in the checks of 6dc88e1 and c635738 and at ss_hot alone in that of 0f8d449. Faults in the check of 0f8d449: 3 of 3 caught in munco.toml, 1 of 1 in core.toml |
-| CI on a small machine (at most 180 CPU-minutes and 45 minutes on 8 cores) | the steps of note 54 and 55; the project's longest runs listed first among its own rows; each run's CPU below | `bash .ci/run` on a clean clone, 8 cores, CPU-minutes (user) and minutes wall: the review's check of 9e74374 570 and 84; commit 6dc88e1 163.7 and 25.1 (red: the logic fault, design note 57); commit c635738 180.3 and 26.6 (green; the same benches, the machine 10% slower that hour, design note 55); commit 0f8d449, with model_gm_high aimed at one corner: 180.4 and 27.3. The wall budget is met; the CPU budget is met only in the fastest of the three checks, and ci_cpu stays on signoff/pending with these figures: this machine's speed moved by about 28% within the session (one 3 µs slice of calibrate: 41.5 s of CPU at 01:50, 53.0 s at 04:48), and the three attempts of design note 55 are recorded. The next issues' benches must come with cuts of their own |
+| CI on a small machine (at most 180 CPU-minutes and 45 minutes on 8 cores) | the steps of note 54 and 55; the project's longest runs listed first among its own rows; each run's CPU below | `bash .ci/run` on a clean clone, 8 cores, CPU-minutes (user) and minutes wall: the review's check of 9e74374 570 and 84; commit 6dc88e1 163.7 and 25.1 (red: the logic fault, design note 57); commit c635738 180.3 and 26.6 (green; the same benches, the machine 10% slower that hour, design note 55); commit 0f8d449, with model_gm_high aimed at one corner: 180.4 and 27.3; commit 53e823f (the issue's last check, `time bash .ci/run` in a fresh clone beside the project; comments and docs beyond 0f8d449): 193.3 and 29.1, green, its benches' run folders 187 minutes in all against 162 in the check of 6dc88e1, every figure the same but model_cal's amplitude errors (design note 58). The wall budget is met; the CPU budget is met only in the fastest of the three checks, and ci_cpu stays on signoff/pending with these figures: this machine's speed moved by about 28% within the session (one 3 µs slice of calibrate: 41.5 s of CPU at 01:50, 53.0 s at 04:48), and the three attempts of design note 55 are recorded. The next issues' benches must come with cuts of their own |
 
 Each bench's runs in the CI check of commit 6dc88e1: the minutes from each run folder's first to
 its last file, eight runs side by side, so a little above each run's own CPU (one run of
