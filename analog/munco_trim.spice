@@ -45,11 +45,12 @@ XD2A a2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 
 XD2B b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2A a2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2B b2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ---- fixed part: two crossed MIMs of 17.6 um square (about 0.62 pF each, 1.25 pF differential), so
+* ---- fixed part: two crossed MIMs of 18.4 um square (about 0.68 pF each, 1.36 pF differential), so
 * that each tank side sees one top plate and one bottom plate (equal parasitics). 20 um on the
 * schematic alone; 19.4 um for the 64-finger varactors' mean capacitance; 17.6 um for the drawn
-* core's tank wiring (about 0.23 pF differential, design notes 25). On the extracted core
-* 433.92 MHz then falls in trim codes 2-5 at tt (tune, both coil ends, CI check of 1240220).
-XCFA tankp tankn sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-XCFB tankn tankp sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+* core's tank wiring (about 0.23 pF differential, design notes 25); 18.4 um for the nfet_01v8
+* varactors of 24 fingers, whose mean capacitance is smaller: the schematic core's carrier at
+* trim 3 and Vtune 0.9 V, tt, is then 464.1 MHz against the 64-finger core's 464.4 (design note 59).
+XCFA tankp tankn sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+XCFB tankn tankp sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 .ends munco_trim

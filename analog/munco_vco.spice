@@ -1,14 +1,14 @@
 * munco_vco: complementary cross-coupled LC VCO core (the 47 nH coil is off chip) with
-* inversion-mode nfet_01v8 varactors on vtune.
+* inversion-mode nfet_01v8 varactors, gates on vtune.
 *   tankp, tankn  tank nodes (coil and trim bank across them)
 *   tail          NMOS pair's common source, fed by munco_dac
-*   vtune         FSK data: the varactors' source/drain; capacitance falls as vtune rises
-*   vvar          varactor gate bias from munco_vref (derived from ibias), review R1
+*   vtune         FSK data: the varactors' gates; capacitance rises and the carrier falls as vtune rises
+*   vch           the varactors' channel bias from munco_vref (derived from ibias), review R39
 *   vnw           the PMOS pair's n-well, about 0.3-0.4 V below vdd (munco_vref): forward body bias
 * The PMOS sources sit on vdd, so the tank common mode is vdd - Vsg_p and the tail node is
 * vdd - Vsg_p - Vgs_n; both pairs work in weak to moderate inversion (gm/Id 17-30 /V) to keep
 * that stack low at ss_cold (review R8) and to give about equal gm_n and gm_p.
-.subckt munco_vco tankp tankn tail vtune vvar vnw vdd vss
+.subckt munco_vco tankp tankn tail vtune vch vnw vdd vss
 * NMOS pair, nfet_01v8_lvt: W = 36 um (12 fingers of 3 um), L = 0.15 um. At W = 24 um and 20 uA
 * a device gm/Id was 23 /V (tt) and Vgs 0.65 V (ss_cold); 36 um takes it deeper into weak
 * inversion to lower the stack at ss_cold (review R8, design notes).
@@ -23,32 +23,36 @@ XMN2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 
 * junction stays far from conduction at -40 and 27 C; at 125 C the bias source's 2 uA limits it.
 XMP1 tankp tankn vdd vnw sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
 XMP2 tankn tankp vdd vnw sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
-* Varactors (review R1, R2, R26): gate AC-coupled to the tank by a MIM and biased at vvar through
-* res_high_po, so the C-V step sits near vtune = 0.9 V whatever the tank common mode; S/D on
-* vtune, body on vss. nfet_01v8_lvt, not nfet_01v8: the step falls where vgate - vtune is the
-* device's threshold (with Vsb = vtune), and the lvt threshold is about 0.13 V lower (an .ac C-V
-* sweep of the core at each corner), which brings vvar down to 1.33-1.49 V: vvar can then be held
-* from a ground-referenced loop with 0.13 V of headroom at ss_cold on 1.62 V, where nfet_01v8's
-* 1.6 V would have clipped against vdd and followed it (review R26). 64 fingers of 5 um x 0.5 um:
-* Cmax about 1.1 pF, Cmin about 0.27 pF a side; L = 0.5 um keeps the channel's series resistance
-* small. 64 fingers, not 48: with the PMOS pair's forward body bias the tank swings harder at the
-* tune bench's code 20, and at ss_hot on 1.98 V neighbouring codes left gaps with 48 (design notes
-* 22 and 25). A smaller varactor would lower KVCO (pushing and the gates' FM noise) but the gates'
-* noise term stays above the tank's for any varactor that still spans the trim step (design note 43).
-* coupling MIM: four parallel units of 26.5 um x 26.5 um a side (2809 um^2, about 5.6 pF), 5 x
-* the varactor's Cmax (architecture: >= 5x); units, since the kit draws MIMs of at most 30 um (R23)
-XCVP1 tankp gp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XCVP2 tankp gp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XCVP3 tankp gp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XCVP4 tankp gp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XCVN1 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XCVN2 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XCVN3 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XCVN4 tankn gn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XVP vtune gp vtune vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=349 ps=359
-XVN vtune gn vtune vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=349 ps=359
-* gate bias: 100 um x 0.35 um of res_high_po, about 95 kOhm a side, 74 x the tank's
-* single-ended Rp (1.28 kOhm), so the bias adds about 1.4% to the tank loss.
-XRBP gp vvar vss sky130_fd_pr__res_high_po_0p35 l=100
-XRBN gn vvar vss sky130_fd_pr__res_high_po_0p35 l=100
+* Varactors (review R39, R41-R45): inversion-mode nfet_01v8, the specification's device. Gates on
+* vtune (the data input, a low-impedance pin; XCT bypasses it at the carrier), the channel (source
+* and drain, node cp or cn) AC-coupled to its tank node through the MIMs and biased at vch
+* (munco_vref, 0.27-0.37 V over the corners) through RB; body on vss. The capacitance rises as
+* vtune - vch passes the threshold, so the carrier falls as vtune rises (R41). With vch near
+* 0.3 V the C-V step's middle sits at vtune = 0.86-0.88 V at every corner (an .ac sweep of the
+* schematic core, trim 3). No high gate bias is needed, so the device can be nfet_01v8 on a
+* 1.62 V supply (design note 59).
+* Size: 24 fingers of 5 um x 0.5 um a side, Cmax about 0.73 pF with overlap: 17-21 MHz of span
+* inside 0.3-1.5 V at trim 3 (schematic), sized at the worst corner for the locked reach over
+* the 10.7 MHz trim step at ss_hot on 1.98 V (review R44); KVCO at 0.9 V then stands at 30-55
+* MHz/V, over the 15 MHz/V that the FM budget asks (design note 59 derives both).
+* coupling MIM: three units of 26.5 um x 26.5 um a side (about 4.3 pF), 5.5 x the varactor's
+* Cmax with the channel's junction (review R45: at least 5 x); units, as the kit draws MIMs of at
+* most 30 um (R23). Top plates on the tank.
+XCVP1 tankp cp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVP2 tankp cp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVP3 tankp cp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVN1 tankn cn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVN2 tankn cn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCVN3 tankn cn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XVP cp vtune cp vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.1 pd=131 ps=136
+XVN cn vtune cn vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.1 pd=131 ps=136
+* channel bias: 32 um x 0.35 um of res_high_po, about 30 kOhm a side: 23 x the tank's single-ended
+* Rp (1.28 kOhm) behind the MIM's divider, under the 5% of the tank's loss that review R36 allows;
+* its own noise, about 22 nV/rtHz a side, is the largest term at the channel (design note 59)
+XRBP cp vch vss sky130_fd_pr__res_high_po_0p35 l=32
+XRBN cn vch vss sky130_fd_pr__res_high_po_0p35 l=32
+* vtune's bypass at the carrier: the gate of an nfet_01v8 of 10 um x 10 um over vss, about 0.9 pF
+* with vtune above 0.7 V, so that the channels' common-mode ripple at twice the carrier does not
+* reach the data source's 10 kOhm (review R38)
+XCT vss vtune vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 .ends munco_vco

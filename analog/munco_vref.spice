@@ -1,67 +1,63 @@
-* munco_vref: bias voltages made from ibias: the varactor gate bias vvar (review R1, R26-R28) and
-* the VCO's PMOS n-well bias vnw (released while en is low, review R29).
+* munco_vref: bias voltages made from ibias: the varactors' channel bias vch (review R39, R45) and
+* the VCO's PMOS n-well bias vnw (released while en is low, review R29). No feedback loop.
 *
-* vvar. The varactors' C-V step falls where vgate - vtune = Vth(nfet_01v8_lvt, Vsb = vtune). vvar is
-* made one such threshold above a ground-referenced level, so the step's middle stays near that
-* level over process and temperature and does not follow vdd (review R26):
-*   vvar = v(ibias) + Vgs(XMD)
-* v(ibias) is the tail DAC's reference node (its 24/2 um unit at 6 uA, 0.55-0.66 V over the
-* corners), used here as a voltage: the OTA's gate draws no current from it. XMD is a diode of the
-* varactors' own device type, carrying the sense sink's current; the loop below forces its
-* source, node a, onto v(ibias). The step's middle then sits at 0.87-0.92 V at every corner and
-* at 1.62 and 1.98 V alike (vtune_sweep on the extracted core, this commit's layout), against
-* 0.82-1.13 V with the first cut's PMOS-mirror reference, which clipped against vdd.
-* Drive (review R27): a low-dropout loop. The OTA XM1-XM4 compares a with v(ibias) and drives the
-* gate x of the PMOS pass device XMP, which sources vvar from vdd; XMD and the sink XMS are its
-* load and feedback path. Closed, vvar's impedance is well below the varactor gates' 95 kOhm bias
-* resistors up to the loop's bandwidth, so after a common-mode step of the tank the gates relax
-* with their own R*C (about 0.6 us), not through the first cut's 185 kOhm reference (3 us).
-* XMP can sit in triode: vvar (1.32-1.48 V over the corners) keeps 0.14 V of headroom at
-* ss_cold on 1.62 V. Compensation: the OTA's output pole at x (XCC, 0.3 pF) is dominant; vvar's
-* own pole (XMD's 1/gm against the gates' network) lies above the loop's crossover. No capacitor
-* on vvar: the gates' 95 kOhm and 6 pF already filter the tank's ripple, and a 0.8 pF MIM there
-* changed nothing in the settling after a code step (schematic, tt and ss_hot; design note 43).
-* Noise (review R28): vvar carries the sink's current noise through XMD's 1/gm, XMD's own and the
-* OTA's input noise, flicker-dominated at 100 kHz, about 0.25-0.3 uV/rtHz at the gates (.noise,
-* schematic, tt and ss_hot); devices four times larger in area lowered it by under 30% (design
-* note 43); tank_noise gives the gates' term against the tank's.
-* Current: OTA tail 0.4 uA and sense sink 0.3 uA, both mirrors of ibias, and vnw's 2.1 uA: 2.3-2.6 uA
-* in all (an .op at each corner, 1.62 and 1.98 V), against the first cut's 10 uA.
-.subckt munco_vref ibias en vvar vnw vdd vss
-* ---- vvar: sense path. XMD: nfet_01v8_lvt like the varactors, W/L = 0.42/6 um: at 0.3 uA its Vgs
-* exceeds the varactors' step voltage by the margin that puts the step's middle near 0.9 V
-* (0.42/4 gave 0.82-0.85 V on the schematic)
-XMD vvar vvar a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* sense sink: nfet_01v8 W = 2.4 um, L = 4 um, 1/20 of the DAC's 24/2 um reference unit: 0.3 uA
-XMS a ibias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.6 ps=5.6
-* ---- OTA: nfet_01v8_lvt input pair, 8/1 um each as 4 fingers of 2 um interleaved ABBA ABBA
-* (common mode at v(ibias), tail node about 0.2 V); pfet_01v8_lvt mirror load, 4/2 um each as 2
-* fingers: its diode at vdd - 0.5...0.75 V keeps the inputs saturated at 1.62 V, where
-* pfet_01v8's 1.1-1.3 V would not
-XM1 d1 a t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.45 pd=10.32 ps=12.9
-XM2 x ibias t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.45 pd=10.32 ps=12.9
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.87 as=0.58 pd=6.9 ps=4.58
-XM4 x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.9
-* tail: nfet_01v8 W = 1.5 um, L = 2 um: 1/16 of the reference unit, 0.4 uA
-XMT t ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* pass device: pfet_01v8_lvt W = 4 um (2 fingers), L = 0.5 um: 0.3 uA at rest, several uA when the
-* gates pull vvar down; small, so that x's pole is set by XCC
-XMP vvar x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
-* dominant pole at x: the gate of an nfet_01v8 of 12/3 um (4 fingers) over vss, inverted at x's
-* 1.0-1.35 V: about 0.3 pF in 36 um^2
-XCC vss x vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
-* ---- n-well bias of the VCO's PMOS pair: vnw = vdd - I*R, 2 uA from a mirror of ibias into
-* 163 um x 0.35 um of res_high_po_0p35 (about 150 kOhm): 0.31-0.40 V of forward body bias over
-* the corners and 1.5-1.98 V. A forward-biased source-well junction takes its current from the
-* same 2 uA, so at 125 C the bias falls back by itself (0.34 V at ss_hot, 0.4 uA through the
-* junction) rather than run away. Its parasitic vertical PNP (source, n-well, substrate; not in
-* the MOSFET model) carries about 1 uA to the substrate at 125 C by hand (beta 16, Is of the
-* pair's 38 um^2 of source), and conducts only while the bias is on: en low opens XSW, vnw rises
-* to vdd and the junction is released (review R29).
-* Mirror: nfet_01v8 W = 7.5 um (3 fingers), L = 2 um: 7.5/24 of the reference unit's 6 uA, plus 7%
-* for its Vds (its drain sits about 0.35 V under vdd, the reference's at 0.1 V): 2.1-2.2 uA.
-XMNW vnw ibias s vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
-* en switch in the mirror's source: W = 1 um, L = 0.15 um, a few mV at 2 uA
+* vch. The varactors' C-V step falls where vtune - vch passes the threshold of nfet_01v8 (with
+* Vsb = vch), so its middle sits at vtune = vch + Vcv, Vcv = 0.50-0.58 V over the corners (a
+* small-signal C-V of one finger at vch = 0.3 V: lowest at ss_hot, highest at ss_cold).
+*   vch = vm - Vgs(XMR),  vm = Im*RM + Vgs(XMD)
+* XMR is a replica of the varactors' device (nfet_01v8), a source follower; XMD, a diode of the
+* same device at the same current density, lifts vm by one Vgs, so that XMR's threshold drops
+* out and vch = Im*RM = 0.27-0.37 V over the corners, at least 0.2 V everywhere (review
+* R45: the channel's junctions stay off under the tank's swing at 125 C). RM is res_high_po: its
+* resistance rises with temperature where Vcv falls, so the step's middle holds at 0.86-0.88 V at
+* every corner (the schematic core, trim 3; design note 59), against 0.69-0.90 V from a vm of
+* Im*RM alone (an earlier cut of this commit, whose vm followed the resistor down to 0.72 V at
+* ss_cold).
+* Stiffness and noise (review R34-R36): vch is held by XMR's 1/gm, about 30 kOhm, with no loop
+* (so no loop to keep stable, design note 59); the channels' network (2 x 30 kOhm, 2 x 5 pF) then
+* settles with its own RC, about 0.15 us. The noise at the varactors' control voltage at 100 kHz
+* (.noise with each device's share, schematic, tt; design note 59) is about 100 nV/rtHz, led by
+* vm's: the mirror XMM1-XMP1-XMP2's current noise into vm, which XCM (about 130 kOhm at 100 kHz)
+* can only partly filter in the area the core has; then XMF's current noise through XMR's 1/gm,
+* the tank's common mode through the MIMs (vnw's mirror and the DAC's reference), the 10 kOhm
+* data source (13 nV/rtHz) and the two 30 kOhm (11 nV/rtHz each). Current is the lever (R35):
+* the references share the 3 uA that the plan allows.
+* Current: Im 0.35 uA (twice, the PMOS mirror's two sides), XMR's sink 1.2 uA, vnw's 1.0 uA:
+* 2.9 uA in all.
+.subckt munco_vref ibias en vch vnw vdd vss
+* ---- vm: 0.35 uA from ibias (nfet_01v8 1.4/2 um, 1.4/24 of the DAC's 24/2 um reference unit at
+* 6 uA), turned round by a pfet_01v8 mirror of 4/2 um (wide, so that its output keeps 0.3 V of
+* headroom over vm = 1.0 V at ss_cold on 1.62 V)
+XMM1 pd ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XMP1 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 vm pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* XMD: nfet_01v8 5.8/4 um at 0.35 uA, the current density of XMR (20/4 um at 1.2 uA), so that
+* their thresholds and overdrives cancel in vch
+XMD vm vm r vss sky130_fd_pr__nfet_01v8 w=5.8 l=4 ad=1.68 as=1.68 pd=12.2 ps=12.2
+* RM: 1050 um x 0.35 um of res_high_po_0p35, about 1 MOhm: Im*RM about 0.35 V
+XRM r vss vss sky130_fd_pr__res_high_po_0p35 l=1050
+* XCM: vm's filter, two nfet_01v8 gates of 40 um x 20 um over vss (5 fingers of 8 um each), about
+* 14 pF in all: with RM a pole near 11 kHz, ten times under the 100 kHz offset (two halves, so
+* the layout can place one under each side's coupling MIMs)
+XCM1 vss vm vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=5 ad=11.6 as=13.9 pd=89.3 ps=107.2
+XCM2 vss vm vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=5 ad=11.6 as=13.9 pd=89.3 ps=107.2
+* ---- vch: XMR, the replica follower, nfet_01v8 20/4 um (2 fingers of 10 um): 80 um^2, since its
+* flicker noise reaches vch unfiltered (at 2/0.5 um it was the largest term, about 100 nV/rtHz at
+* 100 kHz; design note 59); its sink nfet_01v8 4.8/2 um, 4.8/24 of the reference unit: 1.2 uA,
+* the largest share of the budget, for XMR's gm (review R35)
+XMR vdd vm vch vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+XMF vch ibias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.18 ps=10.18
+* ---- n-well bias of the VCO's PMOS pair: vnw = vdd - I*R, 1.0 uA from a mirror of ibias into
+* 326 um x 0.35 um of res_high_po_0p35 (about 300 kOhm): 0.31-0.40 V of forward body bias over
+* the corners and 1.5-1.98 V, as before with half the current and twice the resistor (the 3 uA
+* budget of review R35). A forward-biased source-well junction takes its current from the same
+* 1 uA, so at 125 C the bias falls back by itself rather than run away. Its parasitic vertical
+* PNP (source, n-well, substrate; not in the MOSFET model) conducts only while the bias is on:
+* en low opens XSW, vnw rises to vdd and the junction is released (review R29).
+* Mirror: nfet_01v8 W = 3.75 um, L = 2 um: 3.75/24 of the reference unit's 6 uA, plus 7% for its
+* Vds: 1.0 uA.
+XMNW vnw ibias s vss sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
+* en switch in the mirror's source: W = 1 um, L = 0.15 um, a few mV at 1 uA
 XSW s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRNW vdd vnw vss sky130_fd_pr__res_high_po_0p35 l=163
+XRNW vdd vnw vss sky130_fd_pr__res_high_po_0p35 l=326
 .ends munco_vref

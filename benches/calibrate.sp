@@ -45,7 +45,9 @@ munco calibrate: the whole transmitter calibrating, then holding, then restartin
 vdd vdd 0 {vdd}
 * 6 uA bias from the vdd node, as on chip (review R12: counted once, in vdd's power)
 ib vdd ibias 6u
-vtune vtune 0 0.9
+* the data source: Vtune through its 10 kOhm source impedance (review R38; datasheet)
+vtune vts 0 0.9
+rvt vts vtune 10k
 vt2 t2 0 0
 vt1 t1 0 {vdd}
 vt0 t0 0 {vdd}

@@ -10,22 +10,22 @@ munco dac_headroom: the tail DAC's delivered current under the oscillating VCO (
 * the last 100 ns. The difference i(vicore, code c) - i(vicore, code 0) holds:
 *   - the DAC's delivered tail current at code c: it enters at vdd through the PMOS pair and
 *     leaves through the NMOS pair, the tail and the DAC's branches (code 0: every branch off);
-*   - not munco_vref's branches (the vvar loop's 0.4 uA tail and 0.3 uA sink, vnw's 2 uA mirror):
+*   - not munco_vref's branches (vm's 0.35 uA twice, vch's 1.2 uA sink, vnw's 1 uA mirror):
 *     mirrored from ibias, the same at every code, they cancel;
 *   - not the DAC's reference (ibias, from the bench source), nor the gate drive of the
 *     switches (d4..d0, en, t2..t0, from their own sources);
 *   - charge that still moves in the window, the only part that is not tail current: the
-*     tank's common mode settles from the 0.9 V start (the varactor gates follow it through
-*     their 95 kOhm bias against the coupling MIM, about 0.5 us), and at code 0 the off pairs
+*     tank's common mode settles from the 0.9 V start (the varactors' channels follow it
+*     through their 30 kOhm bias against the coupling MIM, about 0.5 us), and at code 0 the off pairs
 *     still charge the tank towards vdd; that charge reaches vss through the loads and
 *     junctions, not through the tail. On the schematic at ss_cold it left the difference 0.10,
 *     0.19 and 0.36 uA below the tail current read through a 0 V source inside the core at
 *     codes 8, 16 and 31 (ratios 0.002 lower), and 0.12, 0.07 and 0.13 uA below in a 1200 ns
 *     variant of both decks (mean over 1100-1200 ns) (signoff sim, ss_cold, commit 490b02a). A
-*     one-off deck with each block on its own supply (same corner and commit) showed the path:
-*     from code 0 to code 8 munco_vref's current rose 0.83 uA, which flowed through vvar into
-*     the varactor gates and the tank, and the VCO's supply current fell 0.82 uA short of the
-*     tail current; the core's whole vdd current counts both.
+*     one-off deck with each block on its own supply (same corner and commit, munco_vref's loop
+*     of issue 11) showed the path: from code 0 to code 8 munco_vref's current rose 0.83 uA,
+*     which flowed through vvar into the varactor gates and the tank, and the VCO's supply
+*     current fell 0.82 uA short of the tail current; the core's whole vdd current counts both.
 * Figures at codes N = 8, 16, 31:
 *   ratio_cN     (i(vicore, N) - i(vicore, 0)) / (N x 6 uA), 1 = ideal (own rows dac_ratio_cN)
 *   itail_ua_cN  that difference in uA
@@ -50,7 +50,9 @@ vdd vdd 0 {vdd}
 vicore vdd vddc 0
 * 6 uA bias from the vdd node, ahead of the probe
 ib vdd ibias 6u
-vtune vtune 0 0.9
+* the data source: Vtune through its 10 kOhm source impedance (review R38; datasheet)
+vtune vts 0 0.9
+rvt vts vtune 10k
 vd4 d4 0 {vdd*floor(code/16)}
 vd3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}

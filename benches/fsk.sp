@@ -26,7 +26,10 @@ munco fsk: the transmit state: calibration, a 10 us hold, the Vtune walk, en low
 *                             level's second and first 250 ns (a check that each level has settled)
 *   amp_mv_vNN                mean cycle peak at each level
 *   amp_vt_min_mv, amp_vt_max_mv   least and greatest cycle peak over every level (own rows)
-*   kvco_mhz_v                (f(0.95 V) - f(0.85 V))/0.1 V: the large-signal KVCO at 0.9 V
+*   kvco_mhz_v                |f(0.95 V) - f(0.85 V)|/0.1 V: the large-signal |KVCO| at 0.9 V
+*                             (the carrier falls as Vtune rises, review R41; own row kvco_09)
+*   kvco_max_mhz_v, kvco_min_mhz_v, kvco_ratio   the greatest and least |K| over the walk's five
+*                             intervals inside 0.3-1.5 V and their ratio (own row kvco_ratio, R37)
 *   amp_hold_first_mv, amp_hold_last_mv   mean cycle peak over the first and the last
 *                             microsecond of the 10 us after done; hold_drift_pct: the last
 *                             against the first, in % (own row)
@@ -63,8 +66,10 @@ vdd vdd 0 {vdd}
 ib vdd ibias 6u
 * Vtune: 0.9 V through the calibration and the hold, then the walk (levels 0.5 us after 100 ns
 * edges starting at 19.05 + 0.6 k us)
-vtune vtune 0 PWL(0 0.9 19.05u 0.9 19.15u 0.3 19.65u 0.3 19.75u 0.6 20.25u 0.6 20.35u 0.85
+* the data source: Vtune through its 10 kOhm source impedance (review R38; datasheet)
+vtune vts 0 PWL(0 0.9 19.05u 0.9 19.15u 0.3 19.65u 0.3 19.75u 0.6 20.25u 0.6 20.35u 0.85
 + 20.85u 0.85 20.95u 0.95 21.45u 0.95 21.55u 1.2 22.05u 1.2 22.15u 1.5 22.65u 1.5 22.75u 0.9)
+rvt vts vtune 10k
 vt2 t2 0 0
 vt1 t1 0 {vdd}
 vt0 t0 0 {vdd}
@@ -334,7 +339,25 @@ end
 let amp_vt_min_mv = avmin
 let amp_vt_max_mv = avmax
 let fdrift_vt_khz = fdmax
-let kvco_mhz_v = (fw[3] - fw[2])/0.1
+let kvco_mhz_v = abs(fw[3] - fw[2])/0.1
+* |K| over each interval of the walk (0.3-0.6, 0.6-0.85, 0.85-0.95, 0.95-1.2, 1.2-1.5 V), and
+* the greatest over the least (review R37)
+let kseg = vector(5)
+let kseg[0] = abs(fw[1] - fw[0])/0.3
+let kseg[1] = abs(fw[2] - fw[1])/0.25
+let kseg[2] = abs(fw[3] - fw[2])/0.1
+let kseg[3] = abs(fw[4] - fw[3])/0.25
+let kseg[4] = abs(fw[5] - fw[4])/0.3
+let kvco_max_mhz_v = vecmax(kseg)
+let kvco_min_mhz_v = vecmin(kseg)
+if kvco_min_mhz_v <= 0
+  echo "fsk: the carrier did not move over a Vtune interval, so no KVCO ratio"
+  quit 1
+end
+let kvco_ratio = kvco_max_mhz_v/kvco_min_mhz_v
+echo "kvco_max_mhz_v = $&kvco_max_mhz_v"
+echo "kvco_min_mhz_v = $&kvco_min_mhz_v"
+echo "kvco_ratio = $&kvco_ratio"
 echo "amp_vt_min_mv = $&amp_vt_min_mv"
 echo "amp_vt_max_mv = $&amp_vt_max_mv"
 echo "fdrift_vt_khz = $&fdrift_vt_khz"

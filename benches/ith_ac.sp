@@ -37,7 +37,9 @@ vdd vdd 0 {vdd}
 vicore vdd vddc 0
 * 6 uA bias from the vdd node, ahead of the probe
 ib vdd ibias 6u
-vtune vtune 0 0.9
+* the data source: Vtune through its 10 kOhm source impedance (review R38; datasheet)
+vtune vts 0 0.9
+rvt vts vtune 10k
 vd4 d4 0 {vdd*floor(code/16)}
 vd3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}

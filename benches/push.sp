@@ -10,13 +10,15 @@ munco push: supply pushing of the carrier at Vtune 0.9 V, around both supply end
 * the bias and the digital pins (en, trim) follow it; temperature and process are the corner's.
 * Carrier at each supply, vsup = 1.57, 1.67, 1.93 and 2.03 V (vdd +- 50 mV about each end):
 * Oscillating (the row figures): a transient from the operating point (no .ic) started by a
-* differential current kick across the tank (10 mV: 28.6 fC into about 2.86 pF), 5.55 us; the
+* differential current kick across the tank (10 mV: 28.6 fC into about 2.86 pF), 4.05 us; the
 * carrier from rising zero crossings of v(tankp) - v(tankn) over whole periods (interpolated
-* crossings) in two windows, 4.0-4.5 us and 5.0-5.5 us. From the operating point the carrier
-* settles in about 4 us (the tank's common mode moves as the amplitude grows, and the varactor
-* gates follow through their 95 kOhm): within 13 kHz of its final value at 4.2 us and 2 kHz at
-* 5.2 us at ss_cold on 1.62 V (an 8 us run of this circuit, munco_vref of commit 0760214,
-* extracted core); read at 1.0-1.5 and 2.0-2.5 us it had moved 1.0-1.2 MHz between the two.
+* crossings) in two windows, 2.5-3.0 us and 3.5-4.0 us. From the operating point the carrier
+* settles as the tank's common mode moves with the growing amplitude and the varactors'
+* channels follow it back to vch through their 30 kOhm and the replica's 1/gm: its distance
+* from the final value fell by about 0.55 every 0.25 us (time constant about 0.4 us; the carrier
+* every 0.25 us, schematic core, tt, code 12, design note 59), so within about 2 kHz by 3 us.
+* With the gate-biased varactors of issue 11 it took 4 us, and these windows stood at 4.0-4.5
+* and 5.0-5.5 us in a 5.55 us run.
 *   f_tr_mhz_1v57 ... _2v03        the carrier in the second window
 *   fwin_khz_1v57 ... _2v03        the second window's carrier less the first's (settling check)
 *   amp_tr_mv_1v57 ... _2v03       the peak of v(tankp) - v(tankn) in the second window
@@ -45,7 +47,9 @@ munco push: supply pushing of the carrier at Vtune 0.9 V, around both supply end
 vdd vdd 0 {vsup}
 * 6 uA bias from the vdd node, as on chip
 ib vdd ibias 6u
-vtune vtune 0 0.9
+* the data source: Vtune through its 10 kOhm source impedance (review R38; datasheet)
+vtune vts 0 0.9
+rvt vts vtune 10k
 vd4 d4 0 {vsup*floor(code/16)}
 vd3 d3 0 {vsup*(floor(code/8)-2*floor(code/16))}
 vd2 d2 0 {vsup*(floor(code/4)-2*floor(code/8))}
@@ -122,12 +126,12 @@ foreach tag $tags
   alterparam kick = 28.6u
   reset
   save v(tankp) v(tankn)
-  tran $&hs 5.55u 0 $&hs
+  tran $&hs 4.05u 0 $&hs
   let vd = v(tankp) - v(tankn)
   let fw = vector(2)
   let j = 0
   while j < 2
-    let ta = 4.0u + j*1u
+    let ta = 2.5u + j*1u
     let tb = ta + 0.5u
     let c1 = -1
     let c2 = -1
@@ -165,7 +169,7 @@ foreach tag $tags
     let fw[j] = tan(pih*np/(c3 - c1))/pih/1e6
     let j = j + 1
   end
-  meas tran pk max vd from=5.0u to=5.5u
+  meas tran pk max vd from=3.5u to=4.0u
   let apk = pk*1000
   let fa = fw[1]
   let fdk = (fw[1] - fw[0])*1000

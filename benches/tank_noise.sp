@@ -1,6 +1,6 @@
 munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's noise sizing, phase noise
 * Source of every figure: munco_core measured through its ports alone (the extracted core once
-* signoff/munco.toml gives munco_core a layout), but for the varactor gates' term, which senses
+* signoff/munco.toml gives munco_core a layout), but for the varactors' bias term, which senses
 * two inner nets; with the bench coil and the 100 fF loads; trim 3, Vtune 0.9 V, en high, as in
 * calibrate. No detector or comparator on the tank (the figures of noise_sizing were fitted so).
 *
@@ -40,28 +40,35 @@ munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's 
 * about the calibrated hold amplitude (calibrate in the CI check of commit 6b55582: least and
 * greatest cycle peaks 247-284 mV over the four corners).
 *
-* The varactor gates' term (review R28). The varactors' gates hang on vvar through 95 kOhm each
-* and on the tank through the coupling MIMs; the noise of vvar and of those resistors moves the
-* gates' common mode, which moves both varactors' capacitance as Vtune does (the C-V curve
-* depends on v(gate) - v(vtune)): frequency noise K vn, K the large-signal KVCO at 0.9 V.
-*   vn: .noise of v(gcm), a noiseless E source 0.5*(v(gp) + v(gn)) on the core's inner nets, at
-*     code 12 (the balanced operating point), from 1 kHz to 1 MHz (10 points a decade):
-*     vn_1k_nv, vn_10k_nv, vn_100k_nv, vn_1m_nv, and vn_600k_nv from its own sweep (nV/rtHz);
-*     vgate_cm_v: the gates' operating level.
-*   K: kvco_mhz_v = (f(0.95 V) - f(0.85 V))/0.1 V, code 12, from two oscillating transients
-*     (5.55 us each, from the operating point, started by a 10 mV differential kick; the probe
-*     opened; benches/push.sp's header: the carrier settles in about 4 us from the operating
-*     point); the carrier from rising zero crossings of v(tankp) - v(tankn) over whole periods
-*     in 5.0-5.5 us (f_tr_mhz_v085, f_tr_mhz_v095), and fwin_khz_v085/_v095: that window's
-*     carrier less the one in 4.0-4.5 us (how far the carrier still moves); amp_tr_mv_v085/_v095.
-*   L_gate(df) = (K vn)^2 / (2 df^2)  (narrow-band FM: a one-sided frequency-noise density
+* The varactors' bias term (review R28, R35, R42). The varactors' gates sit on vtune and their
+* channels (cp, cn) hang on vch through 30 kOhm each and on the tank through the coupling MIMs;
+* the capacitance follows v(vtune) - v(channel), so noise on the channels' common mode moves the
+* carrier as Vtune does (each side's own noise moves it by half): frequency noise K vn, K the
+* large-signal |KVCO| at 0.9 V.
+*   vn: .noise of v(gcm), a noiseless E source v(vtune) - 0.5*(v(cp) + v(cn)) on the core's inner
+*     nets, at code 12 (the balanced operating point), from 1 kHz to 1 MHz (10 points a decade):
+*     vn_1k_nv, vn_10k_nv, vn_100k_nv, vn_1m_nv, and vn_600k_nv from its own sweep (nV/rtHz),
+*     with the data source's 10 kOhm made noiseless (alter rvt noisy=0): the bias's own term;
+*     vsrc_100k_nv: the source's share at 100 kHz, sqrt(total^2 - bias^2), the total from the
+*     same .noise with the 10 kOhm noisy; vch_v: the channels' operating level.
+*   K: kvco_mhz_v = |f(0.95 V) - f(0.85 V)|/0.1 V, code 12, from two oscillating transients
+*     (4.05 us each, from the operating point, started by a 10 mV differential kick; the probe
+*     opened; benches/push.sp's header: the carrier settles within about 2 kHz by 3 us); the
+*     carrier from rising zero crossings of v(tankp) - v(tankn) over whole periods in 3.5-4.0 us
+*     (f_tr_mhz_v085, f_tr_mhz_v095), and fwin_khz_v085/_v095: that window's carrier less the
+*     one in 2.5-3.0 us (how far the carrier still moves); amp_tr_mv_v085/_v095.
+*   L_bias(df) = (K vn)^2 / (2 df^2)  (narrow-band FM: a one-sided frequency-noise density
 *     S_f = K^2 vn^2 gives L = S_f / (2 df^2)): pn_gate_100k_dbc, pn_gate_600k_dbc,
-*     pn_gate_1m_dbc; pn_total_*: its power sum with the tank's term above;
-*     gate_margin_100k_db = pn_100k_dbc - pn_gate_100k_dbc (own row: at least 6 dB, R28).
+*     pn_gate_1m_dbc (the names kept from the gate-biased varactors: the bias's term);
+*     pn_src_100k_dbc: the 10 kOhm source's term; fm_sens_100k_dbc: L at 100 kHz for 1 nV/rtHz
+*     on Vtune (the datasheet's FM sensitivity); pn_total_*: the power sum of the tank's, the
+*     bias's and (at 100 kHz) the source's terms (at 600 kHz and 1 MHz the source's term is taken
+*     white, scaled from 100 kHz); gate_margin_100k_db = pn_100k_dbc - pn_gate_100k_dbc (own
+*     row: at least 6 dB, R28, R42).
 * The tank's figures above are taken first, unchanged by this part.
 *
 * The poly resistors' noise (the toolchain notes: check that poly resistors make noise): one
-* sky130_fd_pr__res_high_po_0p35 of l = 100 um, the varactor gate bias's size, between an ac 1
+* sky130_fd_pr__res_high_po_0p35 of l = 100 um (the former gate bias's size), between an ac 1
 * source and a 0 V source, alone in the deck: res_noise_ratio = its .noise current density over
 * 4kT/R, R from the same .ac; about 1 when the model's resistors make noise, 0 when they do not.
 * res_r_kohm is its R.
@@ -85,7 +92,9 @@ munco tank_noise: the tank's noise current at the carrier (.noise), calibrate's 
 vdd vdd 0 {vdd}
 * 6 uA bias from the vdd node, as on chip
 ib vdd ibias 6u
-vtune vtune 0 {vt}
+* the data source: Vtune through its 10 kOhm source impedance (review R38; datasheet)
+vtune vts 0 {vt}
+rvt vts vtune 10k
 vd4 d4 0 {vdd*floor(code/16)}
 vd3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -106,7 +115,7 @@ cl2 tankn 0 100f
 * the probe: 0 V across the tank (ac 1 for the admittance), its current sensed by a noiseless CCVS
 vsc tankp tsc dc 0 ac 1
 * in series with the probe, noiseless: 0.1 mOhm for .ac and .noise (against the tank's 2.5 kOhm
-* at resonance: 4e-8 of Y; every figure before the gates' term printed as without it at tt,
+* at resonance: 4e-8 of Y; every figure before the bias term printed as without it at tt,
 * extracted core; 1 uOhm moved f0_off_mhz by 29 kHz, the solver's rounding), 1 TOhm to open the
 * probe for the oscillating transients
 rsc tsc tankn {rsc} noisy=0
@@ -116,18 +125,19 @@ vrr ra 0 dc 0 ac 1
 xrr ra rb 0 sky130_fd_pr__res_high_po_0p35 l=100
 vrs rb 0 0
 hrs ires 0 vrs 1
-* the varactor gates' common mode: a noiseless E source on the core's inner nets, named twice:
-* as in the schematic (xc.xvco.gp, xc.xvco.gn) and as in the extracted core
-* (build/core/ext/munco_core.spice: the coupling MIMs' bottom plates, m3_n8910_20880# on the
-* tankp side and m3_8550_20880# on the tankn side). Only one pair exists in a run; the other
-* two nodes hang on noiseless 1e15 Ohm ties to 0 V, and the Measure section refuses a gate
-* level under 0.3 V (a probe that found no net).
-egcm gcm 0 poly(4) xc.xvco.gp 0 xc.xvco.gn 0 xc.m3_n8910_20880# 0 xc.m3_8550_20880# 0
+* the varactors' control voltage: a noiseless E source v(vtune) - 0.5*(v(cp) + v(cn)) on the
+* core's inner nets, the channel nets named twice: as in the schematic (xc.xvco.cp, xc.xvco.cn)
+* and as labelled in the drawn core (xc.cp, xc.cn in build/core/ext/munco_core.spice). Only one
+* pair exists in a run; the other two nodes hang on noiseless 1e15 Ohm ties to 0 V, and the
+* Measure section refuses a channel level under 0.1 V (a probe that found no net).
+egcm gcm 0 poly(5) vtune 0 xc.xvco.cp 0 xc.xvco.cn 0 xc.cp 0 xc.cn 0
++ 0 1 -0.5 -0.5 -0.5 -0.5
+echm chm 0 poly(4) xc.xvco.cp 0 xc.xvco.cn 0 xc.cp 0 xc.cn 0
 + 0 0.5 0.5 0.5 0.5
-rtie1 xc.xvco.gp 0 1e15 noisy=0
-rtie2 xc.xvco.gn 0 1e15 noisy=0
-rtie3 xc.m3_n8910_20880# 0 1e15 noisy=0
-rtie4 xc.m3_8550_20880# 0 1e15 noisy=0
+rtie1 xc.xvco.cp 0 1e15 noisy=0
+rtie2 xc.xvco.cn 0 1e15 noisy=0
+rtie3 xc.cp 0 1e15 noisy=0
+rtie4 xc.cn 0 1e15 noisy=0
 * the oscillating transients' start: a 10 mV differential kick (28.6 fC into about 2.86 pF)
 ikick tankn tankp PULSE(0 {kick} 1n 0.1n 0.1n 0.9n 1)
 
@@ -238,20 +248,31 @@ let pn_1m_dbc = 10*log10(si_12/(den*df*df))
 echo "pn_100k_dbc = $&pn_100k_dbc"
 echo "pn_600k_dbc = $&pn_600k_dbc"
 echo "pn_1m_dbc = $&pn_1m_dbc"
-* ---- the varactor gates' term (review R28): L_gate(df) = (K vn)^2 / (2 df^2) ----
+* ---- the varactors' bias term (review R28, R42): L_bias(df) = (K vn)^2 / (2 df^2) ----
 * still at code 12 (the loop's last state)
 let vgm = 0
 op
-let vg = v(gcm)
+let vg = v(chm)
 set vgs = "$&vg"
 destroy all
 setplot const
 let vgm = $vgs
-echo "vgate_cm_v = $&vgm"
-if vgm < 0.3
-  echo "tank_noise: no varactor gate net found (gate level $&vgm V), so no gate figure"
+echo "vch_v = $&vgm"
+if vgm < 0.1
+  echo "tank_noise: no varactor channel net found (channel level $&vgm V), so no bias figure"
   quit 1
 end
+* the total at 100 kHz with the data source's 10 kOhm noisy, then the bias alone
+let fa = 99.99e3
+let fb = 100.01e3
+noise v(gcm) vsc lin 3 $&fa $&fb
+setplot noise1
+let vnt = onoise_spectrum[1]
+set vnts = "$&vnt"
+destroy all
+setplot const
+let vnt_100k_nv = $vnts*1e9
+alter rvt noisy=0
 noise v(gcm) vsc dec 10 1e3 1e6
 setplot noise1
 let vn1 = onoise_spectrum[0]
@@ -272,6 +293,9 @@ echo "vn_1k_nv = $&vn_1k_nv"
 echo "vn_10k_nv = $&vn_10k_nv"
 echo "vn_100k_nv = $&vn_100k_nv"
 echo "vn_1m_nv = $&vn_1m_nv"
+let vsrc_100k_nv = sqrt(abs(vnt_100k_nv^2 - vn_100k_nv^2))
+echo "vtot_100k_nv = $&vnt_100k_nv"
+echo "vsrc_100k_nv = $&vsrc_100k_nv"
 let fa = 599.9e3
 let fb = 600.1e3
 noise v(gcm) vsc lin 3 $&fa $&fb
@@ -283,8 +307,8 @@ setplot const
 let vn_600k_nv = $vns*1e9
 echo "vn_600k_nv = $&vn_600k_nv"
 * the large-signal KVCO at code 12: oscillating transients at Vtune 0.85 and 0.95 V from the
-* operating point and the kick, 5.55 us; the carrier from rising zero crossings of
-* v(tankp) - v(tankn) over whole periods (interpolated crossings) in 4.0-4.5 us and 5.0-5.5 us
+* operating point and the kick, 4.05 us; the carrier from rising zero crossings of
+* v(tankp) - v(tankn) over whole periods (interpolated crossings) in 2.5-3.0 us and 3.5-4.0 us
 * step hs as calibrate's, 63.4 ps; the carrier corrected for the trapezoidal rule's frequency
 * warping at that step (an LC resonance at f runs at f' = atan(pi f h)/(pi h), so
 * f = tan(pi f' h)/(pi h)). Against issue 11's 31.7 ps: both carriers 8 kHz lower, kvco_mhz_v
@@ -301,12 +325,12 @@ foreach tag $tags
   alterparam rsc = 1e12
   reset
   save v(tankp) v(tankn)
-  tran $&hs 5.55u 0 $&hs
+  tran $&hs 4.05u 0 $&hs
   let vd = v(tankp) - v(tankn)
   let fw = vector(2)
   let j = 0
   while j < 2
-    let ta = 4.0u + j*1u
+    let ta = 2.5u + j*1u
     let tb = ta + 0.5u
     let c1 = -1
     let c2 = -1
@@ -344,7 +368,7 @@ foreach tag $tags
     let fw[j] = tan(pih*np/(c3 - c1))/pih/1e6
     let j = j + 1
   end
-  meas tran pk max vd from=5.0u to=5.5u
+  meas tran pk max vd from=3.5u to=4.0u
   let apk = pk*1000
   let fa = fw[1]
   let fdk = (fw[1] - fw[0])*1000
@@ -357,19 +381,26 @@ foreach tag $tags
   let ftr[kv] = $fas
   let kv = kv + 1
 end
-let kvco_mhz_v = (ftr[1] - ftr[0])/0.1
+let kvco_mhz_v = abs(ftr[1] - ftr[0])/0.1
 echo "kvco_mhz_v = $&kvco_mhz_v"
-* the gates' term and the sum with the tank's, in dBc/Hz; gate_margin_100k_db = tank - gate
+* the bias's and the source's terms and the sum with the tank's, in dBc/Hz;
+* gate_margin_100k_db = tank - bias
 let kz = kvco_mhz_v*1e6
 let df = 100e3
 let pn_gate_100k_dbc = 10*log10((kz*vn_100k_nv*1e-9)^2/(2*df*df))
+let pn_src_100k_dbc = 10*log10((kz*vsrc_100k_nv*1e-9)^2/(2*df*df) + 1e-30)
+let fm_sens_100k_dbc = 10*log10((kz*1e-9)^2/(2*df*df))
 let df = 600e3
 let pn_gate_600k_dbc = 10*log10((kz*vn_600k_nv*1e-9)^2/(2*df*df))
+let pn_src_600k_dbc = pn_src_100k_dbc - 20*log10(6)
 let df = 1e6
 let pn_gate_1m_dbc = 10*log10((kz*vn_1m_nv*1e-9)^2/(2*df*df))
-let pn_total_100k_dbc = 10*log10(10^(pn_100k_dbc/10) + 10^(pn_gate_100k_dbc/10))
-let pn_total_600k_dbc = 10*log10(10^(pn_600k_dbc/10) + 10^(pn_gate_600k_dbc/10))
-let pn_total_1m_dbc = 10*log10(10^(pn_1m_dbc/10) + 10^(pn_gate_1m_dbc/10))
+let pn_src_1m_dbc = pn_src_100k_dbc - 20
+let pn_total_100k_dbc = 10*log10(10^(pn_100k_dbc/10) + 10^(pn_gate_100k_dbc/10) + 10^(pn_src_100k_dbc/10))
+let pn_total_600k_dbc = 10*log10(10^(pn_600k_dbc/10) + 10^(pn_gate_600k_dbc/10) + 10^(pn_src_600k_dbc/10))
+let pn_total_1m_dbc = 10*log10(10^(pn_1m_dbc/10) + 10^(pn_gate_1m_dbc/10) + 10^(pn_src_1m_dbc/10))
+echo "pn_src_100k_dbc = $&pn_src_100k_dbc"
+echo "fm_sens_100k_dbc = $&fm_sens_100k_dbc"
 let gate_margin_100k_db = pn_100k_dbc - pn_gate_100k_dbc
 echo "pn_gate_100k_dbc = $&pn_gate_100k_dbc"
 echo "pn_gate_600k_dbc = $&pn_gate_600k_dbc"

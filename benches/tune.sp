@@ -2,7 +2,8 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 * munco_core with the bench coil, the two 100 fF loads and the envelope detector on the tank,
 * off as after done (rst and en low: its followers, tap and hold capacitors load the tank as in
 * the product, review R24). The DAC at code 20 (120 uA, well above the oscillation threshold at
-* every corner, review R9). Carrier falls as the trim code rises and rises with Vtune.
+* every corner, review R9). Carrier falls as the trim code rises and as Vtune rises (the
+* varactors' gates on vtune, review R39, R41).
 *
 * One transient from the operating point: no .ic on the tank and no uic, so the tank, the
 * varactor gates and vvar start where the circuit holds them, and a 0.45 ns differential current
@@ -10,11 +11,12 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 *   Vtune 1.5 V, trim codes 0, 1, ..., 7, one slot each;
 *   at T8 the trim code returns to 0 and Vtune ramps to 0.3 V in tedge (100 ns);
 *   Vtune 0.3 V, trim codes 0, 1, ..., 7, one slot each.
-* The order follows the core: each step down in frequency lowers the swing and the tank's common
-* mode, which pulls the varactor gates down, and vvar's loop sources current fast; a step up
-* (the start, a Vtune rise) pushes the gates up, and vvar then falls only at its sense current
-* (about 26 mV/us on the schematic at tt, this branch), for several microseconds. The ramp at T8
-* moves the gates down. Slot lengths: tsa after the start, tsb after T8; tson after a step that
+* After the start and after the ramp at T8 the varactors' channels relax to vch through their
+* 30 kOhm and the replica follower's 1/gm (time constant about 0.5 us: the carrier every 0.25 us
+* after a Vtune step, schematic core, tt, design note 59); with the gate-biased varactors and
+* vvar's loop of issue 11 these slots were 4.5 and 3.5 us. Slot lengths: tsa after the start,
+* tsb after T8 (3.0 and 2.5 us; 2.0 and 1.2 us left 81 kHz between the windows of the slot after
+* T8, schematic core, tt); tson after a step that
 * only turns t0 on (codes 1, 3, 5, 7); tsoff after a step that turns t0 off (codes 2, 6), whose
 * MIM plates then float up to vdd through their pull-ups (munco_trim) and move the carrier for
 * about 1 us; tsoff2 after the step to code 4, which turns t0 and t1 off and t2 on (about 2 us;
@@ -37,7 +39,8 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 * over hstep, plus two, stops the run.
 *
 * Figures:
-*   f_lo_tK, f_hi_tK  trim code K's carrier (MHz) at Vtune 0.3 and 1.5 V, later window (R2)
+*   f_lo_tK, f_hi_tK  trim code K's lower and higher carrier (MHz) of its readings at Vtune 0.3
+*                     and 1.5 V, later window (R2, R41: the lower one is now Vtune 1.5 V's)
 *   reach_mhz         max over codes of min(f_hi - 433.92, 433.92 - f_lo)   (locked figure)
 *   overlap_min_mhz   least overlap of neighbouring codes' ranges, f_hi(K+1) - f_lo(K) (R2)
 *   settle_khz        greatest difference of the two windows over all 16 readings (kHz);
@@ -54,7 +57,7 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 .param vtlo=0.3 vthi=1.5
 * time step; slot lengths; the windows' spacing and length; the edges of Vtune and the trim pins
 .param hstep=80p
-.param tsa=4.5u tsb=3.5u tson=0.6u tsoff=1.3u tsoff2=2.2u
+.param tsa=3.0u tsb=2.5u tson=0.6u tsoff=1.3u tsoff2=2.2u
 .param tgap=250n twin=70n tedge=100n tr=1n
 * slot boundaries: T1..T7 the steps at 1.5 V, T8 the return to code 0 and the ramp to 0.3 V,
 * T9..T15 the steps at 0.3 V, tstop the end of the last slot
@@ -89,7 +92,9 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 vdd vdd 0 {vdd}
 * 6 uA bias from the vdd node, as on chip
 ib vdd ibias 6u
-bvt vtune 0 v = {vthi} - ({vthi} - {vtlo})*min(max((time - {T8})/{tedge}, 0), 1)
+* the data source: Vtune through its 10 kOhm source impedance (review R38; datasheet)
+bvt vts 0 v = {vthi} - ({vthi} - {vtlo})*min(max((time - {T8})/{tedge}, 0), 1)
+rvt vts vtune 10k
 vd4 d4 0 {vdd*floor(code/16)}
 vd3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -168,6 +173,10 @@ let k = 0
 while k < 8
   let fhi[k] = fs[k]
   let flo[k] = fs[k+8]
+  if fs[k+8] > fs[k]
+    let fhi[k] = fs[k+8]
+    let flo[k] = fs[k]
+  end
   let a = flo[k]
   let b = fhi[k]
   echo "f_lo_t$&k = $&a"

@@ -6,9 +6,11 @@ munco vtune_sweep: small-signal carrier against Vtune at trim code 3 (review R1,
 * from the operating point at each Vtune, 0 to 1.8 V in 0.1 V steps; the resonance is where the
 * imaginary part of the tank's differential admittance crosses zero.
 *   f_mhz_vNN  resonance at Vtune = NN/10 V
-*   span_pct   (f(1.5 V) - f(0.3 V)) / f(0.9 V), the tuning range inside 0.3-1.5 V
+*   span_pct   |f(1.5 V) - f(0.3 V)| / f(0.9 V), the tuning range inside 0.3-1.5 V
 *   vmid_v     the Vtune where f crosses the middle of f(0) and f(1.8 V), the C-V step's middle
-*   kvco_mhz_v the slope at 0.9 V, from 0.8 and 1.0 V
+*              (either way: the carrier falls as Vtune rises since the varactors' gates went on
+*              vtune, review R41; -1 if no crossing, which fails the rows)
+*   kvco_mhz_v |slope| at 0.9 V, from 0.8 and 1.0 V (small-signal)
 * Rows: varactor_mid at each corner's own supply, varactor_mid_1v62 and varactor_mid_1v98 at
 * the supply ends (0.7-1.1 V, review R1, R26). The drawn core alone has its own deck of the same
 * measurement, benches/core_cv.sp (signoff/core.toml).
@@ -25,7 +27,9 @@ munco vtune_sweep: small-signal carrier against Vtune at trim code 3 (review R1,
 vdd vdd 0 {vdd}
 * 6 uA bias from the vdd node, as on chip
 ib vdd ibias 6u
-vtune vtune 0 {vt}
+* the data source: Vtune through its 10 kOhm source impedance (review R38; datasheet)
+vtune vts 0 {vt}
+rvt vts vtune 10k
 * trim code 3
 vt2 t2 0 0
 vt1 t1 0 {vdd}
@@ -65,14 +69,14 @@ while k < 19
   end
   let k = k + 1
 end
-let span_pct = 100*(fv[15] - fv[3])/fv[9]
-let kvco = (fv[10] - fv[8])/0.2
+let span_pct = 100*abs(fv[15] - fv[3])/fv[9]
+let kvco = abs(fv[10] - fv[8])/0.2
 let fmid = (fv[0] + fv[18])/2
 let vmid = -1
 let k = 0
 while k < 18
-  if fv[k] < fmid
-    if fv[k+1] >= fmid
+  if (fv[k] - fmid)*(fv[k+1] - fmid) <= 0
+    if fv[k+1] <> fv[k]
       let vmid = (k + (fmid - fv[k])/(fv[k+1] - fv[k]))/10
     end
   end

@@ -1,9 +1,10 @@
 # munco_core's netlist for the benches: Magic's C-only extraction of build/core/munco_core.gds
 # with the same settings as the sign-off's own (`signoff help drawn`: lvs names, flat, every
 # capacitor), plus `ext2spice merge aggressive`, which joins a device's parallel fingers into one
-# instance with M = fingers. The generators draw 64-finger varactors, 20-finger pairs and
-# four-finger DAC units as one device a finger: about 580 transistors, against 75 once merged,
-# and ngspice's time goes with the transistor count (tune at tt took 9 times the schematic's).
+# instance with M = fingers. The generators draw 24-finger varactors, 20-finger pairs and
+# four-finger DAC units as one device a finger: about 510 transistors, against 51 once merged
+# (77 devices with the MIMs and resistors), and ngspice's time goes with the transistor count
+# (tune at tt took 9 times the schematic's).
 # Nothing else changes: the same devices, nets and capacitors. signoff/munco.toml names the
 # result as munco_core's `extracted` netlist; the sign-off matches it against the schematic.
 # Run from the project's root (make core-ext):

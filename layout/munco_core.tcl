@@ -1,5 +1,6 @@
 # munco_core: the drawn core of munco (analog/munco_core.spice): VCO pairs and varactors,
-# the varactor bias reference, the trim bank and the tail DAC. Run from the project's root:
+# the bias references (varactor channel, n-well), the trim bank and the tail DAC. Run from the
+# project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/munco_core.tcl
 # Devices come from the kit's generators (sky130::*_draw); the wiring is painted here. Writes
 # build/core/munco_core.gds (and the device cells as .mag under build/core/mag).
@@ -7,11 +8,14 @@
 # Floor plan (x = 0 is the tank's axis; tankp on the left, tankn on the right, mirrored):
 #   upper    trim MIMs (bit 2's units above bits 1 and 0), the trim switches on the axis
 #            between them, their static pull-ups and pull-downs along the top edge
-#   middle   coupling MIMs 2 x 2 a side, the crossed fixed MIMs on the axis, the n-well bias
-#            resistor XRNW under them
+#   middle   coupling MIMs, three a side: two in the upper row, one in the lower row's outer
+#            place; the inner place holds the side's varactor (XVP | XVN) and channel bias
+#            resistor (XRBP | XRBN). The MOS caps XCM1 | XCM2 (vm's filter) lie under the
+#            coupling MIMs of their side. On the axis the crossed fixed MIMs, vtune's bypass
+#            XCT under them; the lines vnw vdd vss vm vch vtune (metal2) below the middle row
 #   lower    PMOS and NMOS cross-coupled pairs on the axis (the PMOS pair in its own n-well on
-#            vnw), varactors XVP | XVN beside them (below their coupling MIMs), the bias
-#            resistors under the varactors, the vtune, vvar and vnw lines
+#            vnw, inside an n-tap guard ring on vdd), the resistor XRM (1050 um) to their left,
+#            the n-well bias resistor XRNW to their right, the tail and r lines under them
 #   bottom   the tail DAC: 31 units and the reference unit in a common-centroid array with a
 #            ring of dummies, its switches to the right and XMC above them; the bias
 #            references (munco_vref) in the lower right corner
@@ -235,19 +239,24 @@ set sh    7.3           ;# the VCO and all above it stand this much lower than t
                         ;# below (the DAC rows abut, XMC sits above the switches)
 set ypp   [expr {67.4 - $sh}]   ;# PMOS pair's centre
 set ynp   [expr {58.0 - $sh}]   ;# NMOS pair's centre
-set yvar  [expr {63.0 - $sh}]   ;# varactors' centre
 set ycv2  [expr {86.2 - $sh}]   ;# coupling MIM rows (26.5 um units: 26.9 um cells, 1.6 um apart)
 set ycv1  [expr {114.7 - $sh}]
 set yf1   [expr {118.25 - $sh}] ;# fixed MIMs on the axis, at the top of the coupling rows;
-set yf2   [expr {96.85 - $sh}]  ;# XRNW under them
+set yf2   [expr {96.85 - $sh}]  ;# XCT under them
 set dy    [expr {5.75 - $sh}]   ;# the trim rows and lines above, against the numbers below
 set yt2   [expr {129.5 + $dy}]  ;# trim MIM rows
 set yt1   [expr {142.55 + $dy}]
 set ytail [expr {52.6 - $sh}]   ;# tail line (metal2) from the DAC switches to the NMOS pair
-set yvt   [expr {53.4 - $sh}]   ;# vtune line (metal2) between the varactors
-set yvv   [expr {54.2 - $sh}]   ;# vvar line (metal2) to the varactors' bias resistors, under them
-set yvn   [expr {72.6 - $sh}]   ;# vnw line (metal2) over the PMOS pair: its ring and XRNW
-set yvdd  [expr {73.2 - $sh}]   ;# vdd line (metal2) across the core
+set yr    [expr {53.4 - $sh}]   ;# r line (metal2) from XRM to munco_vref's XMD, under the pairs
+# the middle lines (metal2) over the PMOS pair, under the lower coupling MIMs: every one
+# symmetric about the axis; their risers (metal3) stand where no MIM is above them
+set yvn   [expr {72.6 - $sh}]   ;# vnw: the PMOS pair's well ring and XRNW
+set yvdd  [expr {73.2 - $sh}]   ;# vdd across the core (and the n-tap guard ring under it)
+set yvss  [expr {73.8 - $sh}]   ;# vss across the core
+set yvm   [expr {74.4 - $sh}]   ;# vm across the core, to the MOS caps' risers at the edges
+set ych   [expr {75.0 - $sh}]   ;# vch to the channel resistors
+set yvt   [expr {75.6 - $sh}]   ;# vtune to the varactors and XCT
+set xvm   72.2                  ;# vm risers (metal1) at x = -xvm, +xvm
 set xdac  -27.0         ;# DAC array's centre
 set ydac   4.0          ;# DAC array's bottom row (dummies)
 set pdac   7.26         ;# DAC row pitch
@@ -294,6 +303,30 @@ foreach x [list [expr {[lindex $nb 0]+.085}] [expr {[lindex $nb 2]-.085}]] {
 # tank collectors under the trunks
 col -$trunk [concat [ys $nl tankp] [ys $pl tankp]]
 col  $trunk [concat [ys $nl tankn] [ys $pl tankn]]
+# n-tap guard ring on vdd round the PMOS pair's n-well (review R45), between it and the NMOS
+# pair, the varactors and the resistors beside it: an n-well frame of its own, 0.84 um wide and
+# 1.27 um off the pair's well (nwell.2a), with an n-tap (contact strips, li) along its middle;
+# its top side lies under the vdd line and joins it there. A wire to LVS, no device.
+lassign [bbox ppair nwell] x1 y1 x2 y2
+set gx [expr {$x2 + 1.27 + 0.42}]               ;# the frame's centre line: x = -gx..gx
+set gb [expr {$ypp + $y1 - 1.27 - 0.42}]        ;# y = gb..gt
+set gt [expr {$ypp + $y2 + 1.27 + 0.42}]
+proc frame {layer x1 y1 x2 y2 h} {
+    r $layer [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x2+$h}] [expr {$y1+$h}]
+    r $layer [expr {$x1-$h}] [expr {$y2-$h}] [expr {$x2+$h}] [expr {$y2+$h}]
+    r $layer [expr {$x1-$h}] $y1 [expr {$x1+$h}] $y2
+    r $layer [expr {$x2-$h}] $y1 [expr {$x2+$h}] $y2
+}
+frame nwell -$gx $gb $gx $gt 0.42
+frame locali -$gx $gb $gx $gt 0.085
+frame nsubdiff -$gx $gb $gx $gt 0.085
+foreach y [list $gb $gt] { r nsubdiffcont [expr {-$gx+.3}] [expr {$y-.085}] [expr {$gx-.3}] [expr {$y+.085}] }
+foreach x [list -$gx $gx] { r nsubdiffcont [expr {$x-.085}] [expr {$gb+.3}] [expr {$x+.085}] [expr {$gt-.3}] }
+foreach x {-8.0 -3.0 3.0 8.0} {
+    mcon $x $gt
+    r m1 [expr {$x-.145}] [expr {min($gt,$yvdd)-.145}] [expr {$x+.145}] [expr {max($gt,$yvdd)+.145}]
+    via1 $x $yvdd
+}
 
 # =============================================================================================
 # Tail DAC (munco_dac). Units: nfet_01v8 W = 24 um as 4 fingers of 6 um, L = 2 um. Six rows of
@@ -403,7 +436,7 @@ col $cx(tail) [concat [ys $swlines tail] $ytail]
 # metal3 with a via3 strip on one side). Left-side units are drawn as generated, right-side
 # units mirrored, so each side's strip faces the axis.
 # =============================================================================================
-foreach {c w} {cv 26.5 tu 11.5 fx 17.6} {
+foreach {c w} {cv 26.5 tu 11.5 fx 18.4} {
     load $c
     box values 0 0 0 0
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -440,28 +473,25 @@ proc stub {tx ty y {hw 2.0}} {
     r m4 [expr {$xc-$hw}] $yp [expr {$xc+$hw}] $y
 }
 
-# ---- coupling MIMs (munco_vco XCVP1-4, XCVN1-4): 2 x 2 units of 26.5 um a side; top plates on
-# the tank, bottom plates (gp, gn) joined on metal3 and taken down to the varactors' gates.
+# ---- coupling MIMs (munco_vco XCVP1-3, XCVN1-3): three units of 26.5 um a side, two in the
+# upper row and one in the lower row's outer place; top plates on the tank, bottom plates (cp,
+# cn) joined on metal3 across the gaps and taken down to the varactor in the lower inner place.
 # A metal4 bar in the gap between the two rows joins the top plates to the tank trunk.
 set ybar [expr {($ycv1 + $ycv2)/2}]
 foreach s {-1 1} {
-    set t [expr {$s < 0 ? "tankp" : "tankn"}]
-    foreach xu {28.85 58.45} {
-        foreach yu [list $ycv1 $ycv2] {
-            lassign [mim cv [expr {$s*$xu}] $yu $s] tx ty mx m3x m3y
-            stub $tx $ty [expr {$ybar + ($yu > $ybar ? 0.4 : -0.4)}]
-            # bottom plates: bridges across the gaps to the neighbours
-            r m3 [expr {$s*$xu-3}] [expr {$ybar-1}] [expr {$s*$xu+3}] [expr {$ybar+1}]
-        }
-        r m3 [expr {$s*43.65-0.9}] [expr {$ycv1-3}] [expr {$s*43.65+0.9}] [expr {$ycv1+3}]
-        r m3 [expr {$s*43.65-0.9}] [expr {$ycv2-3}] [expr {$s*43.65+0.9}] [expr {$ycv2+3}]
+    foreach {xu yu} [list 28.85 $ycv1 58.45 $ycv1 58.45 $ycv2] {
+        lassign [mim cv [expr {$s*$xu}] $yu $s] tx ty mx m3x m3y
+        stub $tx $ty [expr {$ybar + ($yu > $ybar ? 0.4 : -0.4)}]
     }
+    # bottom plates: bridges across the gaps (upper row's two, outer column's two)
+    r m3 [expr {$s*43.65-0.9}] [expr {$ycv1-3}] [expr {$s*43.65+0.9}] [expr {$ycv1+3}]
+    r m3 [expr {$s*58.45-3}] [expr {$ybar-1}] [expr {$s*58.45+3}] [expr {$ybar+1}]
     hw m4 $ybar [expr {$s*$trunk}] [expr {$s*66.0}] 0.8
 }
 
 # ---- fixed trim MIMs (munco_trim XCFA, XCFB) on the axis, crossed: XCFA's top plate on tankp,
 # XCFB's on tankn, each bottom plate (its via3 strip) facing the other trunk. Both stand in the
-# upper part of the axis column, the n-well bias resistor XRNW under them.
+# upper part of the axis column, vtune's bypass XCT under them.
 lassign [mim fx 0 $yf1 -1] tx ty mx m3x m3y
 hw m4 $yf1 [expr {-$trunk}] [expr {[lindex $tx 0]+1.0}] 1.0
 set sx [expr {[lindex $st(fx) 0]}]
@@ -532,17 +562,14 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 # Supply and control lines. The lines t0 t1 t2 vdd vss (metal2) run across the core under the
 # trim MIMs, in the gaps between the trim switches; the trim's static pulls (munco_trim XDkA/B
 # nfet 0.42/1, XUkA/B pfet 0.42/8) stand above the upper trim row, a side each, and reach the
-# lines on metal1; edge lines (metal1, under the outer MIMs) take vdd and vss down to the lines
-# at yvdd, yvss.
+# lines on metal1; edge lines (metal1, beside the outer MIMs) take vdd and vss down to the middle
+# lines at yvdd, yvss, which run across the core with the vm line.
 # =============================================================================================
 set ypd   [expr {150.25+$dy}]
 set ytop  [lmap {n y} {t0 133.3 t1 139.9 t2 146.4 vdd 147.1 vss 147.8} {list $n [expr {$y+$dy}]}]
 set ytop  [concat {*}$ytop]
-set yvss [expr {73.8 - $sh}]
 foreach {n y} $ytop { hw m2 $y -74.15 74.15; set yt($n) $y }
-hw m2 $yvdd -74.15 74.15
-hw m2 $yvss -74.15 74.15
-hw m2 $yvv -20.0 70.2
+foreach y [list $yvdd $yvss $yvm] { hw m2 $y -74.15 74.15 }
 set xe(vdd) 73.9
 # a vertical metal1 line between two metal2 lines
 proc m1line {x y1 y2} {
@@ -603,79 +630,84 @@ foreach s {-1 1} net {a b} yl {ya yb} {
 }
 
 # =============================================================================================
-# Varactors (munco_vco XVP, XVN): nfet_01v8_lvt 64 fingers of 5 um x 0.5 um a side, source and
-# drain on vtune, gate on gp / gn (the coupling MIMs' bottom plates, straight above), body vss.
-# Bias resistors (XRBP, XRBN): res_high_po_0p35, 4 segments of 26.0 um (Magic extracts 100.2 um)
-# laid across under the varactors (the row's width leaves no room beside them), gp/gn to vvar;
-# their gp ends join the gate collectors, their vvar ends go down to the vvar line.
+# Varactors (munco_vco XVP, XVN): nfet_01v8 24 fingers of 5 um x 0.5 um a side, gates on vtune,
+# source and drain on the channel node cp / cn, body vss, in the lower inner place of the
+# coupling MIMs (no MIM above them). Channel bias resistors (XRBP, XRBN): res_high_po_0p35, 4
+# segments of 8.95 um (Magic extracts 32.0 um) above the varactor, cp/cn to vch. Per side: the
+# vtune collector on the axis side down to the vtune line; the channel collector on the outer
+# side, from the varactor's strips past the resistor's end up to the upper inner MIM's bottom
+# plate; the resistor's vch end down to the vch line. The left side is the right one mirrored.
 # =============================================================================================
-device var nfet_01v8_lvt w 5 l 0.5 nf 64 guard 1 botc 0
-device rb res_high_po_0p35 l 26.0 nx 4 snake 1
+device var nfet_01v8 w 5 l 0.5 nf 24 guard 1 botc 0
+device rb res_high_po_0p35 l 8.95 nx 4 snake 1
 set vb [cellbox var]
-set xvar [expr {68.4 - [lindex $vb 2]}]
-set xvo [expr {68.4 + 0.3}]             ;# vtune collectors outside the varactors
+set yvar [expr {$yvt + 1.0 - [lindex $vb 1]}]
+set xvar [expr {16.0 - [lindex $vb 0]}]   ;# varactor's centre, |x|
+set xvi 15.2                              ;# vtune collector, |x|
+set xvo [expr {$xvar + [lindex $vb 2] + 0.8}]  ;# channel collector, |x|
 set rbb [cellbox rb]
-set rt [rects rb xpolycontact]
-set yrb [expr {56.5 - $sh}]
-foreach s {-1 1} g {gp gn} {
-    set xc [expr {$s*$xvar}]
-    load munco_core
-    box values ${xc}um ${yvar}um ${xc}um ${yvar}um
-    getcell var child 0 0
-    set ::at(var) [list $xc $yvar]
-    set xin [expr {$s*15.6}]
-    set xout [expr {$s*($xvo+0.4)}]
-    set l [fingers var [lrepeat 65 vtune] [lrepeat 64 $g] $xout $xin]
-    set yg [ys $l $g]
-    # vtune down to the vtune line
-    col [expr {$s*$xvo}] [concat [ys $l vtune] $yvt]
-    # bias resistor under the varactor, turned a quarter so that its ends face the axis:
-    # orientation 90 maps (x, y) to (y, -x), 270 to (-y, x)
-    set o [expr {$s > 0 ? 90 : 270}]
-    set xrb [expr {$s*(17.2 - [lindex $rbb 1])}]
-    load munco_core
-    box values ${xrb}um ${yrb}um ${xrb}um ${yrb}um
-    getcell rb $o child 0 0
-    set ends {}
-    foreach q $rt {
-        lassign $q x1 y1 x2 y2
-        set cx_ [expr {($x1+$x2)/2}]
-        set cy_ [expr {($y1+$y2)/2}]
-        if {$s > 0} { lappend ends [list [expr {$xrb+$cy_}] [expr {$yrb-$cx_}]] } \
-        else        { lappend ends [list [expr {$xrb-$cy_}] [expr {$yrb+$cx_}]] }
-    }
-    set ends [lsort -real -index 1 $ends]
-    foreach e $ends n [list vvar $g] {
+set yrb [expr {$yvar + [lindex $vb 3] + 1.6 - [lindex $rbb 1]}]
+set xrb 30.0
+foreach s {-1 1} c {cp cn} {
+    place var [expr {$s*$xvar}] $yvar
+    set l [fingers var [lrepeat 25 $c] [lrepeat 24 vtune] [expr {$s*$xvi}] [expr {$s*($xvo+0.3)}]]
+    col [expr {$s*$xvi}] [concat [ys $l vtune] $yvt]
+    place rb [expr {$s*$xrb}] $yrb
+    # the resistor's ends (both at its bottom): inner one to vch, outer one to the channel
+    set ends [lsort -real -index 0 [lmap q [rects rb xpolycontact] {
+        list [expr {abs($s*$xrb + ([lindex $q 0]+[lindex $q 2])/2)}] [expr {$yrb + ([lindex $q 1]+[lindex $q 3])/2}]
+    }]]
+    foreach e $ends n [list vch $c] {
         lassign $e x y
-        r viali [expr {$x-.5}] [expr {$y-.085}] [expr {$x+.5}] [expr {$y+.085}]
-        r m1 [expr {$x-.56}] [expr {$y-.145}] [expr {$x+.56}] [expr {$y+.145}]
+        set x [expr {$s*$x}]
+        r viali [expr {$x-.085}] [expr {$y-.5}] [expr {$x+.085}] [expr {$y+.5}]
+        r m1 [expr {$x-.145}] [expr {$y-.56}] [expr {$x+.145}] [expr {$y+.56}]
         via1 $x $y
-        if {$n eq "vvar"} {
-            col $x [list $y $yvv]
+        if {$n eq "vch"} {
+            col $x [list $y $ych]
         } else {
-            hw m2 $y $x [expr {$s*16.0}]
-            set ygl $y
+            hw m2 $y $x [expr {$s*$xvo}]
+            set yre $y
         }
     }
-    # gate collector from the resistor's end up to the coupling MIMs' bottom plates
-    col [expr {$s*16.0}] [concat $ygl $yg] [expr {$ycv2 - 12.8}]
-    r m3 [expr {$s*16.0-0.25}] [expr {$ycv2-13.3}] [expr {$s*28.85}] [expr {$ycv2-12.8}]
+    col [expr {$s*$xvo}] [concat [ys $l $c] $yre] [expr {$ycv1 - 13.2}]
+    set ::chxy($c) [list [expr {$s*$xvo}] $yre]
 }
-hw m2 $yvt [expr {-$xvo}] $xvo
+hw m2 $yvt [expr {-$xvi-0.3}] [expr {$xvi+0.3}]
+
+# MOS caps (munco_vref XCM1 | XCM2, vm's filter, one a side): nfet_01v8 fingers of 8 um x 20 um,
+# gate vm, source, drain and body vss; five a side under the side's coupling MIMs (metal1 and
+# metal2 only there): two rows of two fingers under the upper row, one finger under the lower
+# outer unit. Their lines run out to the edge, the vss lines onto the vss edge line (metal1),
+# the vm lines onto a metal1 riser beside it that comes up from the vm line.
+device xcmu nfet_01v8 w 8 l 20 nf 2 guard 1 botc 0
+device xcml nfet_01v8 w 8 l 20 nf 1 guard 1 botc 0
+set yxu [list [expr {$ycv1 - 7.4}] [expr {$ycv1 + 4.6}]]
+foreach s {-1 1} {
+    set vml {}
+    foreach {cell xc yc nf} [list xcmu 43.65 [lindex $yxu 0] 2  xcmu 43.65 [lindex $yxu 1] 2  xcml 58.45 $ycv2 1] {
+        place $cell [expr {$s*$xc}] $yc
+        set hw [lindex [cellbox $cell] 2]
+        set l [fingers $cell [lrepeat [expr {$nf+1}] vss] [lrepeat $nf vm] [expr {$s*($xc-$hw)}] [expr {$s*73.3}]]
+        foreach y [ys $l vss] { via1 [expr {$s*$xe(vss)}] $y }
+        foreach y [ys $l vm] { via1 [expr {$s*$xvm}] $y; lappend vml $y }
+    }
+    vw m1 [expr {$s*$xvm}] $yvm [tcl::mathfunc::max {*}$vml] 0.3
+    via1 [expr {$s*$xvm}] $yvm
+}
 
 # =============================================================================================
 # Bias references (munco_vref) in the lower right corner, one device a row, left-aligned at
-# x = 54.2 so that the NMOS rows' substrate rings line up: from the bottom XCC (the loop's
-# compensation, nfet 12/3 as 4 fingers, source, drain and body on vss), XMNW (the n-well bias
-# mirror, 3 fingers), XSW (its en switch), XMT (the OTA's tail), XMS (the sense sink), XMD (the
-# sense diode, nfet_01v8_lvt 0.42/6 like the varactors), the OTA's input pair XM1/XM2 (4 + 4
-# fingers of 2 um, ABBA ABBA about the middle), then in their n-wells the mirror load XM3/XM4
-# (2 + 2 fingers, ABBA) and the pass device XMP. Collectors (metal3) stand at the left, one per
-# net; vss and vdd are the edge lines on the right (x = 73.1, 73.9). The NMOS rings' metal1
-# left sides are joined by one metal1 spine taken to vss; each PMOS ring goes to its vdd line.
-# XRNW stands on the axis (see below).
+# x = 54.2 so that the NMOS rows' substrate rings line up: from the bottom XMNW (the n-well bias
+# mirror), XSW (its en switch), XMF (vch's sink), XMM1 (vm's current from ibias), XMR (the
+# replica follower that makes vch, 2 fingers of 10 um), XMD (the diode that lifts vm by one
+# Vgs), then in their n-well the PMOS mirror XMP1/XMP2 (one finger each about their shared
+# source). Collectors (metal3) stand at the left, one per net; vss and vdd are the edge lines on
+# the right (x = 73.1, 73.9). The NMOS rings' metal1 left sides are joined by one metal1 spine
+# taken to vss; the PMOS ring goes to its vdd line. The resistors XRM and XRNW stand beside the
+# pairs, the MOS caps XCM1/XCM2 under the coupling MIMs and XCT on the axis (above).
 # =============================================================================================
-foreach {n x} {en 47.2 s 48.0 t 48.8 a 49.6 ibias 50.4 vnw 51.2 d1 52.0 x 52.8 vvar 53.6} {
+foreach {n x} {en 47.2 s 48.0 ibias 48.8 vnw 49.6 vch 50.4 pd 51.2 vm 52.0 r 52.8} {
     set xv($n) $x
 }
 set xvl 54.2                     ;# devices' left edge
@@ -683,15 +715,13 @@ set lxl 46.95                    ;# their lines' left end (the collectors join t
 set lxr [expr {$xe(vdd)+0.25}]   ;# and right end (the vss and vdd edge lines)
 # rows: cell type parameters strip-nets gate-nets order pmos
 set vrows {
-    xcc  nfet_01v8     {w 3 l 3 nf 4}      {vss vss vss vss vss}             {x x x x}                   {vss}       0
-    xmnw nfet_01v8     {w 2.5 l 2 nf 3}    {s vnw s vnw}                     {ibias ibias ibias}         {s vnw}     0
+    xmnw nfet_01v8     {w 3.75 l 2 nf 1}   {s vnw}                           {ibias}                     {s vnw}     0
     xsw  nfet_01v8     {w 1 l 0.15 nf 1}   {s vss}                           {en}                        {s vss}     0
-    xmt  nfet_01v8     {w 1.5 l 2 nf 1}    {t vss}                           {ibias}                     {t vss}     0
-    xms  nfet_01v8     {w 2.4 l 4 nf 1}    {a vss}                           {ibias}                     {a vss}     0
-    xmd  nfet_01v8_lvt {w 0.42 l 6 nf 1}   {vvar a}                          {vvar}                      {vvar a}    0
-    ota  nfet_01v8_lvt {w 2 l 1 nf 8}      {d1 t x t d1 t x t d1}            {a ibias ibias a a ibias ibias a} {d1 t x} 0
-    ld   pfet_01v8_lvt {w 2 l 2 nf 4}      {d1 vdd x vdd d1}                 {d1 d1 d1 d1}               {d1 vdd x}  1
-    xmp  pfet_01v8_lvt {w 2 l 0.5 nf 2}    {vvar vdd vvar}                   {x x}                       {vvar vdd}  1
+    xmf  nfet_01v8     {w 4.8 l 2 nf 1}    {vch vss}                         {ibias}                     {vch vss}   0
+    xmm1 nfet_01v8     {w 1.4 l 2 nf 1}    {pd vss}                          {ibias}                     {pd vss}    0
+    xmr  nfet_01v8     {w 10 l 4 nf 2}     {vch vdd vch}                     {vm vm}                     {vch vdd}   0
+    xmd  nfet_01v8     {w 5.8 l 4 nf 1}    {vm r}                            {vm}                        {vm r}      0
+    xmp  pfet_01v8     {w 4 l 2 nf 2}      {pd vdd vm}                       {pd pd}                     {pd vdd vm} 1
 }
 set vl {}
 set ytop 1.3                     ;# highest extent so far (the DAC's vss join runs at y = 0.3)
@@ -757,7 +787,7 @@ foreach {x y1 y2} $gxs {
 }
 r m1 [expr {$gx-.115}] $ylo [expr {$gx+.115}] $yhi
 # collectors
-foreach n {s t a d1 x} { col $xv($n) [ys $vl $n] }
+foreach n {s pd} { col $xv($n) [ys $vl $n] }
 # en: the DAC switches' en line nearest the bottom carried on to its collector
 set yen [lindex [lsort -real [ys $swlines en]] 0]
 hw m2 $yen $swr [expr {$xv(en)+0.3}]
@@ -766,16 +796,19 @@ col $xv(en) [concat [ys $vl en] $yen]
 col $xv(ibias) [ys $vl ibias] [lindex [ys $dlines hop_ibias] 0]
 via3 $xv(ibias) [lindex [ys $dlines hop_ibias] 0]
 hw m4 [lindex [ys $dlines hop_ibias] 0] $xi $xv(ibias) 0.5
-# vvar: up to the vvar line under the varactors
-col $xv(vvar) [concat [ys $vl vvar] $yvv]
-# vnw: from XMNW up to a metal4 line under the tankn trunk's end, along it to the axis, where it
-# meets XRNW's end; the vnw line above the PMOS pair takes it to the pair's ring
-set yvm [expr {53.0 - $sh}]
-col $xv(vnw) [ys $vl vnw] $yvm
-via3 $xv(vnw) $yvm
-hw m4 $yvm 5.395 $xv(vnw) 0.5
-via3 5.395 $yvm
-hw m2 $yvn -11.0 11.0
+# r, vm, vch: up to their jogs (metal2) over the rows, left to their risers (metal3) in the
+# gap between XRNW and the rows' lines: r's down to the r line, which runs under the pairs to
+# XRM; vm's and vch's up to the middle lines, under no MIM
+set xrs(r)   44.6
+set xrs(vch) 40.6
+set xrs(vm)  41.5
+foreach n {r vm vch} y [list $yr $yvm $ych] k {1 2 3} {
+    set yj($n) [expr {$ytop + 0.2 + 0.6*$k}]
+    col $xv($n) [concat [ys $vl $n] $yj($n)]
+    hw m2 $yj($n) $xrs($n) $xv($n)
+    col $xrs($n) [list $yj($n) $y]
+}
+hw m2 $ych [expr {-$xrs(vch)-0.3}] [expr {$xrs(vch)+0.3}]
 foreach y [ys $vl vss] { via2 $xe(vss) $y }
 foreach y [ys $vl vdd] { via2 $xe(vdd) $y }
 # edge lines of the vref: vss down to the bottom, vdd down to the n-wells' rows
@@ -788,24 +821,62 @@ hw m2 0.3 $cx(vss) $xe(vss)
 col $cx(vss) [list 0.3 [lindex [ys $dlines vss] 0]]
 # the PMOS pair's vdd up to the vdd line
 col 0 [list [ys $pl vdd] $yvdd]
-# XRNW (munco_vref): res_high_po_0p35, 14 segments of 11.82 um (Magic extracts 163.0 um) from
-# vdd to vnw, in the axis column under the fixed MIMs; its ends at the bottom: the left one down
-# to the vdd line, the right one to the vnw line (which also comes up from XMNW on metal4)
-device rnw res_high_po_0p35 l 11.82 nx 14 snake 1
+# XRNW (munco_vref): res_high_po_0p35, 26 segments of 12.6 um (Magic extracts 326.7 um) from
+# vdd to vnw, right of the pairs, turned over so that its ends are at its top: the inner one up
+# to the vdd line, the outer one up to the vnw line and along a jog (metal2) to XMNW's collector.
+device rnw res_high_po_0p35 l 12.6 nx 26 snake 1
 set rnb [cellbox rnw]
-set yrn [expr {74.2 - $sh - [lindex $rnb 1]}]
-load munco_core
-box values 0um ${yrn}um 0um ${yrn}um
-getcell rnw child 0 0
-foreach q [lsort -real -index 0 [rects rnw xpolycontact]] n {vdd vnw} {
+set xrn [expr {15.0 - [lindex $rnb 0]}]
+set yrn [expr {$yvn - 1.2 + [lindex $rnb 1]}]
+place rnw $xrn $yrn 180
+foreach q [lsort -real -index 0 [rects rnw xpolycontact]] n {vnw vdd} {
     lassign $q x1 y1 x2 y2
-    set x [expr {($x1+$x2)/2}]
-    set y [expr {$yrn + ($y1+$y2)/2}]
+    set x [expr {$xrn - ($x1+$x2)/2}]
+    set y [expr {$yrn - ($y1+$y2)/2}]
     r viali [expr {$x-.085}] [expr {$y-.5}] [expr {$x+.085}] [expr {$y+.5}]
     r m1 [expr {$x-.145}] [expr {$y-.56}] [expr {$x+.145}] [expr {$y+.56}]
     via1 $x $y
-    if {$n eq "vdd"} { col $x [list $y $yvdd] } else { col $x [list $y $yvn] $yvm }
+    if {$n eq "vdd"} {
+        col $x [list $y $yvdd]
+    } else {
+        col $x [list $y $yvn]
+        hw m2 $y $x $xv(vnw)
+        col $xv(vnw) [concat [ys $vl vnw] $y]
+        set xvn $x
+    }
 }
+hw m2 $yvn [expr {-$xvn-0.3}] [expr {$xvn+0.3}]
+# XRM (munco_vref): res_high_po_0p35, 58 segments of 18.05 um (Magic extracts 1050.2 um) from r
+# to vss, left of the pairs over the DAC; its ends at its bottom: the inner one on the r line,
+# the outer one down to the DAC's top row of dummies (vss).
+device rm res_high_po_0p35 l 18.05 nx 58 snake 1
+set rmb [cellbox rm]
+set xrm [expr {-14.6 - [lindex $rmb 2]}]
+set yrm [expr {44.3 - [lindex $rmb 1]}]
+place rm $xrm $yrm
+foreach q [lsort -real -index 0 [rects rm xpolycontact]] n {vss r} {
+    lassign $q x1 y1 x2 y2
+    set x [expr {$xrm + ($x1+$x2)/2}]
+    set y [expr {$yrm + ($y1+$y2)/2}]
+    r viali [expr {$x-.085}] [expr {$y-.5}] [expr {$x+.085}] [expr {$y+.5}]
+    r m1 [expr {$x-.145}] [expr {$y-.56}] [expr {$x+.145}] [expr {$y+.56}]
+    via1 $x $y
+    if {$n eq "r"} {
+        vw m2 $x $y $yr
+        hw m2 $yr $x $xrs(r)
+    } else {
+        col $x [list [tcl::mathfunc::max {*}[ys $dlines vss]] $y]
+    }
+}
+# XCT (munco_vco, vtune's bypass): nfet_01v8 10 um x 10 um on the axis under the fixed MIMs,
+# gate (contacts at its bottom) on a line just over the vtune line, source, drain and body vss
+device xct nfet_01v8 w 10 l 10 nf 1 guard 1 topc 0
+set pcy [tcl::mathfunc::min {*}[lmap q [rects xct polycont] {expr {([lindex $q 1]+[lindex $q 3])/2}}]]
+set yct [expr {$yvt + 0.75 + 0.6 - $pcy}]
+place xct 0 $yct
+set l [fingers xct {vss vss} {vtune} -6.5 6.5]
+r m2 -0.18 $yvt 0.18 [ys $l vtune]
+col 3.0 [list [ys $l vss] $yvss]
 # tank trunks (metal4, 2 um) from the pairs' collectors to the upper trim row
 foreach s {-1 1} {
     set x [expr {$s*$trunk}]
@@ -821,7 +892,19 @@ proc pin {name layer x y} {
     label $name FreeSans 0.3 0 0 0 c $layer
     port make
 }
+# inner nets named for the benches' probes (labels, not ports): the channels cp and cn, on their
+# metal3 collectors, and vch on its metal2 line, so that the extracted netlist keeps these names
+# (xc.cp, xc.cn, xc.vch in a bench). A label must sit on a shape of its net: one placed off the
+# vch line made a net of its own, with capacitors only, and every operating point of the
+# extracted core failed (design note 60)
+proc tag {name layer x y} {
+    box values [expr {$x-0.1}]um [expr {$y-0.1}]um [expr {$x+0.1}]um [expr {$y+0.1}]um
+    label $name FreeSans 0.3 0 0 0 c $layer
+}
 load munco_core
+tag cp metal3 {*}$chxy(cp)
+tag cn metal3 {*}$chxy(cn)
+tag vch metal2 0 $ych
 pin tankp metal4 [expr {-$trunk}] [expr {$ynp+10}]
 pin tankn metal4 $trunk [expr {$ynp+10}]
 pin vtune metal2 0 $yvt

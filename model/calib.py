@@ -89,7 +89,9 @@ vdd vdd 0 {vdd}
 vclk clk 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
 vrst rst_n 0 PWL(0 0 500.3n 0 501.3n {vdd})
 ven en 0 {vdd}
-vtune vtune 0 0.9
+* the data source: Vtune through its 10 kOhm source impedance (review R38; datasheet)
+vtune vts 0 0.9
+rvt vts vtune 10k
 vt2 t2 0 0
 vt1 t1 0 {vdd}
 vt0 t0 0 {vdd}

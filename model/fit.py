@@ -80,7 +80,9 @@ def core_sources(ibias="6u"):
 * the core's supply current, the probe (review R17); the bias hangs on vdd ahead of it
 vicore vdd vddc 0
 ib vdd ibias %s
-vtune vtune 0 %g
+* the data source: Vtune through its 10 kOhm source impedance (review R38; datasheet)
+vtune vts 0 %g
+rvt vts vtune 10k
 vd4 d4 0 0
 vd3 d3 0 0
 vd2 d2 0 0
@@ -487,7 +489,10 @@ def fit_tank(ac):
 
     def res(x):
         return (cmodel(x) - cd) / cd
-    x0 = [cd.mean() * 1e12, 0.1, 0.2, 0.4, -(cd.max() - cd.min()) * 1e12 / 4, 0.9, 0.4]
+    # the step's sign from the data: the capacitance rises with Vtune since the varactors' gates
+    # went on vtune (review R41), where it fell with the channel on vtune
+    sgn = 1.0 if np.corrcoef(vts, cd)[0, 1] >= 0 else -1.0
+    x0 = [cd.mean() * 1e12, 0.1, 0.2, 0.4, sgn * (cd.max() - cd.min()) * 1e12 / 4, 0.9, 0.4]
     sol = least_squares(res, x0, bounds=([0, -1, -1, -2, -2, 0.0, 0.05],
                                          [10, 1, 2, 4, 2, 2.0, 2.0]))
     ct0, c0, c1, c2, cvd, vmid, vw = sol.x

@@ -66,7 +66,7 @@ module munco_vco(d4, d3, d2, d1, d0, en, t2, t1, t0, vtune, amp, fc, ib);
   parameter real ctb1  = 0.1e-12;                // F, trim bit 1
   parameter real ctb2  = 0.2e-12;                // F, trim bit 2
   parameter real cvm   = 0.2e-12;                // F, varactors at the middle of their step
-  parameter real cvd   = -0.05e-12;              // F, half the step (negative: C falls as vtune rises)
+  parameter real cvd   = 0.05e-12;               // F, half the step (positive: C rises with vtune, review R41)
   parameter real vmid  = 0.9;                    // V, middle of the step
   parameter real vw    = 0.3    from (0:inf);    // V, width of the step
   parameter real lcoil = 47e-9  from (0:inf);    // H

@@ -79,14 +79,17 @@ signoff/pending.
 ![munco_core as drawn](docs/munco_core_layout.png)
 
 docs/munco_core_layout.png: scripts/plot_layout.py on build/core/munco_core.gds, written by
-layout/munco_core.tcl at commit 6dc88e1 (`make docs-plots`; the drawing of issue 11, with
-munco_vref redrawn in the lower right corner). 148.3 × 149.8 µm, 22212 µm²
+layout/munco_core.tcl for issue 17 (the nfet_01v8 varactors on their channel bias, munco_vref
+without its loop). 148.3 × 149.8 µm, 22212 µm²
 against the plan's 150 × 150 µm (`signoff run signoff/core.toml`: DRC in Magic and KLayout, LVS
 and extraction pass). Top: the trim MIMs split between the two sides, their switches on the
-axis; middle: the varactors' coupling MIMs 2 × 2 a side, the crossed fixed MIMs on the axis;
-then the PMOS and NMOS pairs interdigitated with dummies on the axis, the 64-finger varactors
-beside them; bottom: the tail DAC's 31 units and reference in a common-centroid array with a
-dummy ring, its switches and the bias references to the right. The tank runs on two metal4
+axis; middle: the varactors' coupling MIMs, three units a side (two above, one in the lower
+outer place), with vm's MOS caps under them, the crossed fixed MIMs on the axis; in each lower
+inner place the side's 24-finger varactor and its 30 kΩ channel resistor; then the PMOS pair in
+its n-well beside an n-well guard ring on vdd (review R45) and the NMOS pair, interdigitated
+with dummies on the axis, the 1 MΩ and 300 kΩ bias resistors beside them; bottom: the tail
+DAC's 31 units and reference in a common-centroid array with a dummy ring, its switches and the
+bias references to the right. The tank runs on two metal4
 trunks, mirrored about the axis. The wiring adds about 0.23 pF differential to the tank, 8% of
 its 2.86 pF; the fixed MIMs were cut from 19.4 to 17.6 µm to absorb it.
 
@@ -255,7 +258,7 @@ prints.
 | pin | what |
 |---|---|
 | tankp, tankn | tank nodes: the off-chip coil across them |
-| vtune | FSK data, 0.3–1.5 V: carrier rises with vtune |
+| vtune | FSK data, 0.3–1.5 V, the varactors' gates: carrier falls as vtune rises |
 | ibias | 6 µA into the chip from vdd: the DAC's LSB and both bias references |
 | d4..d0 | tail code from the FSM |
 | t2, t1, t0 | static coarse trim: carrier falls as the code rises |
@@ -268,9 +271,9 @@ prints.
 |---|---|---|
 | NMOS pair | nfet_01v8_lvt 36/0.15 µm, 12 fingers | weak inversion, low Vgs for the tail's headroom |
 | PMOS pair | pfet_01v8 120/0.15 µm, 20 fingers, n-well at vdd − 0.31…0.40 V | gm_p near gm_n; the forward body bias lowers Vsg by about 0.1 V |
-| varactors | nfet_01v8_lvt 320/0.5 µm (64 × 5 µm) a side, behind 4 × 26.5 µm MIM units | tuning span 6.1–7.1% of f inside 0.3–1.5 V at trim 3, small-signal (vtune_sweep, CI check of 104762c); lvt so that vvar stays 0.14 V under a 1.62 V supply; coupling at 5 × Cmax |
-| munco_vref | vvar = v(ibias) + Vgs(nfet_01v8_lvt 0.42/6 µm) by a low-dropout loop (OTA 8/1 µm lvt inputs, 0.4 µA tail, pfet_01v8_lvt pass 4/0.5 µm); vnw = vdd − 2.1 µA × 150 kΩ, released by en | C-V middle 0.87–0.92 V at every corner and supply end; 2.4–2.7 µA for both references (note 43) |
-| trim bank | 11.5 µm MIM units, 1/2/4 a side; fixed 2 × 17.6 µm crossed | 1.65–2.50% of f a code (tune, CI check of 1240220); the fixed part absorbs the drawn wiring |
+| varactors | nfet_01v8 120/0.5 µm (24 × 5 µm) a side, gates on vtune, channels behind 3 × 26.5 µm MIM units, 30 kΩ to vch | tuning span 3.1–3.7% of f inside 0.3–1.5 V at trim 3, small-signal (vtune_sweep, design note 59), sized for the locked reach over the 10.7 MHz trim step; coupling at 5.5 × Cmax with the channel's junction |
+| munco_vref | vch = vm − Vgs(XMR), vm = 0.35 µA × 1 MΩ + Vgs(XMD): a replica follower (nfet_01v8 20/4 µm, 1.2 µA), no loop; vnw = vdd − 1.0 µA × 300 kΩ, released by en | C-V middle 0.87–0.95 V at every corner and supply end on the extracted core; 2.9 µA for both references (note 59) |
+| trim bank | 11.5 µm MIM units, 1/2/4 a side; fixed 2 × 18.4 µm crossed | 1.65–2.50% of f a code (tune, CI check of 1240220); the fixed part absorbs the drawn wiring and the varactors' mean capacitance |
 | tail DAC | 31 units of nfet_01v8 24/2 µm, reference at the tail's level | delivers 1.045–1.094 of code × 6 µA at codes 8, 16, 31 under the oscillating VCO at ss_cold (dac_headroom, CI check of 1240220) |
 
 ## Files
@@ -280,7 +283,7 @@ prints.
 | analog/ | one SPICE subcircuit a file: munco_vco, munco_vref, munco_trim, munco_dac, munco_core (drawn), munco_envdet, munco_cmp, munco_tx (top, with the FSM in d_cosim) |
 | layout/ | munco_core.tcl (the drawn core, Magic), extract_core.tcl (its netlist for the benches, fingers merged) |
 | rtl/ | munco_cal.sv (the calibration FSM) and its d_cosim wrapper |
-| benches/ | plain ngspice decks: calibrate, tune, offset (locked rows); vtune_sweep, ith_ac, dac_headroom, envdet_curve, cmp_cm, detcmp, fsm_cosim, envdet_mm, dac_mm (design review); tank_noise (the tank's .noise, calibrate's noise sizing, the phase-noise estimate with the varactor gates' term); fsk (the transmit state: Vtune walk, hold, settling after done and en) and push (supply pushing) (issue 11); core_cv (the drawn core's own row, core.toml); vthr.spice (the one threshold); tank_noise.spice (the tank's noise conductance, read by calibrate); coil.spice (the bench coil) |
+| benches/ | plain ngspice decks: calibrate, tune, offset (locked rows); vtune_sweep, ith_ac, dac_headroom, envdet_curve, cmp_cm, detcmp, fsm_cosim, envdet_mm, dac_mm (design review); tank_noise (the tank's .noise, calibrate's noise sizing, the phase-noise estimate with the varactors' bias and data-source terms); fsk (the transmit state: Vtune walk, hold, settling after done and en, KVCO) and push (supply pushing) (issue 11); steps (a Vtune step and a supply step in the transmit state) and chan_low (the varactor channels' lowest point) (issue 17); core_cv (the drawn core's own row, core.toml); vthr.spice (the one threshold); tank_noise.spice (the tank's noise conductance, read by calibrate); coil.spice (the bench coil) |
 | flow/ | munco_cal through the OpenROAD flow: config.mk, constraint.sdc, conb_padding.tcl (the tie cell's padding), run_flow.sh (the flow, its figures and the gate-level bench) |
 | tests/ | the FSM's Icarus bench (tests/logic, on the RTL and on the flow's netlist) and the four planted faults (tests/faults: q_stuck_low and model_gm_high in munco.toml's circuits and model, final_code_carry in the RTL, pair_pattern_slip in the layout, core.toml), each a patch that signoff applies to a copy |
 | signoff/ | munco.toml (cells, benches, own rows, faults), core.toml (the drawn core's DRC, LVS, extraction, area), munco.limits.toml (the locked limits, an equal copy), pending (every open item) |

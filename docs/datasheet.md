@@ -22,7 +22,7 @@ The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners
 |---|---|---|
 | vdd, vss | supply | 1.62–1.98 V |
 | tankp, tankn | analog | tank nodes: the off-chip 47 nH coil across them |
-| vtune | analog in | FSK data: carrier rises with vtune; 0.3–1.5 V |
+| vtune | analog in | FSK data: the varactors' gates; carrier falls as vtune rises; 0.3–1.5 V from a source of at most 10 kΩ (the benches' data source) |
 | ibias | analog in | 6 µA from vdd into the chip (the DAC's LSB); release rst_n only after it has settled |
 | clk | digital in | 5 MHz calibration clock |
 | rst_n | digital in | low resets the FSM; calibration starts 2 edges after its rise |
@@ -36,9 +36,9 @@ The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners
 
 | block | what | main sizes |
 |---|---|---|
-| munco_vco | complementary cross-coupled pairs, MIM-coupled inversion-mode varactors | nfet_01v8_lvt 36/0.15 µm, pfet_01v8 120/0.15 µm on a forward-biased n-well; varactors nfet_01v8_lvt 320/0.5 µm a side behind 4 × 26.5 µm MIM units (5.6 pF); gate bias 100 µm of res_high_po_0p35 |
-| munco_vref | varactor gate bias vvar and n-well bias vnw from ibias (issue 11) | vvar = v(ibias) + Vgs of an nfet_01v8_lvt 0.42/6 µm diode, held by a low-dropout loop (OTA with 8/1 µm lvt inputs, 0.4 µA tail; pfet_01v8_lvt pass device); 2.1 µA into 163 µm of res_high_po_0p35 (vnw = vdd − 0.31…0.40 V), released when en is low; 2.4–2.7 µA in all |
-| munco_trim | 3-bit switched MIM bank and fixed MIM | unit 11.5 µm square a side, NMOS switch 28/0.15 µm a unit; fixed 2 × 17.6 µm crossed |
+| munco_vco | complementary cross-coupled pairs, inversion-mode varactors with their gates on vtune and their channels MIM-coupled to the tank (issue 17) | nfet_01v8_lvt 36/0.15 µm, pfet_01v8 120/0.15 µm on a forward-biased n-well; varactors nfet_01v8 120/0.5 µm (24 × 5 µm) a side behind 3 × 26.5 µm MIM units (4.3 pF); channel bias 32 µm of res_high_po_0p35 (30 kΩ) a side; vtune bypass nfet_01v8 10/10 µm |
+| munco_vref | varactor channel bias vch and n-well bias vnw from ibias, no loop (issue 17) | vch = vm − Vgs(XMR), vm = 0.35 µA × 1 MΩ + Vgs(XMD): XMR an nfet_01v8 20/4 µm replica follower on 1.2 µA, XMD 5.8/4 µm at its density; vm filtered by 2 × 800 µm² of nfet_01v8 gate (12 pF); 1.0 µA into 326 µm of res_high_po_0p35 (vnw = vdd − 0.31…0.40 V), released when en is low; 2.9 µA in all |
+| munco_trim | 3-bit switched MIM bank and fixed MIM | unit 11.5 µm square a side, NMOS switch 28/0.15 µm a unit; fixed 2 × 18.4 µm crossed |
 | munco_dac | 5-bit binary NMOS tail, 31 separate units, reference at the tail's level | nfet_01v8 24/2 µm a unit, 6 µA LSB; XMC nfet_01v8_lvt 32/1 µm; switches 4/0.15 µm a unit |
 | munco_envdet | two followers and a replica on the tank common mode (schematic) | nfet_01v8_lvt 6/0.5 µm in deep n-well, 1 pF holds, 216 kΩ common-mode tap, 4–7 µA |
 | munco_cmp | PMOS-input integrator and NMOS StrongARM latch (double tail), self-timed reset (schematic) | pfet_01v8_lvt 12/5 µm inputs (four), 3–10 µA while enabled |

@@ -559,3 +559,92 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     (f_en_00us 446.878 MHz) and printed every figure. With the 0.9968 ns source every reading at tt is the same to 1 kHz but that
     window's (445.978 against 445.985 MHz: the old search ended its count short of the end);
     fsk runs with tank noise at all four corners and fsk_tank_noise left signoff/pending.
+
+## Issue 17: the varactors as specified, on a quiet, stable bias, with real sources
+
+59. **nfet_01v8 varactors with their gates on vtune; the channel bias first followed the
+    resistor** (review R39, R41, R44, R45). The varactors are nfet_01v8 again (issue 11 had
+    made them lvt, note 43), gates on vtune (XCT, a 10 × 10 µm gate, bypasses it at the
+    carrier), each channel AC-coupled to its tank node through three 26.5 µm MIM units and
+    biased at vch through 30 kΩ. A C–V sweep of one 5 × 0.5 µm finger with its channel at
+    0.3 V (gate swept, .ac at 434 MHz, one deck a corner) put the step's middle at Vg = 0.85 V
+    (tt), 0.93 (ss_cold), 0.76 (ss_hot), 0.85 (ff_cold): no gate bias above the supply is needed.
+    vch = vm − Vgs(XMR), XMR a replica follower. The first cut made vm = Im·RM (0.5 µA, then
+    0.6 µA, into res_high_po): on the schematic core vm read 0.71 V at ss_cold and 1.01–1.11 V at
+    ss_hot (res_high_po's resistance rises with temperature), so vch fell to 0.03 V at ss_cold
+    and the step's middle to 0.69 V. Fix: vm = Im·RM + Vgs(XMD), XMD a diode of the same device
+    at XMR's current density, so that vch ≈ Im·RM (0.27–0.37 V over the corners) and the
+    resistor's positive temperature coefficient offsets the threshold's negative one: the middle
+    at 0.86–0.88 V on the schematic core and 0.87–0.95 V on the extracted core at every corner
+    and supply end (vtune_sweep, this issue's drawn core). No loop is left in munco_vref, so
+    there is no loop to show stable: the locked row vref_loop_pm has no bench and stays on
+    signoff/pending until the lock withdraws it (review R34). Size: 32 fingers a side gave
+    24–32 MHz of small-signal span inside 0.3–1.5 V at trim 3, 20 fingers 17–23 MHz (schematic,
+    four corners); 24 fingers give 13.5–16.1 MHz (3.1–3.7%) on the extracted core, and tune's
+    reach, worse coil end, 1.85 MHz (ss_hot) to 5.83 MHz (ff_cold), least overlap of
+    neighbouring codes 2.0 MHz (tune at the four corners, this commit's extracted core): the
+    locked reach holds, the 3 MHz goal of review R44 is missed at ss_hot and tt (1.85, 2.39 MHz).
+    The MIM went from four units to three a side (5.5 times the varactor's Cmax with its
+    junction); the fixed trim MIMs from 17.6 to 18.4 µm, which put the schematic core's carrier
+    at trim 3, 0.9 V, tt at 464.1 MHz against 464.4 with the 64-finger lvt varactors.
+60. **A probe label made a net of its own, and every operating point of the extracted core
+    failed** (found on this issue's first extraction). Cause: layout/munco_core.tcl's label vch
+    was placed off the vch line, on no shape of that net, so Magic made a net vch with
+    capacitors only; ngspice's operating point found a singular matrix, fell to gmin stepping
+    and returned a false state (vm 0.50 V, vch 0.07 V at tt on 1.62 V), and vtune_sweep's C–V
+    middle moved with the supply (0.56 V at 1.62 V, 0.85 V at 1.98 V, tt). Fix: the label on the
+    vch line itself; cp, cn and vch are now named nets of the extracted core (xc.cp, xc.cn,
+    xc.vch), which tank_noise and chan_low probe.
+61. **The bias's FM term is 9–14 dB over the tank's, and |KVCO| at 0.9 V stays over 15 MHz/V**
+    (review R35, R36, R42, R43; rows gate_margin_100k and kvco_09, both on signoff/pending).
+    tank_noise on this issue's extracted core, code 12: |K| at 0.9 V 29.0 / 32.2 / 21.0 /
+    37.7 MHz/V (tt / ss_cold / ss_hot / ff_cold; 42–82 with the gate-biased lvt varactors), the
+    noise at the varactors' control voltage v(vtune) − (v(cp) + v(cn))/2 at 100 kHz 99.9 / 90.8 /
+    99.8 / 96.9 nV/√Hz with the 10 kΩ data source made noiseless, the source's own share
+    11.3–14.7 nV/√Hz; the bias's term −93.8 / −93.7 / −96.6 / −91.8 dBc/Hz against the tank's
+    −105.9 / −107.5 / −105.9 / −105.5: margins −12.1 / −13.8 / −9.3 / −13.7 dB, against +6
+    (−25.3 to −27.0 before). The data source's term, −110.4 to −113.2 dBc/Hz. Shares at tt from
+    .noise with each device's contribution (schematic core, 100 kHz): vm's mirror XMM1 66 nV,
+    XMF's current through XMR's 1/gm 40, vnw's mirror XMNW 30 and the DAC's reference 17 (both
+    through the tank's common mode and the MIMs), XMR 29, XMP1 and XMP2 27 each, the source 13,
+    RM 12, each 30 kΩ 11. Attempts: (1) XMR of 2/0.5 µm: 145 nV/√Hz, its flicker noise the
+    largest share (105 nV); 20/4 µm: 100 nV. (2) The mirrors at L = 8 µm for less current
+    noise: the mirrored current rose from 0.35 to 0.59 µA (the DAC's reference unit is 2 µm
+    long) and vm to 1.29 V; not kept. (3) By hand: vm's node at 100 kHz is XCM's 130 kΩ (12 pF,
+    the area the core has), so any current source of 0.35 µA into it leaves about 40 nV/√Hz; at
+    K = 21–38 MHz/V a term 6 dB under the tank's needs 10–13 nV/√Hz at the varactors, which the
+    data source alone (11–15 nV/√Hz) nearly fills. The lever is K (review R42: 15 MHz/V at
+    0.9 V), and K is held up by the span: fsk at tt reads |K| 28.6 MHz/V at 0.9 V and a ratio of
+    9.0 between the walk's steepest and flattest intervals. kvco_09's attempts: (a) one
+    C–V step sized for the locked reach: the step's slope at its middle is 2.0 times its ΔC per
+    volt (one finger, L = 0.5 µm, tt), so a span of 13 MHz inside 0.3–1.5 V asks about
+    26 MHz/V at the middle; 24 fingers read 21–38 MHz/V (tank_noise) and 28.6 (fsk, tt);
+    (b) a shorter channel: L = 0.25 µm has the same normalised slope, 2.1 per volt; (c) steps
+    staggered by length on one channel tap (review R43): the middles lie at Vg = 0.85, 0.77,
+    0.72 and 0.68 V for L = 0.5, 1, 2 and 4 µm, 0.17 V apart at most, which lowers the peak
+    slope by about 11%; separate taps multiply the loss or the noise (R43). Both rows stay on
+    signoff/pending with these figures.
+62. **The enable edge pulls the channels below ground** (review R45; row chan_low). With en low
+    the tank's common mode idles near vdd (no tail current); en's edge drops it by about 0.44 V
+    within 10 ns, faster than the 30 kΩ can follow, and the MIMs take the channels down with it
+    while the swing builds (benches/chan_low.sp, schematic core, ss_hot, 1.98 V): lowest point
+    −0.038 V at code 14 (307 mV), −0.097 V at 16, −0.232 V at 20, −0.301 V at 22 and −0.534 V at
+    code 31 (770 mV), against −0.3 V; the data edge 1.5 → 0.3 V is milder (+0.143 to −0.068 V).
+    R45 had estimated −0.14 V for the edge. The row now runs at code 18, two codes above
+    calibrate's final code at ss_hot on 1.98 V (16, 259.9–267.2 mV; one calibrate run of this
+    commit): −0.145 V on the extracted core (amp 320 mV). An always-on 0.5 µA sink on the tank
+    (two nfet_01v8 of 1/2 µm from ibias), which keeps the idle common mode near its working
+    level, lifted the lowest point from −0.534 to −0.457 V at code 31 and from −0.232 to
+    −0.130 V at code 20 (schematic); not kept, since the calibrated amplitudes pass without it.
+63. **The kit's standard-cell drivers cost a third of calibrate's CPU** (review R38). The FSM's
+    outputs and en now reach the analog blocks through kit cells as transistors
+    (analog/munco_tx.spice). The first cut, buffers (buf_4 on en and d4, buf_2 on the other
+    eight and on done and fail, 74 transistors), made each Newton iteration of a 3 µs calibrate
+    slice 1.72 times as long for the same 57.4k time points (schematic core, tt): calibrate
+    383 s against 214 s, fsk 865 s against 539 s. Now inverters behind inverting bridges (inv_2
+    on d4, inv_1 on d3..d0, det_rst, cmp_clk and det_en), buf_2 on en, none on done and fail,
+    which reach no analog block: 22 transistors. Calibrate at tt, 1.8 V, on this issue's
+    extracted core: 236 s of CPU with the drivers against 182 s with ideal bridges, the same
+    code 13 and cycles 43, hold 238.1–241.9 against 239.5–243.2 mV, start-up 37.3 against
+    36.4 ns, power 172.1 against 172.2 µW. ngspice's device bypass (`.option bypass=1`) cut that
+    run to 202 s but moved the hold to 235.0–240.4 mV and the power to 174.5 µW; not kept.
