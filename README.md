@@ -2,7 +2,7 @@
 
 munco is a self-calibrating 433.92 MHz FSK transmitter core on SKY130 for tyre, shaft and
 bearing sensor chips. A complementary cross-coupled LC VCO (nfet_01v8_lvt and pfet_01v8 pairs)
-runs on an off-chip 47 nH coil; inversion-mode nfet_01v8_lvt varactors on Vtune carry the data,
+runs on an off-chip 47 nH coil; inversion-mode nfet_01v8 varactors, gates on Vtune, carry the data,
 and three static pins trim the carrier with a switched MIM bank. At every power-up a
 successive-approximation FSM finds the lowest tail-current code of a 5-bit DAC at which the
 tank clears an amplitude threshold, and adds two LSBs: the oscillator then runs at the lowest
@@ -15,64 +15,72 @@ and FSM are schematic and RTL.
    tankp ──────────────┬─────────────────────────────────┬──────────── tankn
  ┌ munco_core (drawn) ─┼──────────────────────────┐      │
  │ munco_vco: nfet_01v8_lvt + pfet_01v8 pairs     │  munco_envdet: 2 followers -> hold C (env)
- │   (PMOS n-well forward-biased on vnw), 64-     │   replica on tank CM -> equal hold C (rep)
- │   finger nfet_01v8_lvt varactors, MIM-coupled  │              │ env, rep
- │ munco_vref: vvar = v(ibias) + Vgs(lvt) held by │  munco_cmp: PMOS-input double-tail latch,
- │   a low-dropout loop; vnw, released by en      │   q = (env − rep) > (thp − thn)
+ │   (PMOS n-well forward-biased on vnw), 24-     │   replica on tank CM -> equal hold C (rep)
+ │   finger nfet_01v8 varactors, gates on vtune,  │              │ env, rep
+ │   channels MIM-coupled and biased at vch       │  munco_cmp: PMOS-input double-tail latch,
+ │ munco_vref: vch = vm − Vgs(replica), no loop;  │   q = (env − rep) > (thp − thn)
+ │   vnw, released by en                          │              │
  │ munco_trim: 3-bit cap_mim_m3_1 bank (t2..t0)   │              │
  │ munco_dac: 5-bit binary NMOS tail (d4..d0, en),│              │
  │   reference at the tail's level                │              │
  └──────────────── ibias ────────────────────────┘              │
         d4..d0  <──  munco_cal (SystemVerilog FSM in ngspice's d_cosim)  <── q, clk 5 MHz,
-                     det_rst, cmp_clk, det_en, done, fail                     rst_n, en
+  (kit inverters)    det_rst, cmp_clk, det_en, done, fail                     rst_n, en
 ```
 
 ## Results
 
-Figures from `signoff run signoff/munco.toml` in the CI check of commit 0f8d449 (`bash .ci/run` on a
-clean clone with an empty HOME, 8 cores, 2026-12-24: SIGNOFF PASS for signoff/core.toml, SIGNOFF
-OPEN for signoff/munco.toml with only the items of signoff/pending, the four planted faults
-caught; 180.4 CPU-minutes of user time and 27.3 minutes: over the 180-minute budget by a hair, on signoff/pending as ci_cpu), on the **extracted core** (Magic's
-C-only extraction of the drawn munco_core, fingers merged, layout/extract_core.tcl) with the
-detector, comparator and FSM as schematic and RTL, and on the **model** where the row says so.
-The bench threshold is 29 mV (benches/vthr.spice). Limits are the specification's; the own rows
-are the project's (signoff/munco.toml). calibrate and fsk carry the tank noise of design note 54
-(a 0.9968 ns step): at tt the calibration now ends at code 11, where the 0.0997 ns source's
-realisation gave 12.
+Figures from `signoff run signoff/munco.toml` in the CI check of commit 142487b (`bash .ci/run`
+in a fresh clone beside the project with an empty HOME, 8 cores, 2026-12-24: SIGNOFF PASS for
+signoff/core.toml, SIGNOFF OPEN for signoff/munco.toml with only the items of signoff/pending,
+the four planted faults caught; 170.1 CPU-minutes of user time and 25.9 minutes), on the
+**extracted core** (Magic's C-only extraction of the drawn munco_core, fingers merged,
+layout/extract_core.tcl) with the detector, comparator, the kit's driver cells and the FSM as
+schematic, transistors and RTL, and on the **model** where the row says so. The bench threshold
+is 29 mV (benches/vthr.spice). Limits are the specification's; the own rows are the project's
+(signoff/munco.toml). Every bench drives Vtune through a 10 kΩ source, and the FSM's outputs and
+en reach the analog blocks through kit standard cells (issue 17). The varactors are nfet_01v8 on
+their channel bias since issue 17: the same trim code now sits lower in amplitude, and the
+calibration ends one to two codes higher than before (13, 13, 16, 11).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | calibration length (cycles) | ≤ 45 | 43 | 43 | 43 | 43 | met, extracted core |
-| least amplitude in the 1 µs hold (mV) | ≥ 150 | 249.2 | 234.0 | 273.3 | 280.3 | met, extracted core |
-| greatest amplitude in the hold (mV) | ≤ 600 | 254.6 | 236.4 | 284.8 | 284.4 | met, extracted core |
-| final code | | 11 | 11 | 14 | 10 | |
-| supply power after calibration (µW), tt only | ≤ 320 | 147.9 | | | | met, extracted core |
-| start-up from en to 90% (ns) | ≤ 1000 | 128.5 | 133.8 | 128.7 | 99.3 | met, extracted core |
-| 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 9.52 | 10.76 | 9.26 | 9.60 | met, extracted core |
+| least amplitude in the 1 µs hold (mV) | ≥ 150 | 238.1 | 218.5 | 242.5 | 244.1 | met, extracted core |
+| greatest amplitude in the hold (mV) | ≤ 600 | 241.9 | 221.0 | 250.4 | 248.2 | met, extracted core |
+| final code | | 13 | 13 | 16 | 11 | |
+| supply power after calibration (µW), tt only | ≤ 320 | 172.1 | | | | met, extracted core |
+| start-up from en to 90% (ns) | ≤ 1000 | 37.3 | 61.8 | 36.9 | 33.3 | met, extracted core |
+| 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 2.39 | 3.74 | 1.85 | 5.83 | met, extracted core |
 | comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.83 | 3.03 (own row) | 2.88 (own row) | | met (the comparator's schematic) |
 | model Monte Carlo yield, 500 samples, 1.62 V (%) | ≥ 99 (goal 99.8) | | 100 | 100 | | met, model with measured mismatch |
-| model's threshold-current error (%) | ≤ 15 | 0.40 | 1.15 | 1.52 | 2.33 | met, model against extracted core |
-| own: model against transistors, code difference / hold amplitude error (R11) | 0 / ±10% | 0, +2.2% (stretch) | 0, +1.2% | 0, +4.0% | 0, +1.5% (stretch) | met at every corner |
-| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 270.7 / 276.6 | 254.1 / 258.9 | 264.9 / 276.0 | 253.1 / 256.7 | met, extracted core (43 cycles, codes 12, 12, 14, 10) |
-| stretch: amplitude spread across corners | ≤ 2 | 284.8 / 234.0 = 1.22 | | | | met |
-| own: C-V middle at 1.62 / 1.98 V (V) | 0.7–1.1 | 0.875 / 0.875 | 0.918 / 0.918 | 0.888 / 0.888 | 0.870 / 0.870 | met, extracted core |
-| own: supply pushing at Vtune 0.9 V, 1.62 / 1.98 V (MHz/V) | ±5 | 0.60 / 0.46 | 1.65 / 0.71 | 0.55 / 0.40 | 0.62 / 0.47 | met, extracted core |
-| own: transmit state, amplitude over Vtune 0.3–1.5 V (mV) | 150–600 | 206.1–276.2 | 198.4–260.5 | 232.3–303.5 | 234.4–306.5 | met, extracted core, with tank noise |
-| own: hold drift over 10 µs (%) | ±10 | −0.02 | +0.10 | −0.21 | +0.07 | met, extracted core |
-| own: carrier settled to 100 kHz after done (µs) | ≤ 2 | 1.2 | 1.8 | 1.6 | 1.0 | met, extracted core |
-| own: carrier settled to 100 kHz after en rises (µs) | ≤ 2 | 2.3 | 3.1 | 2.3 | 2.0 | **not met** (signoff/pending) |
-| own: gates' FM term under the tank's at 100 kHz (dB) | ≥ 6 | −26.0 | −27.0 | −25.3 | −25.6 | **not met** (signoff/pending) |
-| own: tank-noise source's density over .noise's (noise_sizing) | 0.7–1.4 | 1.01 | 1.02 | 1.21 | 0.79 | met, extracted core |
+| model's threshold-current error (%) | ≤ 15 | 0.41 | 0.51 | 0.41 | 0.54 | met, model against extracted core |
+| own: model against transistors, code difference / hold amplitude error (R11) | 0 / ±10% | 0, +0.8% (stretch) | 0, −0.1% | 0, +1.1% | 0, +0.9% (stretch) | met at every corner |
+| stretch: calibration at 1.5 V, least / greatest amplitude (mV) | 150–600 | 222.2 / 226.2 | 199.0 / 202.8 | 235.0 / 243.1 | 220.0 / 223.3 | met, extracted core (43 cycles, codes 13, 13, 16, 11) |
+| stretch: amplitude spread across corners | ≤ 2 | 250.4 / 218.5 = 1.15 | | | | met |
+| own: C-V middle at 1.62 / 1.98 V (V) | 0.7–1.1 | 0.887 / 0.911 | 0.922 / 0.948 | 0.901 / 0.924 | 0.869 / 0.892 | met, extracted core |
+| own: supply pushing at Vtune 0.9 V, 1.62 / 1.98 V (MHz/V) | ±5 | 2.92 / 2.50 | 4.68 / 2.95 | 2.32 / 1.96 | 3.74 / 3.23 | met, extracted core |
+| own: transmit state, amplitude over Vtune 0.3–1.5 V (mV) | 150–600 | 232.2–247.8 | 212.1–228.7 | 236.6–251.5 | 238.4–254.0 | met, extracted core, with tank noise |
+| own: hold drift over 10 µs (%) | ±10 | −0.11 | −0.07 | −0.27 | −0.07 | met, extracted core |
+| own: carrier settled to 100 kHz after done / after en rises (µs) | ≤ 2 | 0 / 1.7 | 0 / 1.4 | 0 / 1.9 | 0 / 1.4 | met, extracted core |
+| own: Vtune step 0.9 → 1.2 V, carrier 2 µs after it against its final change (%) | ±1 | −0.10 | −0.08 | −0.20 | −0.03 | met, extracted core |
+| own: +50 mV, 20 ns supply step: peak deviation (MHz) / 100 kHz settling (µs) | recorded | 1.41 / 1.5 | 1.66 / 1.6 | 1.14 / 1.6 | 1.75 / 1.3 | recorded (R40) |
+| own: varactor channel's lowest point, en and data edges, ss_hot 1.98 V (V) | ≥ −0.3 | | | −0.145 | | met, extracted core |
+| own: \|KVCO\| at Vtune 0.9 V, calibrated code (MHz/V) | ≤ 15 | 28.6 | 31.4 | 20.0 | 39.0 | **not met** (signoff/pending) |
+| own: greatest over least \|KVCO\| over 0.3–1.5 V | recorded | 9.0 | 22.8 | 4.5 | 16.9 | recorded (R37) |
+| own: the bias's FM term under the tank's at 100 kHz (dB) | ≥ 6 | −12.1 | −13.8 | −9.3 | −13.7 | **not met** (signoff/pending) |
+| own: tank-noise source's density over .noise's (noise_sizing) | 0.7–1.4 | 0.98 | 0.97 | 1.15 | 0.77 | met, extracted core |
 
-The other supply end (own rows, review R18): ss_hot on 1.98 V code 14, 292.3–304.1 mV; ss_cold
-on 1.98 V code 11, 254.4–257.5 mV; ff_cold on 1.62 V code 10, 260.7–264.8 mV, each in 43 cycles.
-Carrier reach at the supply ends (review R13): 9.44 MHz at ss_hot on 1.98 V, 9.79 MHz at ff_cold
-on 1.62 V. Not met, on signoff/pending with their figures and reasons: the varactor gates' FM
-noise, 25–27 dB above the tank's term at 100 kHz, and the carrier's settling after en rises,
-2.0–3.1 µs against 2 µs (each after three recorded attempts, design notes 44 and 45), and the
-locked row vref_loop_pm, whose bench is the varactor issue's. The logic, the model and the
-tank's noise as in the sections below; every open item, with its reason and best figure, is in
-signoff/pending.
+The other supply end (own rows, review R18): ss_hot on 1.98 V code 16, 259.9–267.2 mV; ss_cold
+on 1.98 V code 12, 211.7–215.3 mV; ff_cold on 1.62 V code 11, 226.8–230.4 mV, each in 43 cycles.
+Carrier reach at the supply ends (review R13): 2.21 MHz at ss_hot on 1.98 V, 5.56 MHz at ff_cold
+on 1.62 V; the 3 MHz goal of review R44 is missed at ss_hot and tt (design note 59). Not met, on
+signoff/pending with their figures and reasons after three recorded attempts (design note 61):
+|KVCO| at 0.9 V, held over 15 MHz/V by the span that the locked reach needs, and the bias's FM
+term, 9–14 dB above the tank's at 100 kHz (25–27 dB above before this issue); and the locked row
+vref_loop_pm, which has no loop left to show stable (design note 59). The logic, the model and
+the tank's noise as in the sections below; every open item, with its reason and best figure, is
+in signoff/pending.
 
 ## The drawn core
 
@@ -178,20 +186,47 @@ The CI issue (issue 16) then brought CI inside a 2-core machine's budget:
     final_code_carry (the final code's sum five bits wide in rtl/munco_cal.sv, caught by the
     FSM's bench).
 
+The varactor issue (issue 17) then put back the specification's varactor device, on a quiet,
+stable bias, with real sources:
+
+20. The varactors are nfet_01v8 again, their gates on vtune and each channel AC-coupled to its
+    tank node and biased at vch = vm − Vgs of a replica follower (review R39): no bias above the
+    supply is needed. The first bias cut let vch follow res_high_po's temperature coefficient
+    down to 0.03 V at ss_cold; a diode at the replica's current density now lifts vm by one Vgs,
+    so vch ≈ Im·RM, whose rise with temperature offsets the threshold's fall: the C–V middle at
+    0.87–0.95 V at every corner and supply end. munco_vref has no loop left; vref_loop_pm stays
+    on signoff/pending until the lock withdraws it (design note 59). The core was redrawn: 24
+    varactor fingers a side, three MIM units, vm's filter under the MIMs, an n-well guard ring
+    on vdd beside the PMOS pair.
+21. The bias's FM noise fell from 25–27 dB over the tank's term at 100 kHz to 9–14 dB over it,
+    and |KVCO| at 0.9 V from 42–82 to 20–39 MHz/V; both rows stay open after three attempts:
+    the span that the locked reach needs holds K up, and vm's mirror noise into the 12 pF the core
+    has room for sets the floor (note 61). The carrier now settles within 1.4–1.9 µs after en
+    rises (2.0–3.1 µs before): fsk_settle_en left signoff/pending.
+22. A probe label placed off its net made a net of capacitors alone in the extraction, and
+    every operating point of the extracted core failed (note 60).
+23. Vtune comes through 10 kΩ in every bench, and the FSM's outputs and en through kit
+    standard cells as transistors (review R38). Buffers made calibrate 1.7 times as slow;
+    inverters behind inverting bridges cost 1.3 times (note 63). tune's first slots and push's
+    and tank_noise's transients were cut to what the faster channel bias needs, and CI took
+    170.1 CPU-minutes and 25.9 minutes in the check of commit 142487b.
+24. En's edge pulls the varactor channels below ground as the tank's common mode drops: −0.145 V
+    two codes above the calibrated amplitude at ss_hot on 1.98 V, −0.534 V at code 31 (note 62).
+
 ![amplitude against code, model and core](docs/model_amplitude.png)
 
 docs/model_amplitude.png and docs/carrier_vtune.png: scripts/plot_model.py on the bench `model`
-at the four corners in the CI check of commit 6dc88e1 (`make docs-plots
+at the four corners in the CI check of commit 142487b (`make docs-plots
 MODEL_RUN=<that check's build/signoff/munco/spec/model>`): the core's amplitude against code and the model's on
 the same code sequence; the carrier against Vtune for each trim code (docs/datasheet.md).
 
 ![calibration at tt](docs/calibrate_typ.png)
 
 docs/calibrate_typ.png: scripts/plot_calibrate.py on the calibrate run of `make docs-plots` at
-tt, 1.8 V, 27 C, on the extracted core (`make docs-plots` at commit 6dc88e1, the tank noise of
-design note 54): the tank's differential voltage through the five trials (codes 16, 8, 12, 10,
-9; the VCO keeps running between them), the final code 11, the hold at 249–255 mV, en low and
-the restart.
+tt, 1.8 V, 27 C, on the extracted core (the circuits of commit 142487b, the tank noise of design
+note 54): the tank's differential voltage through the five trials (codes 16, 8, 12, 10, 11; the
+trial at 8 dies away, the VCO keeps running between the others), the final code 13, the hold
+at 238–242 mV, en low and the restart.
 
 ## Set-up
 
@@ -273,7 +308,7 @@ prints.
 | PMOS pair | pfet_01v8 120/0.15 µm, 20 fingers, n-well at vdd − 0.31…0.40 V | gm_p near gm_n; the forward body bias lowers Vsg by about 0.1 V |
 | varactors | nfet_01v8 120/0.5 µm (24 × 5 µm) a side, gates on vtune, channels behind 3 × 26.5 µm MIM units, 30 kΩ to vch | tuning span 3.1–3.7% of f inside 0.3–1.5 V at trim 3, small-signal (vtune_sweep, design note 59), sized for the locked reach over the 10.7 MHz trim step; coupling at 5.5 × Cmax with the channel's junction |
 | munco_vref | vch = vm − Vgs(XMR), vm = 0.35 µA × 1 MΩ + Vgs(XMD): a replica follower (nfet_01v8 20/4 µm, 1.2 µA), no loop; vnw = vdd − 1.0 µA × 300 kΩ, released by en | C-V middle 0.87–0.95 V at every corner and supply end on the extracted core; 2.9 µA for both references (note 59) |
-| trim bank | 11.5 µm MIM units, 1/2/4 a side; fixed 2 × 18.4 µm crossed | 1.65–2.50% of f a code (tune, CI check of 1240220); the fixed part absorbs the drawn wiring and the varactors' mean capacitance |
+| trim bank | 11.5 µm MIM units, 1/2/4 a side; fixed 2 × 18.4 µm crossed | 1.66–2.46% of f a code, 6.9–10.9 MHz (tune at each corner, CI check of 142487b); the fixed part absorbs the drawn wiring and the varactors' mean capacitance |
 | tail DAC | 31 units of nfet_01v8 24/2 µm, reference at the tail's level | delivers 1.045–1.094 of code × 6 µA at codes 8, 16, 31 under the oscillating VCO at ss_cold (dac_headroom, CI check of 1240220) |
 
 ## Files

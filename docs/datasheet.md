@@ -6,14 +6,14 @@ Self-calibrating 433.92 MHz FSK transmitter core, SKY130 (sky130A), 1.62–1.98 
 source: **extracted** (the drawn core's C-only extraction, with the detector, comparator and FSM
 as schematic and RTL), **schematic** (a block bench of a schematic), or **model** (the Verilog-A
 envelope model, model/munco_vco.va, fitted at that corner by its bench). Unless a row says
-otherwise, figures come from the CI check of commit e1124db (`bash .ci/run` on a clean clone
-with an empty HOME, 2026-12-23: SIGNOFF PASS for signoff/core.toml and signoff/munco.toml); the
-check of commit ad22833 before it gave the same transistor figures. Issue 11 redesigned munco_vref
-and made the varactors nfet_01v8_lvt; issue 16 gave calibrate and fsk a tank-noise source of
-0.9968 ns step (design note 54). The Performance table below gives the present circuit and
-benches (CI check of commit 0f8d449); the two sections marked issue 11 give that circuit's
-figures from the runs they name (fsk has since carried tank noise: its figures in the README's
-Results); the KVCO table is still the earlier circuit's.
+otherwise, figures come from the CI check of commit 142487b (`bash .ci/run` in a fresh clone
+with an empty HOME, 2026-12-24: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for
+signoff/munco.toml with gate_margin_100k, kvco_09 and vref_loop_pm open). Issue 17 made the
+varactors nfet_01v8 with their gates on vtune and their channels on a bias without a loop,
+gave every bench a 10 kΩ data source on Vtune and put kit standard-cell drivers between the FSM
+and the analog blocks; calibrate and fsk carry the tank noise of design note 54 (a 0.9968 ns
+step). Sections marked with an earlier issue give that circuit's figures from the runs they
+name.
 The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners).
 
 ## Pins (munco_tx)
@@ -27,7 +27,7 @@ The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners
 | clk | digital in | 5 MHz calibration clock |
 | rst_n | digital in | low resets the FSM; calibration starts 2 edges after its rise |
 | en | digital in | transmitter enable: gates the tail DAC; the FSM calibrates only while en is high |
-| t2 t1 t0 | digital in | static coarse trim, about 2% of the carrier a step (1.65–2.50% at Vtune 0.3 V over codes and corners, tune, extracted), carrier falls as the code rises |
+| t2 t1 t0 | digital in | static coarse trim, about 2% of the carrier a step (1.66–2.46% at the lower reading over codes, tune at each corner, CI check of commit 142487b), carrier falls as the code rises |
 | thp, thn | analog in | amplitude threshold as a differential level: thn = v(rep), thp = v(rep) + Vthr |
 | rep | analog out | the detector's replica level, for that threshold |
 | done, fail | digital out | calibration finished; fail: nothing cleared, code 31 |
@@ -49,78 +49,80 @@ The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners
 | figure | condition | tt 1.8 V 27 C | ss_cold 1.62 V −40 C | ss_hot 1.62 V 125 C | ff_cold 1.98 V −40 C | limit |
 |---|---|---|---|---|---|---|
 | calibration length | clock edges, rst_n to done (extracted) | 43 | 43 | 43 | 43 | ≤ 45 |
-| calibrated code | (extracted) | 11 | 11 | 14 | 10 | |
-| amplitude in the hold | least / greatest cycle peak, differential (extracted) | 249 / 255 mV | 234 / 236 mV | 273 / 285 mV | 280 / 284 mV | 150–600 mV |
-| supply power after calibration | vdd source, 6 µA bias included (extracted) | 147.9 µW | 125.7 µW | 167.8 µW | 152.0 µW | ≤ 320 µW at tt |
-| start-up | en to 90% of final amplitude (extracted) | 128 ns | 134 ns | 129 ns | 99 ns | ≤ 1 µs |
-| detector level rep | at the last decision (extracted) | 0.81 V | 0.35 V | 0.85 V | 0.86 V | |
+| calibrated code | (extracted) | 13 | 13 | 16 | 11 | |
+| amplitude in the hold | least / greatest cycle peak, differential (extracted) | 238 / 242 mV | 219 / 221 mV | 243 / 250 mV | 244 / 248 mV | 150–600 mV |
+| supply power after calibration | vdd source, 6 µA bias included (extracted) | 172.1 µW | 146.1 µW | 189.9 µW | 165.4 µW | ≤ 320 µW at tt |
+| start-up | en to 90% of final amplitude (extracted) | 37 ns | 62 ns | 37 ns | 33 ns | ≤ 1 µs |
 | comparator offset σ | 50 mismatch samples, 1.62 V, at rep's level (schematic) | 2.83 mV | 3.03 mV | 2.88 mV | | ≤ 8 mV |
-| carrier reach | best trim code's margin around 433.92 MHz, Vtune 0.3–1.5 V, worse coil end (extracted) | 9.5 MHz | 10.8 MHz | 9.3 MHz | 9.6 MHz | ≥ 0 |
-| other supply end | ss_cold and ss_hot on 1.98 V, ff_cold on 1.62 V: code, amplitude (extracted) | | 11, 254–258 mV | 14, 292–304 mV | 10, 261–265 mV | 150–600 mV |
-| carrier reach at the other supply end | (extracted) | | | 9.44 MHz | 9.79 MHz | ≥ 0 |
-| stretch: calibration at 1.5 V | code, least / greatest amplitude (extracted) | 12, 271 / 277 mV | 12, 254 / 259 mV | 14, 265 / 276 mV | 10, 253 / 257 mV | 150–600 mV |
-| stretch: amplitude spread | greatest / least hold amplitude over corners | 1.22 | | | | ≤ 2 |
-| model's threshold current error | model against transistors, code 8, bisection on ibias (extracted, model) | 0.4% | 1.2% | 1.5% | 2.3% | ≤ 15% |
+| carrier reach | best trim code's margin around 433.92 MHz, Vtune 0.3–1.5 V, worse coil end (extracted) | 2.4 MHz | 3.7 MHz | 1.8 MHz | 5.8 MHz | ≥ 0 (goal 3 MHz) |
+| other supply end | ss_cold and ss_hot on 1.98 V, ff_cold on 1.62 V: code, amplitude (extracted) | | 12, 212–215 mV | 16, 260–267 mV | 11, 227–230 mV | 150–600 mV |
+| carrier reach at the other supply end | (extracted) | | | 2.2 MHz | 5.6 MHz | ≥ 0 |
+| stretch: calibration at 1.5 V | code, least / greatest amplitude (extracted) | 13, 222 / 226 mV | 13, 199 / 203 mV | 16, 235 / 243 mV | 11, 220 / 223 mV | 150–600 mV |
+| stretch: amplitude spread | greatest / least hold amplitude over corners | 1.15 | | | | ≤ 2 |
+| model's threshold current error | model against transistors, code 8, bisection on ibias (extracted, model) | 0.4% | 0.5% | 0.4% | 0.5% | ≤ 15% |
 | model Monte Carlo yield | 500 samples, 1.62 V (model, with measured mismatch) | | 100% | 100% | | ≥ 99% |
 
 ## KVCO against Vtune
 
 The small-signal resonance of the core at code 0, trim 3 (bench vtune_sweep, extracted; the
-oscillating carrier sits a few MHz above it), slope from ±0.1 V:
+oscillating carrier sits a few MHz below it at the calibrated code), and its slope at 0.9 V from
+±0.1 V. The carrier falls as Vtune rises: the varactors' gates are on vtune (issue 17).
 
-| Vtune | tt | ss_cold | ss_hot | ff_cold |
+| figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.3 V | 2.4 MHz/V | 2.7 MHz/V | 3.9 MHz/V | 2.6 MHz/V |
-| 0.6 V | 10.7 MHz/V | 21.6 MHz/V | 17.0 MHz/V | 16.4 MHz/V |
-| 0.9 V | 66.1 MHz/V | 69.6 MHz/V | 51.6 MHz/V | 96.3 MHz/V |
-| 1.2 V | 21.8 MHz/V | 2.5 MHz/V | 17.6 MHz/V | 5.4 MHz/V |
-| 1.5 V | 1.2 MHz/V | 0.1 MHz/V | 1.6 MHz/V | 0.2 MHz/V |
-| span 0.3–1.5 V | 427.1–457.6 MHz (7.0%) | 411.8–439.8 MHz (6.4%) | 410.9–437.8 MHz (6.3%) | 444.3–477.9 MHz (7.2%) |
-| C-V step's middle | 0.95 V | 0.82 V | 0.90 V | 0.86 V |
+| resonance at Vtune 0.3 / 0.6 / 0.9 / 1.2 / 1.5 V (MHz) | 441.9 / 441.0 / 434.3 / 428.2 / 426.9 | 423.7 / 423.3 / 417.4 / 410.7 / 409.9 | 421.3 / 419.9 / 414.7 / 409.8 / 408.3 | 463.5 / 462.9 / 454.6 / 447.5 / 446.6 |
+| \|KVCO\| at 0.9 V, small-signal | 30.2 MHz/V | 34.1 MHz/V | 21.1 MHz/V | 41.4 MHz/V |
+| span 0.3–1.5 V | 3.44% | 3.31% | 3.12% | 3.72% |
+| C-V step's middle (own vdd / 1.62 V / 1.98 V) | 0.899 / 0.887 / 0.911 V | 0.922 / 0.922 / 0.948 V | 0.901 / 0.901 / 0.924 V | 0.892 / 0.869 / 0.892 V |
 
-The varactors are inversion-mode devices: most of the tuning happens within about ±0.3 V of
-the step's middle, so FSK deviation wants Vtune there.
+One inversion-mode step carries the whole span: most of the tuning happens within about ±0.3 V
+of the step's middle, so FSK deviation wants Vtune there, and |KVCO| at 0.9 V stands over the
+15 MHz/V that the FM budget asks (design note 61). Noise on Vtune moves the carrier: for
+1 nV/√Hz on Vtune the FM term at 100 kHz is −133.8 / −132.8 / −136.6 / −131.5 dBc/Hz (tt /
+ss_cold / ss_hot / ff_cold, tank_noise's K at code 12), so a data source with e nV/√Hz adds
+20·log10(e) dB to that; the 10 kΩ source of the benches (11.3–14.7 nV/√Hz) adds −110.4 to
+−113.2 dBc/Hz.
 
 ![carrier against Vtune](carrier_vtune.png)
 
 docs/carrier_vtune.png: scripts/plot_model.py on the bench `model` at tt in the CI check of
-commit 6dc88e1 (the present circuit, with issue 11's munco_vref; the table above is the earlier
-circuit's): each trim code's small-signal resonance of the core (.ac, code 0, points) and the
-model's carrier 1/(2π√(L·Cd(Vtune, trim))) fitted to them (lines); the model's worst carrier
-error over these points is 0.37 MHz at tt, 0.46 at ss_cold, 0.28 at ss_hot, 0.50 at ff_cold.
+commit 142487b: each trim code's small-signal resonance of the core (.ac, code 0, points) and
+the model's carrier 1/(2π√(L·Cd(Vtune, trim))) fitted to them (lines).
 
-## The carrier in the transmit state (issue 11)
+## The carrier in the transmit state
 
 After calibration at Vtune 0.9 V, trim 3, the bench fsk holds 10 µs, walks Vtune 0.3 → 1.5 V
-(0.5 µs a level after 100 ns edges) and cycles en (1 µs low, 4 µs high); carriers are corrected
-for the trapezoidal rule's warping (design note 49). Extracted core, `signoff run
-signoff/munco.toml` at commit aba6617 (fsk's deck of that commit, which ran without tank noise, design
-note 48); pushing from the bench push at commit 26d6c75 (the same circuits); the references'
-current from an .op of the extracted core.
+(0.5 µs a level after 100 ns edges) and cycles en (1 µs low, 4 µs high), with tank noise and
+Vtune through 10 kΩ; carriers are corrected for the trapezoidal rule's warping (design note 49).
+The bench steps adds a Vtune step and a supply step at code 12, push the supply pushing at code
+12. Extracted core, CI check of commit 142487b.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| calibrated code | 11 | 11 | 14 | 10 |
-| carrier at Vtune 0.3 / 0.9 / 1.5 V (MHz) | 428.0 / 444.4 / 457.3 | 411.9 / 425.0 / 439.4 | 412.6 / 425.8 / 438.3 | 444.7 / 464.2 / 477.2 |
-| large-signal KVCO at 0.9 V, ±50 mV (MHz/V) | 60.9 | 63.1 | 42.1 | 81.7 |
-| amplitude over Vtune 0.3–1.5 V (mV) | 206.5–277.2 | 199.7–261.3 | 234.6–304.6 | 235.2–307.6 |
-| hold drift over 10 µs (%) | −0.09 | +0.11 | −0.27 | −0.33 |
-| settling to 100 kHz after done / after en (µs) | 0.1 / 2.3 | 1.4 / 2.9 | 1.1 / 2.2 | 1.5 / 2.0 |
-| supply pushing at 0.9 V, 1.62 / 1.98 V (MHz/V) | 0.60 / 0.47 | 1.67 / 0.71 | 0.55 / 0.42 | 0.63 / 0.48 |
-| C-V step's middle, 1.62 and 1.98 V (V) | 0.875 | 0.918 | 0.888 | 0.870 |
-| both references' current (µA) | 2.56 | 2.43 | 2.50 | 2.71 |
+| calibrated code | 13 | 13 | 16 | 11 |
+| carrier at Vtune 0.3 / 0.9 / 1.5 V (MHz) | 440.8 / 432.9 / 426.6 | 422.2 / 415.5 / 409.1 | 421.2 / 414.5 / 408.9 | 462.2 / 452.7 / 446.0 |
+| large-signal \|KVCO\| at 0.9 V, ±50 mV (MHz/V) | 28.6 | 31.4 | 20.0 | 39.0 |
+| greatest over least \|KVCO\| over the walk's five intervals | 9.0 | 22.8 | 4.5 | 16.9 |
+| amplitude over Vtune 0.3–1.5 V (mV) | 232.2–247.8 | 212.1–228.7 | 236.6–251.5 | 238.4–254.0 |
+| hold drift over 10 µs (%) | −0.11 | −0.07 | −0.27 | −0.07 |
+| settling to 100 kHz after done / after en (µs) | 0 / 1.7 | 0 / 1.4 | 0 / 1.9 | 0 / 1.4 |
+| Vtune step 0.9 → 1.2 V: carrier at 2 µs against its final change (code 12) | −0.10% | −0.08% | −0.20% | −0.03% |
+| +50 mV, 20 ns supply step: peak deviation, settling to 100 kHz (code 12) | +1.41 MHz, 1.5 µs | +1.66 MHz, 1.6 µs | +1.14 MHz, 1.6 µs | +1.75 MHz, 1.3 µs |
+| supply pushing at 0.9 V, 1.62 / 1.98 V (MHz/V) | 2.92 / 2.50 | 4.68 / 2.95 | 2.32 / 1.96 | 3.74 / 3.23 |
 
-Limits (own rows): amplitude 150–600 mV, drift ±10%, settling ≤ 2 µs, pushing ±5 MHz/V. The
-settling after en is not met (signoff/pending fsk_settle_en, design note 45). The carrier
-figures at 0.3–1.2 V come from 0.5 µs levels and still move by up to 0.56 MHz between their
-two halves (fdrift_vt_khz), so they read the tuning curve to about 0.5 MHz. The fsk table's
-carrier at Vtune 0.3, 0.9 and 1.5 V is from branch fsk's runs of the same deck (the lead's
-review of its logs).
+Limits (own rows): amplitude 150–600 mV, drift ±10%, settling ≤ 2 µs, the Vtune step within
+±1%, pushing ±5 MHz/V, |KVCO| at 0.9 V ≤ 15 MHz/V (not met, signoff/pending kvco_09). Supply
+requirement: a fast supply step moves the carrier by about 23–35 MHz per volt of step for its
+first microsecond (the table's peaks over 50 mV), against 2–5 MHz/V settled; a carrier error of
+100 kHz allows about 3 mV of fast ripple. The varactor channels' lowest point through en's edge
+and a 1.5 → 0.3 V data edge at ss_hot on 1.98 V, code 18: −0.145 V (bench chan_low, limit
+−0.3 V). Both bias references draw 2.9 µA by design (vm 2 × 0.35 µA, the follower 1.2 µA, vnw
+1.0 µA).
 
 ![carrier and amplitude against Vtune](fsk_vtune.png)
 
 docs/fsk_vtune.png: scripts/plot_fsk.py (`make fsk-plot FSK_RUN=build/signoff/munco`) on the
-fsk runs of `signoff run signoff/munco.toml` at commit aba6617.
+fsk runs of the CI check of commit 142487b.
 
 ## The envelope model (`make model`)
 
@@ -129,17 +131,18 @@ peak amplitude, dE/dt = (E·(Gm(A) − Gs) + Gs·afl²)/Cd; Gm(A) = Gm0/(1 + x^n
 x = A·Gm0/(eta·(4/π)·Ib), Gm0 = gmk·(Ib/1 µA)^gma; Gs = Gp(trim)·(1 + kv·sl), with a slow state
 sl that follows the amplitude (time constant taus); Ib from the five bits' own currents; carrier
 from Cd(trim, Vtune). model/fit.py fits every parameter at the corner from the cells through the
-sign-off's netlists (bench `model`, CI check of commit e1124db):
+sign-off's netlists (bench `model`, CI check of commit 142487b):
 
 | parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| tank loss Gp at trim 3 (with the detector's tap) | 404.8 µS | 416.6 µS | 442.4 µS | 360.4 µS |
-| gma (Gm0 ∝ Ib^gma) | 0.988 | 0.980 | 0.966 | 0.996 |
-| eta, nlim | 1.53, 2.21 | 1.56, 1.89 | 1.49, 2.05 | 1.54, 2.01 |
-| kv, taus | 0.88 /V, 30 µs (its bound) | 0.22 /V, 16.5 µs | 0.22 /V, 17.8 µs | 0.40 /V, 19.0 µs |
-| worst amplitude error on the fit's bench | 2.1% | 1.1% | 1.2% | 1.1% |
-| threshold current, transistors / model | 47.1 / 48.2 µA | 37.8 / 38.5 µA | 66.1 / 65.4 µA | 33.7 / 35.7 µA |
-| model's threshold code (dead tank) | 8 | 7 | 10 | 6 |
+| tank loss Gp at trim 3 (with the detector's tap) | 427.9 µS | 462.8 µS | 473.1 µS | 393.6 µS |
+| gma (Gm0 ∝ Ib^gma) | 1.004 | 0.992 | 0.986 | 1.005 |
+| eta, nlim | 1.22, 1.99 | 1.23, 2.02 | 1.21, 2.02 | 1.25, 1.98 |
+| kv, taus | 0.008 /V, 13.8 µs | 0.058 /V, 15.6 µs | 0.098 /V, 17.8 µs | 0.042 /V, 21.7 µs |
+| worst steady-amplitude error on the fit's bench | 2.8% | 3.8% | 2.4% | 2.6% |
+| threshold current, transistors / model | 54.3 / 54.1 µA | 46.2 / 45.9 µA | 75.5 / 75.8 µA | 40.9 / 40.7 µA |
+| model's threshold code (dead tank) | 9 | 8 | 12 | 7 |
+| model's worst carrier error over trim and Vtune | 0.32 MHz | 0.35 MHz | 0.24 MHz | 0.42 MHz |
 
 The transistors' threshold is found by bisection on ibias at code 8 through munco_core's ports
 (a tank kicked to about 3 mV grows or decays over 300 ns); the model's by the same bisection on
@@ -151,22 +154,25 @@ deck and the model's calibration, nominal.
 
 | corner | final code, transistors / model | hold amplitude, transistors / model | row |
 |---|---|---|---|
-| ss_cold 1.62 V | 11 / 11 | 246.7 / 249.8 mV (+1.3%) | met (code difference 0, amplitude within 10%) |
-| ss_hot 1.62 V | 14 / 14 | 271.4 / 284.2 mV (+4.7%) | met |
-| tt 1.8 V | 12 / 11 | 278.1 / 250.2 mV (−10.1%) | stretch rows, recorded: one code low (design note 41) |
-| ff_cold 1.98 V | 10 / 9 | 279.9 / 253.1 mV (−9.6%) | stretch rows, recorded: one code low |
+| ss_cold 1.62 V | 13 / 13 | 218.5 / 218.2 mV (−0.1%) | met (code difference 0, amplitude within 10%) |
+| ss_hot 1.62 V | 16 / 16 | 242.5 / 245.1 mV (+1.1%) | met |
+| tt 1.8 V | 13 / 13 | 238.1 / 240.1 mV (+0.8%) | stretch rows, met |
+| ff_cold 1.98 V | 11 / 11 | 244.1 / 246.3 mV (+0.9%) | stretch rows, met |
 
-At tt the fit's slow state ran to its bound (30 µs): one history does not set it there.
+The CI check of commit 142487b, bench model_cal. With the nfet_01v8 varactors (issue 17) the
+core's slow state is small (kv 0.008–0.098 /V, where it was 0.22–0.88 /V) and the model's
+calibration ends on the transistors' code at every corner; with issue 11's circuit it ended
+one code low at tt and ff_cold (design note 41).
 
 ![amplitude against code](model_amplitude.png)
 
 docs/model_amplitude.png: scripts/plot_model.py on the bench `model` in the CI check of commit
-6dc88e1: the core's amplitude (circles) and the model's (crosses) at the end of each code's last
+142487b: the core's amplitude (circles) and the model's (crosses) at the end of each code's last
 400 ns hold in the fit's bench, after its calibration-like history, trim 3, Vtune 0.9 V.
 
 ## Yield (`make yield`)
 
-Bench `yield`, ss_cold and ss_hot on 1.62 V (CI check of commit e1124db): the model refitted
+Bench `yield`, ss_cold and ss_hot on 1.62 V (CI check of commit 142487b): the model refitted
 at the corner; the spread of the comparator's offset (at rep's level), the detector's env − rep
 (at A = 150 mV) and the DAC's bits measured in the same command with the project's own seeds
 (50 instances each; the DAC on munco_dac's schematic), each σ taken at its 95% upper bound;
@@ -177,10 +183,10 @@ low, the final code is at least its own threshold code + 2 and the hold is at le
 | figure | ss_cold | ss_hot |
 |---|---|---|
 | pass | 500 of 500 (100%) | 500 of 500 (100%) |
-| final codes | 10–12 | 13–15 |
-| worst hold amplitude | 209.2 mV | 238.7 mV |
+| final codes | 11–14 | 15–18 |
+| worst hold amplitude | 165.4 mV | 210.4 mV |
 | least code margin over the threshold code | 3 | 3 |
-| σ used: comparator, detector | 3.54 mV, 3.89 mV | 3.67 mV, 3.41 mV |
+| σ used: comparator, detector | 3.52 mV, 3.89 mV | 3.66 mV, 3.42 mV |
 | σ used: DAC bits 0..4 (relative) | 1.83, 1.79, 1.54, 1.53, 1.42% | 1.26, 1.03, 0.86, 0.90, 0.86% |
 
 What the samples leave out: mismatch of the VCO pairs and of the tank (they move the threshold
@@ -216,55 +222,57 @@ cycle peaks 247–284 mV over the four corners, calibrate in the CI check of com
 
 | figure | tt 1.8 V 27 C | ss_cold 1.62 V −40 C | ss_hot 1.62 V 125 C | ff_cold 1.98 V −40 C |
 |---|---|---|---|---|
-| small-signal carrier f0 at code 12 | 437.1 MHz | 431.0 MHz | 424.0 MHz | 462.3 MHz |
-| tank capacitance C | 2.82 pF | 2.90 pF | 3.00 pF | 2.52 pF |
-| tank loss Rp, tail off | 2498 Ω | 2423 Ω | 2277 Ω | 2818 Ω |
-| noise current, tail off | 2.57 pA/√Hz | 2.29 pA/√Hz | 3.09 pA/√Hz | 2.13 pA/√Hz |
-| noise current S_i^½, code 12 | 4.64 pA/√Hz | 4.19 pA/√Hz | 5.02 pA/√Hz | 4.48 pA/√Hz |
-| S_i at code 12 over 4kT/Rp | 5.1 dB | 5.2 dB | 4.2 dB | 6.4 dB |
-| L(100 kHz) | −106.0 dBc/Hz | −107.1 dBc/Hz | −105.8 dBc/Hz | −105.3 dBc/Hz |
-| L(600 kHz) | −121.5 dBc/Hz | −122.7 dBc/Hz | −121.4 dBc/Hz | −120.9 dBc/Hz |
-| L(1 MHz) | −126.0 dBc/Hz | −127.1 dBc/Hz | −125.8 dBc/Hz | −125.3 dBc/Hz |
+| small-signal carrier f0 at code 12 | 432.6 MHz | 414.9 MHz | 414.6 MHz | 452.0 MHz |
+| tank capacitance C | 2.88 pF | 3.13 pF | 3.14 pF | 2.64 pF |
+| tank loss Rp, tail off | 2363 Ω | 2181 Ω | 2130 Ω | 2577 Ω |
+| noise current S_i^½, code 12 | 4.77 pA/√Hz | 4.34 pA/√Hz | 5.21 pA/√Hz | 4.59 pA/√Hz |
+| S_i at code 12 over 4kT/Rp | 5.1 dB | 5.0 dB | 4.2 dB | 6.2 dB |
+| L(100 kHz) | −105.9 dBc/Hz | −107.5 dBc/Hz | −105.9 dBc/Hz | −105.5 dBc/Hz |
+| L(600 kHz) | −121.5 dBc/Hz | −123.0 dBc/Hz | −121.4 dBc/Hz | −121.0 dBc/Hz |
+| L(1 MHz) | −125.9 dBc/Hz | −127.5 dBc/Hz | −125.9 dBc/Hz | −125.5 dBc/Hz |
 
-From `signoff sim signoff/munco.toml tank_noise --corner C` at each corner on the extracted core
-(circuits of commit 1240220; the bench of commit 0607b41); the CI check of commit ad22833 gave
-the same L figures to 0.01 dB, as did that of commit e1124db (rows phase_noise_100k, _600k,
-_1m). With the tail off the noise is
-0.99 of 4kT/Rp at every corner, as a passive tank's must be; at code 12 the pairs' channel noise
-adds 4.2–6.4 dB. The kit's poly resistors make their thermal noise in these models (the same
+From bench tank_noise at each corner on the extracted core, CI check of commit 142487b (rows
+phase_noise_100k, _600k, _1m). With the tail off the noise is
+0.99 of 4kT/Rp at every corner, as a passive tank's must be (issue 11's check; the bench
+prints excess_off); at code 12 the pairs' channel noise adds 4.2–6.2 dB. The kit's poly resistors make their thermal noise in these models (the same
 bench: one res_high_po_0p35 of 100 µm gives 1.00 of 4kT/R).
 
 The low-power FM transmitter for neural recording (Neihart and Harrison, "A Low-Power FM
 Transmitter for Use in Neural Recording Applications", Section IV) measured −104.4 dBc/Hz at
 600 kHz from its 420 MHz carrier, with a cross-coupled NMOS and PMOS LC VCO on a 47 nH, Q 20
-coil like ours (the paper does not give the bias current of that measurement). Our −120.9 to
-−122.7 dBc/Hz at 600 kHz is 16–18 dB below it, and is a floor rather than a prediction: the
+coil like ours (the paper does not give the bias current of that measurement). Our −121.0 to
+−123.0 dBc/Hz at 600 kHz is 17–19 dB below it, and is a floor rather than a prediction: the
 balanced operating point leaves out the switching pairs' cyclostationary noise and the
 up-conversion of their 1/f noise, and nothing outside the core (supply, ibias, vtune's source,
 the detector on the tank) is in it. A measurement of munco is expected to lie above this
 estimate; none has been made.
 
-### The varactor gates' term (issue 11, review R28)
+### The varactors' bias term and the data source's (issue 17, review R28, R38, R42)
 
-The same bench adds the FM noise of the varactor gates: .noise of the gates' common mode at the
-code-12 operating point, times the large-signal KVCO at 0.9 V measured in the same bench,
-L = (K·vn)²/(2Δf²), beside the tank's term. CI check of commit 104762c (bench tank_noise, the
-extracted core):
+The same bench adds the FM noise of the varactors' bias: .noise of their control voltage
+v(vtune) − (v(cp) + v(cn))/2 at the code-12 operating point with the 10 kΩ data source made
+noiseless, times the large-signal |KVCO| at 0.9 V measured in the same bench,
+L = (K·vn)²/(2Δf²); and the 10 kΩ source's own term, from the same .noise with it noisy. CI
+check of commit 142487b (bench tank_noise, the extracted core):
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gates' noise vn at 100 kHz | 244 nV/√Hz | 201 nV/√Hz | 306 nV/√Hz | 194 nV/√Hz |
-| K, large-signal, at 0.9 V | 59.3 MHz/V | 66.6 MHz/V | 43.7 MHz/V | 75.0 MHz/V |
-| tank's term, 100 kHz / 600 kHz / 1 MHz (dBc/Hz) | −105.8 / −121.3 / −125.8 | −107.4 / −123.0 / −127.4 | −105.8 / −121.3 / −125.8 | −105.3 / −120.9 / −125.3 |
-| gates' term, 100 kHz / 600 kHz / 1 MHz (dBc/Hz) | −79.8 / −103.2 / −111.7 | −80.5 / −103.9 / −111.5 | −80.5 / −107.7 / −116.1 | −79.8 / −101.5 / −110.8 |
-| sum, 100 kHz / 600 kHz / 1 MHz (dBc/Hz) | −79.8 / −103.2 / −111.5 | −80.5 / −103.9 / −111.3 | −80.5 / −107.5 / −115.7 | −79.8 / −101.5 / −110.6 |
+| bias noise vn at 100 kHz | 99.9 nV/√Hz | 90.8 nV/√Hz | 99.8 nV/√Hz | 96.9 nV/√Hz |
+| data source's share at 100 kHz | 12.8 nV/√Hz | 11.3 nV/√Hz | 14.7 nV/√Hz | 11.3 nV/√Hz |
+| \|K\|, large-signal, at 0.9 V | 29.0 MHz/V | 32.2 MHz/V | 21.0 MHz/V | 37.7 MHz/V |
+| FM sensitivity, 100 kHz, for 1 nV/√Hz on Vtune | −133.8 dBc/Hz | −132.8 dBc/Hz | −136.6 dBc/Hz | −131.5 dBc/Hz |
+| tank's term, 100 kHz / 600 kHz / 1 MHz (dBc/Hz) | −105.9 / −121.5 / −125.9 | −107.5 / −123.0 / −127.5 | −105.9 / −121.4 / −125.9 | −105.5 / −121.0 / −125.5 |
+| bias's term, 100 kHz / 600 kHz / 1 MHz (dBc/Hz) | −93.8 / −113.4 / −119.3 | −93.7 / −112.5 / −118.5 | −96.6 / −119.3 / −124.8 | −91.8 / −113.8 / −119.4 |
+| data source's term, 100 kHz (dBc/Hz) | −111.6 | −111.8 | −113.2 | −110.4 |
+| sum, 100 kHz / 600 kHz / 1 MHz (dBc/Hz) | −93.5 / −112.6 / −118.2 | −93.4 / −112.0 / −117.8 | −96.0 / −116.9 / −121.9 | −91.5 / −112.8 / −118.1 |
 
-The gates' term dominates by 25–27 dB at 100 kHz, against the own row's margin of 6 dB below
-the tank's (not met, signoff/pending gate_margin_100k, design note 44): the estimate of the
-whole VCO at 600 kHz is −101.5 to −107.5 dBc/Hz, near the neural-recording transmitter's
-measured −104.4 dBc/Hz, not the tank's floor above.
+The bias's term dominates by 9–14 dB at 100 kHz, against the own row's margin of 6 dB below
+the tank's (not met, signoff/pending gate_margin_100k, design note 61; with the gate-biased
+varactors of issue 11 it stood 25–27 dB above): the estimate of the whole VCO at 600 kHz is
+−112.0 to −116.9 dBc/Hz, below the neural-recording transmitter's measured −104.4 dBc/Hz and
+above the tank's floor. The sums take the data source's term as white beyond 100 kHz.
 
 ## Not in this datasheet
 - Measurements: none has been made; every figure is a simulation.
-- The model's calibration is checked against the transistors at ss_cold and ss_hot (rows);
-  at tt and ff_cold it ends one code low (above).
+- The model's calibration is checked against the transistors at ss_cold and ss_hot (rows) and
+  recorded at tt and ff_cold (stretch rows); it ends on the transistors' code at all four.

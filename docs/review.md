@@ -146,3 +146,48 @@ calibrate alone at tt: 177 s of CPU against 198 s here).
 | cmp_cm, envdet_curve, detcmp, vtune_sweep, dac_headroom, dac_mm, fsm_cosim, logic_reset | 74 | 5.4 | |
 | faults (q_stuck_low, model_gm_high, final_code_carry; in parallel) | | 3.7 wall | |
 | the core's sign-off (signoff/core.toml: DRC, LVS, extraction, core_cv, its fault) | | 1.3 CPU (76 s) | |
+
+## Fifth review: the varactors as specified, quiet and stable (R34–R45, issue 17)
+
+Figures from the CI check of commit 142487b (`bash .ci/run` in a fresh clone beside the project
+with an empty HOME, 8 cores, 2026-12-24: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for
+signoff/munco.toml with 61 of 64 rows met and only gate_margin_100k, kvco_09 and vref_loop_pm
+open, each on signoff/pending; the four planted faults caught) on the extracted core, unless a
+row names another run.
+
+| finding | test or run | result now |
+|---|---|---|
+| R34 munco_vref's loop has no stability bench | munco_vref rebuilt without a loop: vch = vm − Vgs(XMR), a replica source follower on 1.2 µA, vm = Im·RM + Vgs(XMD) (design note 59) | no feedback amplifier is left in the bias, so there is no loop to show stable; vref_loop_pm has no bench and stays on signoff/pending until the lock withdraws it. The channels settle with a time constant of about 0.5 µs (the carrier every 0.25 µs through a Vtune step in a one-off deck, schematic core, tt; steps below) |
+| R35 the bias noise is white: current is the lever | tank_noise: .noise of the varactors' control voltage with the data source noiseless, and each device's share (schematic .noise listing at tt, note 61) | 90.8–99.9 nV/√Hz at 100 kHz over the corners (244–306 nV/√Hz on the gates of issue 11); the shares at tt: vm's mirror 66 nV, XMF through XMR's 1/gm 40, the tank's common mode (vnw's mirror 30, the DAC's reference 17), XMR 29, the PMOS mirror 27 + 27, the data source 13, RM 12, each 30 kΩ 11. Both references draw 2.9 µA (budget 3 µA) |
+| R36 the resistors' share | the channel resistors at 30 kΩ (5% of the tank's loss is 25 kΩ behind the MIM's divider); tank loss in tank_noise | 11 nV/√Hz each at the control voltage (tt); the tank's Rp with the tail off 2131–2577 Ω over the corners |
+| R37 KVCO's peak two to three times its mean | fsk's walk at the calibrated code, |K| over five Vtune intervals (row kvco_ratio); vtune_sweep's small-signal curve | greatest over least |K| 8.97 / 22.81 / 4.54 / 16.94 (tt / ss_cold / ss_hot / ff_cold); segments staggered on one tap were not built (note 61: length staggers the middles by at most 0.17 V; taps of their own, R43) |
+| R38 Vtune and the FSM's outputs from ideal sources | every bench drives Vtune through 10 kΩ (rvt); munco_tx passes d4..d0, det_rst, cmp_clk and det_en through kit inverters (sky130_fd_sc_hd inv_1, inv_2) behind inverting bridges and en through buf_2 (design note 63); tank_noise's data-source term and FM sensitivity (rows phase_noise_src_100k, fm_sensitivity_100k) | calibrate and fsk run with the drivers at every corner (all their rows met); the source's term −110.4 to −113.2 dBc/Hz at 100 kHz; FM sensitivity −131.5 to −136.6 dBc/Hz at 100 kHz for 1 nV/√Hz on Vtune; the drivers cost calibrate 236 s of CPU against 182 s with ideal bridges (tt, one run each) |
+| R39 nfet_01v8, not lvt | munco_vco: nfet_01v8 24 × 5/0.5 µm a side, gates on vtune, channels MIM-coupled and biased at vch; vtune_sweep at every corner and supply end (rows varactor_mid, _1v62, _1v98), core_cv on the drawn core | C–V middle 0.868–0.948 V over the four corners and both supply ends (vtune_sweep); core_varactor_mid met; vch 0.31–0.40 V (tank_noise's operating point) |
+| R40 fast supply steps push the carrier | steps: a +50 mV, 20 ns supply step at Vtune 0.9 V, code 12 (rows supply_step_peak, supply_step_settle, recorded); push (rows push_1v62, push_1v98) | peak deviation +1.41 / +1.66 / +1.14 / +1.75 MHz, within 100 kHz after 1.5 / 1.6 / 1.6 / 1.3 µs (−2.4 to −2.6 MHz and 2.3–2.5 µs at the review); pushing at 1.62 / 1.98 V: 2.92 / 2.50, 4.68 / 2.95, 2.32 / 1.96, 3.74 / 3.23 MHz/V, met (0.4–1.7 before: the channel's common mode now follows the tank's through the MIMs) |
+| R41 the reversed tuning direction | tune takes each code's lower and higher reading; vtune_sweep and core_cv find the middle either way; every KVCO figure is |K| | reach, worse coil end: 2.39 / 3.74 / 1.85 / 5.83 MHz (tt / ss_cold / ss_hot / ff_cold), 2.21 at ss_hot on 1.98 V, 5.56 at ff_cold on 1.62 V; least overlap of neighbouring codes 1.99–5.74 MHz |
+| R42 the FM margin fixes KVCO at mid-Vtune | rows kvco_09 (fsk) and gate_margin_100k (tank_noise); design note 61 | |K| at 0.9 V 28.6 / 31.4 / 20.0 / 39.0 MHz/V against 15: not met; the bias's term 9.3–13.8 dB over the tank's against 6 dB under: not met (25.3–27.0 dB over before); both on signoff/pending after three recorded attempts |
+| R43 a tap per segment multiplies loss or noise | one shared channel tap, one segment (note 61) | no segments: the length stagger the device allows is at most 0.17 V |
+| R44 a span of 1.3 steps gives 1.6 MHz of reach | the varactor sized at the worst corner for the locked reach; tune at every corner and coil end | span inside 0.3–1.5 V 3.1–3.7% of f (vtune_sweep, small-signal); reach at least 1.85 MHz (ss_hot, 46.06 nH), under the 3 MHz goal at ss_hot and tt, traded against the FM budget in note 61 |
+| R45 a channel near ground conducts at 125 C | vch ≥ 0.2 V; MIM at 5.5 × the varactor's Cmax with its junction; an n-well guard ring on vdd beside the PMOS pair (layout); chan_low at ss_hot on 1.98 V through en's edge and a 1.5 → 0.3 V data edge at code 18, two codes above the calibrated one (row chan_low, design note 62) | vch 0.31–0.40 V; lowest channel point −0.145 V (en's edge; the data edge +0.168 V), met against −0.3 V; at code 31 (770 mV, no calibrated hold) it reached −0.534 V on the schematic |
+| Settling after en and after done (R27, carried over) | fsk (rows fsk_settle_en, fsk_settle_done) | after en 1.7 / 1.4 / 1.9 / 1.4 µs (2.0–3.1 before), met; fsk_settle_en left signoff/pending; after done 0 µs at every corner |
+| A Vtune step (issue 17 part 5) | steps: Vtune 0.9 → 1.2 V, 100 ns edge at the 10 kΩ source (row vstep_settle) | the carrier 2 µs after the step within −0.03 to −0.20% of its final change, met (limit ±1%) |
+| CI on a small machine | the whole `.ci/run`; each bench's run folders (minutes from each run folder's first to its last file, eight runs side by side) | 170.1 CPU-minutes (user) and 25.9 minutes wall, against 180 and 45: met in this check, and ci_cpu left signoff/pending. The earlier checks of issue 16 spread from 164 to 193 CPU-minutes with the same benches as this machine's speed moved (design note 55), so one check is one sample. The issue's own cost: the drivers (+54 s a calibrate run), steps and chan_low; its cuts: tune's first slots (4.5 and 3.5 µs to 3.0 and 2.5), push's and tank_noise's transients (5.55 to 4.05 µs), which the channel bias's faster settling allows |
+
+Each bench's runs in the CI check of commit 142487b:
+
+| bench | runs | minutes, all runs | a run (s) |
+|---|---|---|---|
+| calibrate | 11 | 39.2 | 214 |
+| fsk | 4 | 36.3 | 544 |
+| tune | 12 | 23.5 | 118 |
+| model_cal | 4 | 19.7 | 296 |
+| yield | 2 | 8.5 | 256 |
+| push | 4 | 7.4 | 111 |
+| model | 4 | 6.6 | 99 |
+| offset | 150 | 6.1 | 2.5 |
+| steps | 4 | 3.9 | 59 |
+| tank_noise | 4 | 3.2 | 48 |
+| envdet_mm | 150 | 2.9 | 1.2 |
+| logic_flow | 1 | 2.5 | 149 |
+| cmp_cm, envdet_curve, detcmp, vtune_sweep, chan_low, dac_headroom, dac_mm, fsm_cosim, logic_reset | 75 | 5.3 | |
+| all run folders | | 165.4 | |
