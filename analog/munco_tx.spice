@@ -24,7 +24,7 @@
 * Why inverters: a first cut with buffers (buf_4 on en and d4, buf_2 elsewhere, 74 transistors)
 * made every Newton iteration of calibrate 1.72 times as long (3 us of calibrate at tt, the same
 * 57.4k time points; calibrate 383 s against 214 s of CPU, fsk 865 s against 539 s), against
-* CI's budget (design note 61). An inverter is the smallest cell that drives: 22 transistors
+* CI's budget (design note 63). An inverter is the smallest cell that drives: 22 transistors
 * here. The kit's cells (sizes written w=650000u, scaled to um by the models' .option
 * scale=1u): at tt, 1.8 V, 27 C, from a 10 ps input edge, buf_2 into 107.8 fF 0.450 ns (50-50)
 * and 0.572 ns rise (20-80), against the kit's liberty (tt, 25 C) 0.426 and 0.521 ns; buf_4

@@ -31,10 +31,12 @@ XMP2 tankn tankp vdd vnw sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=1
 * 0.3 V the C-V step's middle sits at vtune = 0.86-0.88 V at every corner (an .ac sweep of the
 * schematic core, trim 3). No high gate bias is needed, so the device can be nfet_01v8 on a
 * 1.62 V supply (design note 59).
-* Size: 24 fingers of 5 um x 0.5 um a side, Cmax about 0.73 pF with overlap: 17-21 MHz of span
-* inside 0.3-1.5 V at trim 3 (schematic), sized at the worst corner for the locked reach over
-* the 10.7 MHz trim step at ss_hot on 1.98 V (review R44); KVCO at 0.9 V then stands at 30-55
-* MHz/V, over the 15 MHz/V that the FM budget asks (design note 59 derives both).
+* Size: 24 fingers of 5 um x 0.5 um a side, Cmax about 0.73 pF with overlap: 17-24 MHz of span
+* inside 0.3-1.5 V at trim 3 on the schematic core, 13.5-16.1 MHz on the extracted core
+* (vtune_sweep), sized at the worst corner for the locked reach over the 10.7 MHz trim step at
+* ss_hot on 1.98 V (review R44); |KVCO| at 0.9 V then stands at 21-41 MHz/V small-signal and
+* 20-39 MHz/V large-signal at the calibrated code (fsk), over the 15 MHz/V that the FM budget
+* asks (design notes 59 and 61).
 * coupling MIM: three units of 26.5 um x 26.5 um a side (about 4.3 pF), 5.5 x the varactor's
 * Cmax with the channel's junction (review R45: at least 5 x); units, as the kit draws MIMs of at
 * most 30 um (R23). Top plates on the tank.
@@ -48,7 +50,8 @@ XVP cp vtune cp vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.1 pd
 XVN cn vtune cn vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.1 pd=131 ps=136
 * channel bias: 32 um x 0.35 um of res_high_po, about 30 kOhm a side: 23 x the tank's single-ended
 * Rp (1.28 kOhm) behind the MIM's divider, under the 5% of the tank's loss that review R36 allows;
-* its own noise, about 22 nV/rtHz a side, is the largest term at the channel (design note 59)
+* its own noise, about 22 nV/rtHz a side, reaches the varactors' control voltage as 11 nV/rtHz
+* (.noise, schematic, tt), under vm's share (design note 61)
 XRBP cp vch vss sky130_fd_pr__res_high_po_0p35 l=32
 XRBN cn vch vss sky130_fd_pr__res_high_po_0p35 l=32
 * vtune's bypass at the carrier: the gate of an nfet_01v8 of 10 um x 10 um over vss, about 0.9 pF

@@ -11,12 +11,15 @@
 * R45: the channel's junctions stay off under the tank's swing at 125 C). RM is res_high_po: its
 * resistance rises with temperature where Vcv falls, so the step's middle holds at 0.86-0.88 V at
 * every corner (the schematic core, trim 3; design note 59), against 0.69-0.90 V from a vm of
-* Im*RM alone (an earlier cut of this commit, whose vm followed the resistor down to 0.72 V at
+* Im*RM alone (the first cut, design note 59, whose vm followed the resistor down to 0.72 V at
 * ss_cold).
 * Stiffness and noise (review R34-R36): vch is held by XMR's 1/gm, about 30 kOhm, with no loop
-* (so no loop to keep stable, design note 59); the channels' network (2 x 30 kOhm, 2 x 5 pF) then
-* settles with its own RC, about 0.15 us. The noise at the varactors' control voltage at 100 kHz
-* (.noise with each device's share, schematic, tt; design note 59) is about 100 nV/rtHz, led by
+* (so no loop to keep stable, design note 59); the channels' common mode (2 x 5 pF of MIM and
+* varactor) then settles through 15 kOhm (the two 30 kOhm in parallel) and that 1/gm: a time
+* constant of about 0.45 us by hand, 0.4-0.55 us read from the carrier after a Vtune step and
+* after the start (the carrier every 0.25 us, schematic core, tt; benches/steps.sp's header).
+* The noise at the varactors' control voltage at 100 kHz
+* (.noise with each device's share, schematic, tt; design note 61) is about 100 nV/rtHz, led by
 * vm's: the mirror XMM1-XMP1-XMP2's current noise into vm, which XCM (about 130 kOhm at 100 kHz)
 * can only partly filter in the area the core has; then XMF's current noise through XMR's 1/gm,
 * the tank's common mode through the MIMs (vnw's mirror and the DAC's reference), the 10 kOhm
@@ -43,7 +46,7 @@ XCM1 vss vm vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=5 ad=11.6 as=13.9 pd=89
 XCM2 vss vm vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=5 ad=11.6 as=13.9 pd=89.3 ps=107.2
 * ---- vch: XMR, the replica follower, nfet_01v8 20/4 um (2 fingers of 10 um): 80 um^2, since its
 * flicker noise reaches vch unfiltered (at 2/0.5 um it was the largest term, about 100 nV/rtHz at
-* 100 kHz; design note 59); its sink nfet_01v8 4.8/2 um, 4.8/24 of the reference unit: 1.2 uA,
+* 100 kHz; design note 61); its sink nfet_01v8 4.8/2 um, 4.8/24 of the reference unit: 1.2 uA,
 * the largest share of the budget, for XMR's gm (review R35)
 XMR vdd vm vch vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=23 ps=46
 XMF vch ibias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.18 ps=10.18

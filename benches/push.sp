@@ -16,7 +16,8 @@ munco push: supply pushing of the carrier at Vtune 0.9 V, around both supply end
 * settles as the tank's common mode moves with the growing amplitude and the varactors'
 * channels follow it back to vch through their 30 kOhm and the replica's 1/gm: its distance
 * from the final value fell by about 0.55 every 0.25 us (time constant about 0.4 us; the carrier
-* every 0.25 us, schematic core, tt, code 12, design note 59), so within about 2 kHz by 3 us.
+* every 0.25 us through a one-off deck, schematic core, tt, code 12), so within about 2 kHz
+* by 3 us.
 * With the gate-biased varactors of issue 11 it took 4 us, and these windows stood at 4.0-4.5
 * and 5.0-5.5 us in a 5.55 us run.
 *   f_tr_mhz_1v57 ... _2v03        the carrier in the second window

@@ -13,7 +13,7 @@ munco tune: carrier against trim code and Vtune, locked row tune_reach
 *   Vtune 0.3 V, trim codes 0, 1, ..., 7, one slot each.
 * After the start and after the ramp at T8 the varactors' channels relax to vch through their
 * 30 kOhm and the replica follower's 1/gm (time constant about 0.5 us: the carrier every 0.25 us
-* after a Vtune step, schematic core, tt, design note 59); with the gate-biased varactors and
+* after a Vtune step in a one-off deck, schematic core, tt); with the gate-biased varactors and
 * vvar's loop of issue 11 these slots were 4.5 and 3.5 us. Slot lengths: tsa after the start,
 * tsb after T8 (3.0 and 2.5 us; 2.0 and 1.2 us left 81 kHz between the windows of the slot after
 * T8, schematic core, tt); tson after a step that
