@@ -171,7 +171,7 @@ row names another run.
 | R45 a channel near ground conducts at 125 C | vch ≥ 0.2 V; MIM at 5.5 × the varactor's Cmax with its junction; an n-well guard ring on vdd beside the PMOS pair (layout); chan_low at ss_hot on 1.98 V through en's edge and a 1.5 → 0.3 V data edge at code 18, two codes above the calibrated one (row chan_low, design note 62) | vch 0.31–0.40 V; lowest channel point −0.145 V (en's edge; the data edge +0.168 V), met against −0.3 V; at code 31 (770 mV, no calibrated hold) it reached −0.534 V on the schematic |
 | Settling after en and after done (R27, carried over) | fsk (rows fsk_settle_en, fsk_settle_done) | after en 1.7 / 1.4 / 1.9 / 1.4 µs (2.0–3.1 before), met; fsk_settle_en left signoff/pending; after done 0 µs at every corner |
 | A Vtune step (issue 17 part 5) | steps: Vtune 0.9 → 1.2 V, 100 ns edge at the 10 kΩ source (row vstep_settle) | the carrier 2 µs after the step within −0.03 to −0.20% of its final change, met (limit ±1%) |
-| CI on a small machine | the whole `.ci/run`; each bench's run folders (minutes from each run folder's first to its last file, eight runs side by side) | 170.1 CPU-minutes (user) and 25.9 minutes wall, against 180 and 45: met in this check, and ci_cpu left signoff/pending; the check of commit dda2c73 (this issue's docs, plots and pending beyond 142487b; the same verdicts, faults 3 of 3 and 1 of 1) took 168.4 and 25.7. The earlier checks of issue 16 spread from 164 to 193 CPU-minutes with the same benches as this machine's speed moved (design note 55), so one check is one sample. The issue's own cost: the drivers (+54 s a calibrate run), steps and chan_low; its cuts: tune's first slots (4.5 and 3.5 µs to 3.0 and 2.5), push's and tank_noise's transients (5.55 to 4.05 µs), which the channel bias's faster settling allows |
+| CI on a small machine | the whole `.ci/run`; each bench's run folders (minutes from each run folder's first to its last file, eight runs side by side) | 170.1 CPU-minutes (user) and 25.9 minutes wall, against 180 and 45: met in this check, and ci_cpu left signoff/pending; the check of commit dda2c73 (this issue's docs, plots and pending beyond 142487b; the same verdicts, faults 3 of 3 and 1 of 1) took 168.4 and 25.7, and the issue's last check, of commit 17be536 (comments beyond dda2c73; `time bash .ci/run` in a fresh clone, the same verdicts and faults), 179.2 and 27.1: under the line by under a minute. The same benches took 168–179 CPU-minutes in these three checks, as the machine's speed moved, so the budget holds with no margin, and the next issues' benches must bring cuts of their own. The earlier checks of issue 16 spread from 164 to 193 CPU-minutes with the same benches as this machine's speed moved (design note 55), so one check is one sample. The issue's own cost: the drivers (+54 s a calibrate run), steps and chan_low; its cuts: tune's first slots (4.5 and 3.5 µs to 3.0 and 2.5), push's and tank_noise's transients (5.55 to 4.05 µs), which the channel bias's faster settling allows |
 
 Each bench's runs in the CI check of commit 142487b:
 
