@@ -117,15 +117,16 @@ TYP_OUT   := $(BUILD)/typ
 TYP_POINT := $(BUILD)/typ.point
 
 .PHONY: typ
-typ: check-env cosim venv core-ext
+typ: check-env cosim venv drawn
 	@rm -f $(TYP_POINT)
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt $(TYP_AT) --out $(TYP_OUT)
 	$(PYTHON) scripts/plot_calibrate.py $(TYP_OUT)/spec/calibrate $(BUILD)/calibrate_typ.png
 	@echo "tt $(TYP_AT)" > $(TYP_POINT)
 
 # The committed plots under docs/, each from its generator. docs/model_amplitude.png and
-# docs/carrier_vtune.png: scripts/plot_model.py on a model run. docs/munco_core_layout.png: the
-# drawn core (scripts/plot_layout.py on the GDS). docs/calibrate_typ.png: the
+# docs/carrier_vtune.png: scripts/plot_model.py on a model run. docs/munco_core_layout.png,
+# docs/munco_envdet_layout.png, docs/munco_cmp_layout.png: the drawn cells (scripts/plot_layout.py
+# on each GDS). docs/calibrate_typ.png: the
 # calibrate run of `make typ` at the typical corner's own supply and temperature; when the last
 # finished `make typ` ran elsewhere (VDD or TEMP) or not at all, the typical run is made first.
 TYP_NOMINAL := tt --at vdd=$(TT_VDD) --at temp=$(TT_TEMP)
@@ -141,6 +142,8 @@ docs-plots: venv
 	$(PYTHON) scripts/plot_calibrate.py $(TYP_OUT)/spec/calibrate docs/calibrate_typ.png
 	$(MAKE) layout-png
 	cp $(BUILD)/core/munco_core.png docs/munco_core_layout.png
+	cp $(BUILD)/envdet/munco_envdet.png docs/munco_envdet_layout.png
+	cp $(BUILD)/cmp/munco_cmp.png docs/munco_cmp_layout.png
 	@test -d $(MODEL_RUN) || { echo "munco: no model run in $(MODEL_RUN): run make model first"; exit 2; }
 	$(PYTHON) scripts/plot_model.py $(MODEL_RUN) docs
 
@@ -148,7 +151,7 @@ docs-plots: venv
 # their rows' corners: offset (tt, ss_cold, ss_hot on 1.62 V, each at its detector level),
 # envdet_mm (tt, ss_cold, ss_hot), dac_mm (ss_cold)
 .PHONY: corners
-corners: check-env cosim venv core-ext
+corners: check-env cosim venv drawn
 	$(SIGNOFF) sim $(CONFIG) calibrate
 	$(SIGNOFF) sim $(CONFIG) tune
 	$(SIGNOFF) sim $(CONFIG) offset envdet_mm dac_mm --samples 50
@@ -172,14 +175,14 @@ $(MODEL_OSDI): model/munco_vco.va
 # the transistors' (bench model), then the model against transistors' calibration at ss_cold and
 # ss_hot (bench model_cal). Runs in build/model-run.
 .PHONY: model
-model: check-env cosim venv core-ext model-osdi
+model: check-env cosim venv drawn model-osdi
 	$(SIGNOFF) sim $(CONFIG) model --out $(BUILD)/model-run
 	$(SIGNOFF) sim $(CONFIG) model_cal --out $(BUILD)/model-run-cal
 
 # The model Monte Carlo at ss_cold and ss_hot on 1.62 V (bench yield): refit, mismatch measured
 # with fixed seeds, 500 samples of the calibration on the model. Runs in build/yield-run.
 .PHONY: yield
-yield: check-env cosim venv core-ext model-osdi
+yield: check-env cosim venv drawn model-osdi
 	$(SIGNOFF) sim $(CONFIG) yield --out $(BUILD)/yield-run
 
 # ---------------------------------------------------------------------------------------------
@@ -199,6 +202,31 @@ $(CORE_GDS): layout/munco_core.tcl | check-env
 	    layout/munco_core.tcl > $(BUILD)/core-gds.log 2>&1 || { cat $(BUILD)/core-gds.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/core-gds.log; echo "core-gds: Magic wrote no GDS"; exit 1; }
 
+# munco_envdet drawn (layout/munco_envdet.tcl): its GDS for signoff/envdet.toml and for
+# munco_envdet's `layout` in signoff/munco.toml; the device cells go to build/envdet/mag.
+ENVDET_GDS := $(BUILD)/envdet/munco_envdet.gds
+
+.PHONY: envdet-gds
+envdet-gds: $(ENVDET_GDS)
+
+$(ENVDET_GDS): layout/munco_envdet.tcl | check-env
+	@mkdir -p $(BUILD)/envdet
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/munco_envdet.tcl > $(BUILD)/envdet-gds.log 2>&1 || { cat $(BUILD)/envdet-gds.log; exit 1; }
+	@test -f $@ || { cat $(BUILD)/envdet-gds.log; echo "envdet-gds: Magic wrote no GDS"; exit 1; }
+
+# munco_cmp drawn by layout/munco_cmp.tcl (signoff/cmp.toml signs it off)
+CMP_GDS := $(BUILD)/cmp/munco_cmp.gds
+
+.PHONY: cmp-gds
+cmp-gds: $(CMP_GDS)
+
+$(CMP_GDS): layout/munco_cmp.tcl | check-env
+	@mkdir -p $(BUILD)/cmp
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/munco_cmp.tcl > $(BUILD)/cmp-gds.log 2>&1 || { cat $(BUILD)/cmp-gds.log; exit 1; }
+	@test -f $@ || { cat $(BUILD)/cmp-gds.log; echo "cmp-gds: Magic wrote no GDS"; exit 1; }
+
 # The benches' netlist of the drawn core: Magic's extraction with parallel fingers merged
 # (layout/extract_core.tcl), named as munco_core's `extracted` netlist in signoff/munco.toml.
 CORE_EXT := $(BUILD)/core/ext/munco_core.spice
@@ -212,27 +240,38 @@ $(CORE_EXT): $(CORE_GDS) layout/extract_core.tcl
 	@grep -q '^.subckt munco_core tankp tankn vtune ibias d4 d3 d2 d1 d0 t2 t1 t0 en vdd vss' $@ \
 	    || { cat $(BUILD)/core-ext.log; echo "core-ext: no munco_core netlist with its ports"; exit 1; }
 
+# Every drawn cell that the benches simulate: the core's merged extraction, the detector's and
+# the comparator's GDS (signoff extracts those two itself, every finger its own instance)
+.PHONY: drawn
+drawn: core-ext envdet-gds cmp-gds
+
 # The core's own sign-off (DRC, LVS, extraction, area), then the calibrate and tune benches on
 # its extracted netlist at the typical corner
 .PHONY: core
-core: check-env cosim venv core-ext
+core: check-env cosim venv drawn
 	$(SIGNOFF) run $(CORE_CONFIG)
 	PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) calibrate --corner tt --at vdd=$(TT_VDD) --at temp=$(TT_TEMP)
 	PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) tune --corner tt --at vdd=$(TT_VDD) --at lcoil=46.06n,47.94n
 
-# The layout's picture for the docs (build/core/munco_core.png)
+# The layouts' pictures for the docs (build/core/munco_core.png, build/envdet/munco_envdet.png,
+# build/cmp/munco_cmp.png)
 .PHONY: layout-png
-layout-png: core-gds
+layout-png: core-gds envdet-gds cmp-gds
 	$(PYTHON_EXE) scripts/plot_layout.py $(CORE_GDS) $(BUILD)/core/munco_core.png
+	$(PYTHON_EXE) scripts/plot_layout.py $(ENVDET_GDS) $(BUILD)/envdet/munco_envdet.png
+	$(PYTHON_EXE) scripts/plot_layout.py $(CMP_GDS) $(BUILD)/cmp/munco_cmp.png
 
-# What CI runs: build the cosim library and the core's GDS, then the whole sign-off and the
-# core's own (both run; either failing fails the target). Each ends in its verdict line; only
-# SIGNOFF PASS is signed off, SIGNOFF OPEN means every miss is on signoff/pending.
+# What CI runs: build the cosim library and the three drawn cells, then each drawn cell's own
+# sign-off (core, detector, comparator) and the whole transmitter's (all four run; any failing
+# fails the target). Each ends in its verdict line; only SIGNOFF PASS is signed off, SIGNOFF
+# OPEN means every miss is on signoff/pending.
 .PHONY: test
-test: check-env cosim venv core-ext model-osdi
+test: check-env cosim venv drawn model-osdi
 	@PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CORE_CONFIG); a=$$?; \
+	    PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) run signoff/envdet.toml; e=$$?; \
+	    PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) run signoff/cmp.toml; c=$$?; \
 	    PATH="$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CONFIG); b=$$?; \
-	    test $$a -eq 0 && test $$b -eq 0
+	    test $$a -eq 0 && test $$e -eq 0 && test $$c -eq 0 && test $$b -eq 0
 
 .PHONY: clean
 clean:

@@ -66,12 +66,18 @@ XO2 oxb ox vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XO3 oyb oy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XO4 oyb oy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 *
-* ---- SR latch holding q until the next decision: q = nor(oxb, qb), qb = nor(oyb, q) ----
+* ---- SR latch holding q until the next decision: q = nor(oxb, qb, enb), qb = nor(oyb, q) ----
 * oy falls (oyb rises) when y was faster, i.e. inp - inn > thp - thn: q = 1.
-XA1 a1 oxb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* enb clears q while en is low (XA5, XA6): with oxb = oyb = 0 the latch alone has a third,
+* balanced state, which an operating point finds (q = qb at mid-rail: 8 uA through each NOR at
+* ss_hot, 16 uA in all, in the standby bench; design note 64); cleared, q is low and the block
+* draws only leakage while off. The FSM reads q only after a decision, with en high.
+XA6 a0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XA1 a1 oxb a0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XA2 q qb a1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XA3 q oxb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XA4 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XA5 q enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XB1 b1 oyb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XB2 qb q b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XB3 qb oyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

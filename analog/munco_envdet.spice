@@ -13,8 +13,17 @@
 * Body: each follower pair sits in its own p-well in deep n-well, body tied to its source
 * (env or rep). That gives the n*Ut law above instead of the Ut law of a body on vss (by hand
 * 0.35-0.5 of A/2 rather than 0.25-0.35, review R4) and removes the body effect from the
-* level. The p-well to deep n-well junction (tens of fF) adds to the hold capacitor, equally
-* on env and rep; it is not drawn yet and not in this netlist.
+* level. The p-well to deep n-well junction adds to the hold capacitor, equally on env and rep.
+* Drawn (layout/munco_envdet.tcl): each p-well is a 3.85 x 8.39 um opening in the n-well ring
+* and bar over one deep n-well, which its n-well ring ties to vdd. Magic's C-only extraction
+* (signoff extract, the kit's `defaultoverlap pwell well dnwell dwell 120`: 120 aF/um^2, no
+* diode device) carries the junction as a capacitance from each p-well to the deep n-well's
+* node: 32.3 um^2, 3.88 fF from env to vdd and 3.88 fF from rep to vdd (5.3 and 5.0 fF with
+* the wiring between those nets). LVS compares no parasitic capacitance, so this netlist has
+* no device for it; the extracted netlist, which the benches simulate once the layout is
+* listed, has the capacitors. The followers' gates are contacted at one end only (the env
+* pair's towards the tap; the replica pair is the same cell upside down), which keeps 0.15 fF
+* of unused contact off each tank side.
 * Low-Vt followers: env sits one Vgs(lvt) = 0.44 V (tt) below the tank common mode, which keeps
 * the sinks saturated down to a common mode of ~0.6 V at ss_cold, 1.62 V (standard nfet_01v8
 * followers starve there; measured at ss_cold, env - rep at A = 150 mV fell 12% at a common
@@ -49,9 +58,12 @@
 
 .subckt munco_envdet tankp tankn rst en env rep vdd vss
 
-* common-mode tap: 2 x 108 kOhm res_high_po (2R >= 130 kOhm by the tank's loss budget)
-XRP tankp cm vss sky130_fd_pr__res_high_po w=0.35 l=110
-XRN tankn cm vss sky130_fd_pr__res_high_po w=0.35 l=110
+* common-mode tap: 2 x 108 kOhm res_high_po (2R >= 130 kOhm by the tank's loss budget). Named
+* res_high_po_0p35, the device Magic extracts from the kit's 0.35 um generator (the same model
+* as res_high_po at w = 0.35); drawn as five straight 22 um segments each in series, which LVS
+* merges into l = 110, beside each other with a dummy segment at each side.
+XRP tankp cm vss sky130_fd_pr__res_high_po_0p35 l=110
+XRN tankn cm vss sky130_fd_pr__res_high_po_0p35 l=110
 
 * env followers: W/L = 12 keeps ~0.9 uA each in weak inversion (gm/Id = 24/V); W*L = 3 um^2
 * is the most gate the 20 fF a side allows, and gives sigma(Vt) = 3.2 mV a device (lvt).
@@ -76,7 +88,14 @@ XCR rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * bias: RB (~640 kOhm) from en into the diode XB0, mirrored 1:1 into the sinks XSE, XSR.
 * Long channel (L = 4) for output resistance and matching; Vdsat ~ 0.12 V leaves the sinks
 * saturated down to env ~ 0.15 V. Sink mismatch adds about 1 mV (sigma) to env - rep.
-XRB en nb vss sky130_fd_pr__res_high_po w=0.35 l=660
+* Drawn as one row of two fingers of 2/4 each (W = 4 in all; LVS merges the parallel fingers)
+* on one centroid, d E R B B R E d (E = XSE, R = XSR, B = XB0, d a dummy finger on vss), so a
+* gradient along the row moves XSE and XSR alike: three diffusions, [d E] [R B B R] [E d],
+* since two fingers of different devices cannot share a drain strip. Every env and rep drain
+* is at a diffusion's end facing a gap, and their drops to the env, rep and nb lines are mirror
+* images about the row's centre. RB: one snake of 40 segments, which Magic extracts as
+* l = 661.4 (LVS: sizes within 1%).
+XRB en nb vss sky130_fd_pr__res_high_po_0p35 l=660
 XB0 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSE env nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSR rep nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,5 +1,8 @@
 munco envdet_mm: the detector's env - rep at A = 150 mV under mismatch, and its trip amplitude
-* munco_envdet (schematic) on ideal antiphase sines at 433.92 MHz around the tank common mode
+* Netlist: signoff's C-only extraction of the drawn munco_envdet (layout/munco_envdet.tcl), in
+* which every finger is its own instance and draws its own mismatch (the sinks' two fingers each,
+* the tap resistors' segments; the dummies too); the schematic until issue 12.
+* munco_envdet on ideal antiphase sines at 433.92 MHz around the tank common mode
 * vcmt, with the FSM's timing, as benches/envdet_curve.sp: rst high for one 200 ns clock cycle
 * from t = 0 (the operating point is taken with rst high, so both holds start reset), six
 * cycles of settling, the decision at t = 1.4 us. env - rep is the mean over the last five

@@ -7,6 +7,9 @@ offset: munco_cmp trip point against its threshold, by bisection (one decision a
 * +-0.04 mV. Both ends are checked first; if either gives the wrong q, or a run makes no
 * decision, no figure is printed and the row fails.
 * Mismatch: a run is one sample and keeps its draw across the runs of the bisection.
+* Netlist: signoff's C-only extraction of the drawn munco_cmp (layout/munco_cmp.tcl), in which
+* every finger is its own instance and draws its own mismatch (each input's two 6/5 um fingers
+* of the cross-quad apart; the dummies too); the schematic until issue 12.
 *
 * vcm is a parameter; its default is the detector's common mode at 1.62 V and 27 C, where the
 * locked row cmp_offset runs: calibrate at tt gives rep_mv = 827 at 1.8 V and 537 at 1.5 V, so

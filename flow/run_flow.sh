@@ -14,6 +14,7 @@
 #   gate_failures      "failures = N" of the bench on 6_final.v (sky130_fd_sc_hd models,
 #                      FUNCTIONAL, UNIT_DELAY #0.1: flops switch 0.1 ns after their edge, the
 #                      bench samples 1 ns after it)
+#   logic_leak_ua_*    the cells' leakage current at the kit's hot Liberty (review R29)
 # and a few more. A step that fails, a report that is missing or unread, or a bench that does
 # not finish prints no figure for what it lacks and makes the exit status non-zero; so does a
 # gate-level failure (as make logic-test does for the RTL).
@@ -131,6 +132,44 @@ figures = {
 }
 for name, value in figures.items():
     print(f"{name} = {value}")
+EOF
+
+# ---- the logic's leakage for idle and sleep (review R29) ----
+# The FSM's cells are not in the transistor benches (d_cosim draws nothing): their leakage
+# comes from OpenROAD's report_power on the final database at the kit's Liberty. The kit has
+# none above 100 C: ss 1.60 V 100 C (the flow's slow corner) and ff 1.95 V 100 C are read, and
+# tt 1.80 V at 25 C and 100 C give the growth with temperature, by which ff's figure is carried
+# to 125 C: Arrhenius, I ~ exp(-Ea/kT), Ea from the two tt figures (an estimate: the kit's
+# Liberty stops at 100 C). Current =
+# leakage power / the Liberty's supply. Prints logic_leak_ua_ss100, logic_leak_ua_ff100,
+# logic_leak_ua_tt25, logic_leak_ua_tt100 and logic_leak_ua_ff125_est.
+LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+for corner in ss_100C_1v60 ff_100C_1v95 tt_025C_1v80 tt_100C_1v80; do
+    printf 'read_liberty %s\nread_db %s\nreport_power\n' "$LIB/sky130_fd_sc_hd__$corner.lib" \
+        "$RES/6_final.odb" > "$RUN/leak_$corner.tcl"
+    openroad -no_init -exit "$RUN/leak_$corner.tcl" > "$RUN/leak_$corner.log" 2>&1 \
+        || { tail -n 20 "$RUN/leak_$corner.log"; echo "flow: report_power at $corner failed"; exit 1; }
+done
+python3 - "$RUN" <<'EOF' || exit 1
+import math, re, sys
+run = sys.argv[1]
+ua = {}
+for corner, v in (("ss_100C_1v60", 1.60), ("ff_100C_1v95", 1.95), ("tt_025C_1v80", 1.80),
+                  ("tt_100C_1v80", 1.80)):
+    m = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", open(f"{run}/leak_{corner}.log").read(), re.M)
+    if len(m) != 1:
+        sys.exit(f"flow: no single Total line in the power report at {corner}")
+    ua[corner] = float(m[0][2]) / v * 1e6
+    if not ua[corner] > 0:
+        sys.exit(f"flow: no leakage in the power report at {corner}")
+print(f"logic_leak_ua_ss100 = {ua['ss_100C_1v60']:.4g}")
+print(f"logic_leak_ua_ff100 = {ua['ff_100C_1v95']:.4g}")
+print(f"logic_leak_ua_tt25 = {ua['tt_025C_1v80']:.4g}")
+print(f"logic_leak_ua_tt100 = {ua['tt_100C_1v80']:.4g}")
+# Arrhenius through tt at 298.15 and 373.15 K, carried from 373.15 to 398.15 K
+ea_k = math.log(ua['tt_100C_1v80'] / ua['tt_025C_1v80']) / (1 / 298.15 - 1 / 373.15)
+growth = math.exp(ea_k * (1 / 373.15 - 1 / 398.15))
+print(f"logic_leak_ua_ff125_est = {ua['ff_100C_1v95'] * growth:.4g}")
 EOF
 
 # ---- the FSM's bench on the final netlist ----

@@ -893,10 +893,11 @@ proc pin {name layer x y} {
     port make
 }
 # inner nets named for the benches' probes (labels, not ports): the channels cp and cn, on their
-# metal3 collectors, and vch on its metal2 line, so that the extracted netlist keeps these names
-# (xc.cp, xc.cn, xc.vch in a bench). A label must sit on a shape of its net: one placed off the
-# vch line made a net of its own, with capacitors only, and every operating point of the
-# extracted core failed (design note 60)
+# metal3 collectors, vch on its metal2 line and the PMOS pair's n-well bias vnw on its own (the
+# standby bench reads its forward bias, review R29), so that the extracted netlist keeps these
+# names (xc.cp, xc.cn, xc.vch, xc.vnw in a bench). A label must sit on a shape of its net: one
+# placed off the vch line made a net of its own, with capacitors only, and every operating
+# point of the extracted core failed (design note 60)
 proc tag {name layer x y} {
     box values [expr {$x-0.1}]um [expr {$y-0.1}]um [expr {$x+0.1}]um [expr {$y+0.1}]um
     label $name FreeSans 0.3 0 0 0 c $layer
@@ -905,6 +906,7 @@ load munco_core
 tag cp metal3 {*}$chxy(cp)
 tag cn metal3 {*}$chxy(cn)
 tag vch metal2 0 $ych
+tag vnw metal2 0 $yvn
 pin tankp metal4 [expr {-$trunk}] [expr {$ynp+10}]
 pin tankn metal4 $trunk [expr {$ynp+10}]
 pin vtune metal2 0 $yvt

@@ -1,4 +1,5 @@
-"""Render the drawn core's GDS to a small PNG for the docs (KLayout's LayoutView, offline).
+"""Render a drawn cell's GDS (the core, the detector, the comparator) to a small PNG for the docs
+(KLayout's LayoutView, offline).
 
     $PYTHON_EXE scripts/plot_layout.py build/core/munco_core.gds build/core/munco_core.png
 

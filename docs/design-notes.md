@@ -648,3 +648,58 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     code 13 and cycles 43, hold 238.1–241.9 against 239.5–243.2 mV, start-up 37.3 against
     36.4 ns, power 172.1 against 172.2 µW. ngspice's device bypass (`.option bypass=1`) cut that
     run to 202 s but moved the hold to 235.0–240.4 mV and the power to 174.5 µW; not kept.
+
+## Issue 12: the detector and comparator drawn, idle and sleep
+
+64. **The comparator's SR latch has a balanced state, and an operating point finds it** (review
+    R29; bench standby). With en low the latch's precharge holds ox and oy high, so oxb = oyb = 0
+    and both NOR gates of the SR latch see only each other: besides its two stable states the
+    pair has a balanced one, q = qb at mid-rail, and ngspice's operating point lands there. The
+    first standby run read 16.1 µA in sleep at ss_hot (125 C, 1.62 V; 8.06 µA through each NOR
+    gate, every other device in the transmitter under 1.5 nA) and 47.6 µA at ff, 125 C, 1.98 V;
+    a transient from that point stays there, having no noise to tip it. On silicon noise tips it
+    at power-up, but which way is not defined. Fix (analog/munco_cmp.spice): enb clears q while
+    en is low, an NMOS XA5 on q and a PMOS XA6 in series with q's pull-up stack, so q = nor(oxb,
+    qb, enb): sleep then reads 0.028 µA at ss_hot and 0.75 µA at ff, 125 C, 1.98 V (schematic
+    detector and comparator, extracted core). The FSM reads q only after a decision, with en
+    high, so the clear changes no figure of the calibration.
+65. **The detector's drawing: open resistor ends, doubled contacts, and a tight input load**
+    (layout/munco_envdet.tcl; `signoff run signoff/envdet.toml`). (a) The kit's resistor
+    generator leaves a snake's ends without metal: RB's ends were open and LVS failed ("port en
+    lacks 1 res_high_po end"); a contact and a metal1 pad now end each snake, as the core's XRM
+    has. (b) A second li-to-metal1 contact painted over a generator's own split its tiles, and the
+    GDS's cuts came out too close (12 KLayout ct.2 and 18 Magic mcon.2 errors, none in Magic's
+    DRC of the layout itself); only the bare snake ends get one. (c) An nf = 2 switch puts one
+    finger's gate contact at the top and the other's at the bottom: the reset switches are two
+    single-finger cells. (d) Metal3 within 1.0 µm of a MIM (capm.11, 1.34 µm) and 0.3 µm from
+    its bottom plate (met3.3d), a ring's metal1 0.06 µm short of the vss line (met1.2), and gate
+    contacts under metal1's least area (met1.6): moved, joined and patched. (e) RB extracts in
+    steps of about 4 µm with the segment length; 16.425 µm segments give 661.4 µm for the
+    schematic's 660 (LVS: within 1%). (f) The first cut loaded each tank side with 18.7-19.7 fF
+    against 20 (16.9 fF on the schematic at tt): the wiring added 2.2 fF, 0.62 fF of it between
+    the two tank drops that run side by side. A jog spreading the drops cut that coupling by
+    0.08-0.12 fF but added 0.03-0.31 fF to the total (the bench holds tankn at AC ground, so
+    coupling and ground count alike), and drops on metal2 added 0.09-0.13 fF (via pads): both
+    dropped. Gate contacts at one end of the followers only, shorter drops and minimum-width
+    drops took 0.21 fF off: 18.5-19.5 fF. (g) The first common-centroid sink row, ten fingers
+    on one diffusion (dummy E R dummy B B dummy R E dummy), failed LVS: a dummy sharing a strip
+    with env or rep is an off transistor from that net to vss, which the schematic lacks. The
+    row is now three diffusions, [dummy E] [R B B R] [E dummy], every env and rep drain at a
+    diffusion's end. The hold nodes gain 55-58 fF each under the MIMs' top plates, 5.5% of the
+    hold capacitance (settling 191 → 196 ns at tt, first cut).
+66. **The comparator's wiring set its systematic offset and slowed its decision**
+    (layout/munco_cmp.tcl; `signoff run signoff/cmp.toml`, bench offset without mismatch at
+    1.62 V). (a) The gate track of ev ran from the left end to XP4 only: it coupled 0.39 fF into x
+    against 0.16 fF into y, +1.8 to +2.8 mV of systematic offset, three corners outside the plan's
+    ±2 mV. Every track that reaches the middle band is now drawn symmetric about the axis:
+    −1.1 to −1.3 mV. (b) ox's track lay beside qb's over its whole length and oy's did not (9.97
+    against 9.0 fF): the middle gate tracks are now in the order q, ox, oy, qb, ox 10.09 and oy
+    10.06 fF, offset −0.27 to −0.35 mV. (c) The first quad mirrored inp onto thp, so inp and inn
+    coupled unequally to x + y and the kick on the detector's holds reached 197-336 µV; with
+    XI3 and XI4 swapped the mirror maps inp onto inn: 146-188 µV (the schematic's 35 µV; limit
+    1000). (d) Not mended: the drawn comparator decides in 15.1 ns against the schematic's 10.6
+    ns at tt (cmp_cm), and at a common mode of 1.2 V it makes no decision within cmp_cm's 50 ns
+    (the FSM gives it a 200 ns clock cycle). Removing x and y's wiring capacitance from the deck
+    gave 12.7 ns; the ~11.3 fF on each of x and y (3.3 fF to vss, the rest to the input gates
+    under them) would need the latch nearer the quad. Cutting ox and oy's wiring by 13% (a
+    track each on its own half, 2.7 → 1.4 fF between them) moved the decision 1%.
