@@ -7,8 +7,8 @@ and three static pins trim the carrier with a switched MIM bank. At every power-
 successive-approximation FSM finds the lowest tail-current code of a 5-bit DAC at which the
 tank clears an amplitude threshold, and adds two LSBs: the oscillator then runs at the lowest
 safe current the chip finds for itself. The core (VCO, varactors, their bias, trim bank and
-tail DAC) is drawn in Magic and signed off on its extracted netlist; the detector, comparator
-and FSM are schematic and RTL.
+tail DAC), the envelope detector and the comparator are drawn in Magic and signed off on their
+extracted netlists (issue 12); the FSM is RTL.
 
 ```
            off-chip (bench): 47 nH, Q 20, Cp 0.319 pF; 100 fF to vss on each side
@@ -82,7 +82,40 @@ vref_loop_pm, which has no loop left to show stable (design note 59). The logic,
 the tank's noise as in the sections below; every open item, with its reason and best figure, is
 in signoff/pending.
 
-## The drawn core
+With the detector, comparator and driver cells extracted (issue 12, CI check of commit
+b82becf) every locked row but vref_loop_pm (on signoff/pending, as before) is met, with the same codes (13, 13, 16, 11) and 43 cycles: hold
+237.6–241.5 (tt), 218.1–220.6 (ss_cold), 241.8–249.5 (ss_hot), 243.8–247.8 mV (ff_cold), 172.3 µW,
+comparator offset σ 3.03 mV at 1.62 V (3.19 and 3.11 mV at the slow corners' levels, mean
+−0.52 mV), detcmp_trip 156.1 mV; fsk_settle_en (2.2 µs at ss_hot) and envdet_mm_sigma_ss_hot
+(3.416 against 3.41 mV) are not met and stand on signoff/pending (docs/review.md, sixth review).
+
+## The drawn cells
+
+Three analog cells are drawn, each by a short Magic script with the kit's device generators
+and hand-painted wiring, and each signed off on its own (DRC in Magic and KLayout, LVS, C-only
+extraction, area, one bench row): munco_core (signoff/core.toml), munco_envdet
+(signoff/envdet.toml) and munco_cmp (signoff/cmp.toml). Every bench simulates all three as
+extracted, and the kit's driver cells too (issue 12); the mismatch benches draw each finger of
+the detector and comparator on its own.
+
+| cell | script | size | area (budget) | its bench row (CI check of commit b82becf) |
+|---|---|---|---|---|
+| munco_core | layout/munco_core.tcl | 148.3 × 149.8 µm | 22212 µm² (22500) | core_varactor_mid |
+| munco_envdet | layout/munco_envdet.tcl | 59.7 × 46 µm | 2746.7 µm² (3600) | 18.5–19.5 fF into a tank side (≤ 20) |
+| munco_cmp | layout/munco_cmp.tcl | 38.7 × 33.1 µm | 1281.2 µm² (1600) | systematic offset −0.27 to −0.35 mV (±2) |
+
+![munco_envdet as drawn](docs/munco_envdet_layout.png) ![munco_cmp as drawn](docs/munco_cmp_layout.png)
+
+docs/munco_envdet_layout.png and docs/munco_cmp_layout.png: scripts/plot_layout.py on the GDS
+of each script (`make layout-png`), commit b82becf. The detector: the tap resistors with their
+dummies at the lower left, above them the env and replica follower pairs in two mirrored
+p-wells in one deep n-well, the sinks in one common-centroid row ([dummy E] [R B B R]
+[E dummy]), RB's snake, and the two 1 pF hold MIMs stacked at the right, each the other's
+mirror. The comparator: the four inputs as a cross-quad of 6/5 µm fingers in one n-well with
+dummy fingers at the rows' ends, the latch, its buffers and the SR latch mirrored about the
+axis between x and y, the arm and reset logic at the ends, n-tap and p-tap rings.
+
+### The core
 
 ![munco_core as drawn](docs/munco_core_layout.png)
 
@@ -212,6 +245,18 @@ stable bias, with real sources:
     170.1 CPU-minutes and 25.9 minutes in the check of commit 142487b.
 24. En's edge pulls the varactor channels below ground as the tank's common mode drops: −0.145 V
     two codes above the calibrated amplitude at ss_hot on 1.98 V, −0.534 V at code 31 (note 62).
+25. The detector and comparator were drawn (issue 12; design notes 65 and 66). The
+    comparator's first layouts carried 1.1-2.8 mV of systematic offset from asymmetric wiring
+    (a gate track drawn on one side only, ox beside qb and oy not); drawn symmetric, −0.3 mV.
+    The drawn comparator decides in 15 ns against the schematic's 10.6 (its x and y wiring).
+26. A standby bench (review R29) found the comparator's SR latch in its balanced state at the
+    operating point, 16 µA in sleep; en now clears q (note 64). Idle 8.0-8.8 µA and sleep
+    0.03-0.75 µA for the transistors, and the FSM's cells about 3.7 µA at 125 C by the kit's
+    Liberty carried from 100 C.
+27. With every cell extracted, calibrate and fsk take about 30% more CPU a run: CI took 205
+    CPU-minutes, over the 180-minute line; and two rows moved out of their limits,
+    fsk_settle_en at ss_hot (2.2 µs) and the detector's mismatch at ss_hot (3.416 against
+    3.41 mV). All three are open on signoff/pending.
 
 ![amplitude against code, model and core](docs/model_amplitude.png)
 
@@ -283,8 +328,8 @@ sign-off, which runs every bench and judges every row), Magic with the sky130A k
 45 with XSPICE's d_cosim and OSDI, OpenVAF (the model), Verilator (through ngspice's vlnggen) and Icarus Verilog, the
 OpenROAD flow under $FLOW_HOME (OpenROAD, Yosys, KLayout), the sky130A kit under $PDK_ROOT, and
 Python 3 (the Makefile's venv installs numpy, scipy and matplotlib).
-`make test` runs two sign-offs, signoff/core.toml (the drawn core alone) and
-signoff/munco.toml (everything); each ends in one line, and only **SIGNOFF PASS** is signed off.
+`make test` runs four sign-offs, signoff/core.toml, envdet.toml and cmp.toml (each drawn cell
+alone) and signoff/munco.toml (everything); each ends in one line, and only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that every miss is listed, with its reason, in signoff/pending, which CI
 prints.
 
@@ -316,11 +361,11 @@ prints.
 | folder | what |
 |---|---|
 | analog/ | one SPICE subcircuit a file: munco_vco, munco_vref, munco_trim, munco_dac, munco_core (drawn), munco_envdet, munco_cmp, munco_tx (top, with the FSM in d_cosim) |
-| layout/ | munco_core.tcl (the drawn core, Magic), extract_core.tcl (its netlist for the benches, fingers merged) |
+| layout/ | munco_core.tcl (the drawn core, Magic), extract_core.tcl (its netlist for the benches, fingers merged), munco_envdet.tcl and munco_cmp.tcl (the drawn detector and comparator) |
 | rtl/ | munco_cal.sv (the calibration FSM) and its d_cosim wrapper |
-| benches/ | plain ngspice decks: calibrate, tune, offset (locked rows); vtune_sweep, ith_ac, dac_headroom, envdet_curve, cmp_cm, detcmp, fsm_cosim, envdet_mm, dac_mm (design review); tank_noise (the tank's .noise, calibrate's noise sizing, the phase-noise estimate with the varactors' bias and data-source terms); fsk (the transmit state: Vtune walk, hold, settling after done and en, KVCO) and push (supply pushing) (issue 11); steps (a Vtune step and a supply step in the transmit state) and chan_low (the varactor channels' lowest point) (issue 17); core_cv (the drawn core's own row, core.toml); vthr.spice (the one threshold); tank_noise.spice (the tank's noise conductance, read by calibrate); coil.spice (the bench coil) |
+| benches/ | plain ngspice decks: calibrate, tune, offset (locked rows); vtune_sweep, ith_ac, dac_headroom, envdet_curve, cmp_cm, detcmp, fsm_cosim, envdet_mm, dac_mm (design review); tank_noise (the tank's .noise, calibrate's noise sizing, the phase-noise estimate with the varactors' bias and data-source terms); fsk (the transmit state: Vtune walk, hold, settling after done and en, KVCO) and push (supply pushing) (issue 11); steps (a Vtune step and a supply step in the transmit state) and chan_low (the varactor channels' lowest point) (issue 17); core_cv (the drawn core's own row, core.toml); standby (idle and sleep, issue 12); vthr.spice (the one threshold); tank_noise.spice (the tank's noise conductance, read by calibrate); coil.spice (the bench coil) |
 | flow/ | munco_cal through the OpenROAD flow: config.mk, constraint.sdc, conb_padding.tcl (the tie cell's padding), run_flow.sh (the flow, its figures and the gate-level bench) |
 | tests/ | the FSM's Icarus bench (tests/logic, on the RTL and on the flow's netlist) and the four planted faults (tests/faults: q_stuck_low and model_gm_high in munco.toml's circuits and model, final_code_carry in the RTL, pair_pattern_slip in the layout, core.toml), each a patch that signoff applies to a copy |
-| signoff/ | munco.toml (cells, benches, own rows, faults), core.toml (the drawn core's DRC, LVS, extraction, area), munco.limits.toml (the locked limits, an equal copy), pending (every open item) |
+| signoff/ | munco.toml (cells, benches, own rows, faults), core.toml, envdet.toml and cmp.toml (each drawn cell's DRC, LVS, extraction, area, one bench row), munco.limits.toml (the locked limits, an equal copy), pending (every open item) |
 | scripts/ | plot_calibrate.py (the calibrate waveform), plot_layout.py (the layout picture), plot_model.py (the model's plots), plot_fsk.py (docs/fsk_vtune.png, `make fsk-plot`) |
 | docs/ | datasheet.md, review.md (design-review findings and their tests), design-notes.md (each design failure, cause and fix), the two plots |

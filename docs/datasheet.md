@@ -14,6 +14,11 @@ gave every bench a 10 kΩ data source on Vtune and put kit standard-cell drivers
 and the analog blocks; calibrate and fsk carry the tank noise of design note 54 (a 0.9968 ns
 step). Sections marked with an earlier issue give that circuit's figures from the runs they
 name.
+Issue 12 drew the detector (59.7 × 46 µm) and the comparator (38.7 × 33.1 µm); the sections
+still naming commit 142487b simulated them as schematic. In the CI check of commit b82becf, with
+both and the driver cells extracted, the calibration keeps its codes and 43 cycles (README,
+Results), the comparator's offset σ is 3.03 mV at 1.62 V (mean −0.52 mV), and the detector
+loads each tank side with 18.5–19.5 fF.
 The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners).
 
 ## Pins (munco_tx)
@@ -40,8 +45,8 @@ The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners
 | munco_vref | varactor channel bias vch and n-well bias vnw from ibias, no loop (issue 17) | vch = vm − Vgs(XMR), vm = 0.35 µA × 1 MΩ + Vgs(XMD): XMR an nfet_01v8 20/4 µm replica follower on 1.2 µA, XMD 5.8/4 µm at its density; vm filtered by 2 × 800 µm² of nfet_01v8 gate (12 pF); 1.0 µA into 326 µm of res_high_po_0p35 (vnw = vdd − 0.31…0.40 V), released when en is low; 2.9 µA in all |
 | munco_trim | 3-bit switched MIM bank and fixed MIM | unit 11.5 µm square a side, NMOS switch 28/0.15 µm a unit; fixed 2 × 18.4 µm crossed |
 | munco_dac | 5-bit binary NMOS tail, 31 separate units, reference at the tail's level | nfet_01v8 24/2 µm a unit, 6 µA LSB; XMC nfet_01v8_lvt 32/1 µm; switches 4/0.15 µm a unit |
-| munco_envdet | two followers and a replica on the tank common mode (schematic) | nfet_01v8_lvt 6/0.5 µm in deep n-well, 1 pF holds, 216 kΩ common-mode tap, 4–7 µA |
-| munco_cmp | PMOS-input integrator and NMOS StrongARM latch (double tail), self-timed reset (schematic) | pfet_01v8_lvt 12/5 µm inputs (four), 3–10 µA while enabled |
+| munco_envdet | two followers and a replica on the tank common mode (drawn, issue 12: 59.7 × 46 µm) | nfet_01v8_lvt 6/0.5 µm in deep n-well, 1 pF holds, 216 kΩ common-mode tap, 4–7 µA |
+| munco_cmp | PMOS-input integrator and NMOS StrongARM latch (double tail), self-timed reset; q cleared while en is low (drawn, issue 12: 38.7 × 33.1 µm) | pfet_01v8_lvt 12/5 µm inputs (four), 3–10 µA while enabled |
 | munco_cal | SAR FSM, SystemVerilog, run through d_cosim | 27 flops, about 95 gates (Yosys synth) |
 
 ## Performance
@@ -61,6 +66,25 @@ The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners
 | stretch: amplitude spread | greatest / least hold amplitude over corners | 1.15 | | | | ≤ 2 |
 | model's threshold current error | model against transistors, code 8, bisection on ibias (extracted, model) | 0.4% | 0.5% | 0.4% | 0.5% | ≤ 15% |
 | model Monte Carlo yield | 500 samples, 1.62 V (model, with measured mismatch) | | 100% | 100% | | ≥ 99% |
+
+## Idle and sleep (review R29)
+
+en and rst_n low, the clock stopped; idle with the 6 µA bias on, sleep with it off. Transistors:
+bench standby (the vdd current from a transient, all three analog cells extracted); the FSM's
+cells: logic_flow's report_power on the routed design at the kit's Liberty (none above 100 C:
+the 125 C figure is carried from ff 1.95 V 100 C by an Arrhenius fit through tt's 25 and
+100 C, an estimate); the PMOS pair's PNP: released with en low (0.04 mV of forward bias).
+CI check of commit b82becf.
+
+| part | ss_hot 1.62 V 125 C | ff 1.98 V 125 C | goal |
+|---|---|---|---|
+| transistors, idle / sleep | 8.00 / 0.028 µA | 8.83 / 0.75 µA | |
+| the FSM's cells | 0.57 µA (ss 1.60 V, 100 C Liberty) | 3.7 µA (estimate; 0.89 µA at 100 C) | |
+| the n-well's PNP | about 0.04 nA | about 0.04 nA | |
+| sum, idle / sleep | about 8.6 µA (at 100 C for the cells) / 0.6 µA | about 12.5 / 4.4 µA | 10 / 5 µA |
+
+Idle misses its 10 µA goal at ff, 125 C, by the cells' estimated leakage; 6 µA of it is the
+bias input itself.
 
 ## KVCO against Vtune
 

@@ -703,3 +703,11 @@ bench and corner that made them (`signoff sim signoff/munco.toml BENCH --corner 
     gave 12.7 ns; the ~11.3 fF on each of x and y (3.3 fF to vss, the rest to the input gates
     under them) would need the latch nearer the quad. Cutting ox and oy's wiring by 13% (a
     track each on its own half, 2.7 → 1.4 fF between them) moved the decision 1%.
+67. **With all three cells extracted, two rows and the CI budget slipped** (CI check of commit
+    b82becf; open, no fix yet). calibrate and fsk took about 30% more CPU a run (calibrate 11
+    runs 50.5 run-folder minutes against 36.3-39, fsk 4 runs 47.5 against 29-36), and CI 205.0
+    CPU-minutes against 180. fsk_settle_en at ss_hot rose from 1.9 to 2.2 µs (limit 2), and
+    the detector's env − rep spread at ss_hot reads 3.416 mV against the yield's 3.41 (2.89 on
+    the schematic; the draws now fall on each finger). Causes not traced; all three stand on
+    signoff/pending with these figures. One calibrate run at tt with the kit's driver cells back
+    as schematic, timed while CI ran beside it, gave no usable comparison.

@@ -191,3 +191,37 @@ Each bench's runs in the CI check of commit 142487b:
 | logic_flow | 1 | 2.5 | 149 |
 | cmp_cm, envdet_curve, detcmp, vtune_sweep, chan_low, dac_headroom, dac_mm, fsm_cosim, logic_reset | 75 | 5.3 | |
 | all run folders | | 165.4 | |
+
+## Sixth review: the detector and comparator drawn, idle and sleep (R29, issue 12)
+
+Figures from the CI check of commit b82becf (`bash .ci/run` in a fresh clone beside the project
+with an empty HOME, 8 cores, 2026-12-24): SIGNOFF PASS for signoff/core.toml, envdet.toml and
+cmp.toml; SIGNOFF FAIL for signoff/munco.toml with 61 of 66 rows met, the four planted faults
+caught (3 of 3 and 1 of 1). Of the five misses three were on signoff/pending (gate_margin_100k,
+kvco_09, vref_loop_pm) and two were new: fsk_settle_en and envdet_mm_sigma_ss_hot, now on
+signoff/pending with ci_cpu. The issue is not finished: these three are open.
+
+| finding or part | test or run | result now |
+|---|---|---|
+| the detector drawn (architecture, "Drawn detector and comparator") | layout/munco_envdet.tcl; `signoff run signoff/envdet.toml`: Magic and KLayout DRC, LVS, C-only extraction, area, envdet_cin_drawn on envdet_curve | SIGNOFF PASS; 59.7 × 46 µm, 2746.7 µm² (≤ 3600); 18.5–19.5 fF into a tank side at the four corners (≤ 20); the p-well to deep n-well junction extracted as 3.9 fF a hold node (no device; the schematic's comment says so); design note 65 |
+| the comparator drawn | layout/munco_cmp.tcl; `signoff run signoff/cmp.toml`: the same checks, cmp_offset_sys on offset without mismatch at 1.62 V | SIGNOFF PASS; 38.7 × 33.1 µm, 1281.2 µm² (≤ 1600); systematic offset −0.27 to −0.35 mV at the four corners; x and y's wiring 11.35 and 11.25 fF; design note 66 |
+| the comparator's mismatch on the drawn cell (per-finger draws) | offset, 50 samples at tt, ss_cold, ss_hot on 1.62 V, signoff's extraction (every finger its own instance) | σ 3.03 / 3.19 / 3.11 mV (≤ 8; own row cmp_offset_sigma_drawn ≤ 4 met at tt), mean −0.52 mV (own row cmp_offset_mean_drawn, ±2, met) |
+| the detector's mismatch on the drawn cell | envdet_mm, 50 samples | σ(env − rep) 3.38 mV at ss_cold (≤ 3.89, met) and 3.416 mV at ss_hot (≤ 3.41, **not met**, on signoff/pending) |
+| detcmp_trip re-checked (R15, R21) | detcmp at tt on the drawn cells | 156.06 mV against the 156.8 mV trip point, within ±10%: the threshold stays at 29 mV |
+| calibrate "extracted" | each run's cells.spice: munco_core (merged fingers), munco_envdet and munco_cmp (signoff's extraction), the kit's inv_1, inv_2, buf_2 (parasitics = "c") | signoff prints "Configured netlists", no cell as schematic; calibrate at tt: 43 cycles, code 13, 237.6–241.5 mV, 172.3 µW, start-up 37.3 ns |
+| R29 idle and sleep | bench standby (munco_tx, en and rst_n low, clock stopped; idle with the 6 µA bias on, sleep with it off; the vdd current from a 10 µs transient); logic_flow's report_power at the kit's Liberty | transistors: idle 8.00 µA (ss_hot) and 8.83 µA (ff, 125 C, 1.98 V), sleep 0.028 and 0.75 µA; the FSM's cells 0.57 µA (ss 1.60 V 100 C), 0.89 µA (ff 1.95 V 100 C), about 3.7 µA at 125 C (Arrhenius through tt's 25 and 100 C, an estimate); the PNP: the n-well is released (0.04 mV of forward bias), so about 0.04 nA by the deck's scaling of munco_vref's 1 µA. Sums at ff, 125 C, 1.98 V: idle about 12.5 µA against the goal of 10 (the 6 µA bias input is most of it), sleep about 4.4 µA against 5. The first run found the comparator's SR latch balanced at its operating point, 16 µA (design note 64; mended) |
+| fsk_settle_en | fsk at the four corners | 1.4 / 1.4 / 2.2 / 1.6 µs (≤ 2): **not met** at ss_hot (1.9 µs with the schematic cells); on signoff/pending, not traced |
+| CI on a small machine | the whole `.ci/run`; run folders' minutes | 205.0 CPU-minutes and 32.1 minutes wall (≤ 180 and 45): **not met**; calibrate 50.5 minutes for 11 runs and fsk 47.5 for 4, about 30% more a run with the three extracted cells; model_cal's two recorded corners cut (design notes, signoff/pending ci_cpu) |
+| a helper's observation on the sign-off's DRC | a copy of layout/munco_envdet.tcl with the p-well openings 0.1 µm inside the followers' p-tap ring, `signoff run signoff/envdet.toml --only drc` | passed: the p-tap then overlaps the n-well, which the spacing rule diff/tap.11 (0.13 µm) does not measure. Not known to be a fault of the sign-off (an overlap makes a p+ in n-well); the drawn layout keeps 0.3 µm. LVS of that copy was not run |
+
+Each bench's run folders in that check (minutes from each run folder's first to its last file,
+eight runs side by side): calibrate 11 runs 50.5, fsk 4 47.5, tune 12 25.3, yield 2 12.7,
+model_cal 2 11.7, push 4 8.4, offset 150 8.2, model 4 7.7, steps 4 5.8, envdet_mm 150 4.0,
+tank_noise 4 3.1, envdet_curve 4 2.9, logic_flow 1 2.5, cmp_cm 4 2.1, detcmp 1 1.4, the rest
+under 0.5 each.
+
+The check of commit 80adbb3 (signoff/pending with the three open items; `time bash .ci/run` in a
+fresh clone, empty HOME, 8 cores): exit 0 ("ci: done"), SIGNOFF PASS for core, envdet and cmp,
+SIGNOFF OPEN for munco with only the items of signoff/pending, the faults caught (3 of 3, 1 of
+1); 219.8 CPU-minutes (user) and 35.1 minutes wall, with one extra calibrate run of about 5
+CPU-minutes beside it on the machine. CI is over its CPU budget (ci_cpu open).
