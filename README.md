@@ -6,7 +6,11 @@ runs on an off-chip 47 nH coil; inversion-mode nfet_01v8 varactors, gates on Vtu
 and three static pins trim the carrier with a switched MIM bank. At every power-up a
 successive-approximation FSM finds the lowest tail-current code of a 5-bit DAC at which the
 tank clears an amplitude threshold, and adds two LSBs: the oscillator then runs at the lowest
-safe current the chip finds for itself. The core (VCO, varactors, their bias, trim bank and
+safe current the chip finds for itself. The code found is kept until rst_n falls. It suits the
+temperature and supply at which it was found: pulse rst_n low before a transmission whenever
+either may have moved since the last search, since a code found cold or on a high supply leaves
+the tank under 150 mV hot or on a low supply. After done, en only gates the tail at the kept code
+and does not start a new search. The core (VCO, varactors, their bias, trim bank and
 tail DAC), the envelope detector and the comparator are drawn in Magic and signed off on their
 extracted netlists (issue 12); the FSM is RTL.
 
@@ -50,8 +54,8 @@ calibration ends one to two codes higher than before (13, 13, 16, 11).
 | greatest amplitude in the hold (mV) | ≤ 600 | 241.9 | 221.0 | 250.4 | 248.2 | met, extracted core |
 | final code | | 13 | 13 | 16 | 11 | |
 | supply power after calibration (µW), tt only | ≤ 320 | 172.1 | | | | met, extracted core |
-| start-up from en to 90% (ns) | ≤ 1000 | 37.3 | 61.8 | 36.9 | 33.3 | met, extracted core |
-| 433.92 MHz reach, worse coil end (MHz) | ≥ 0 | 2.39 | 3.74 | 1.85 | 5.83 | met, extracted core |
+| start-up from en to 90%, after 0.5 µs with en low; longer after a long power-down, within the 1 µs limit (ns) | ≤ 1000 | 37.3 | 61.8 | 36.9 | 33.3 | met, extracted core |
+| 433.92 MHz reach, worse coil end, at tail code 20 (MHz) | ≥ 0 | 2.39 | 3.74 | 1.85 | 5.83 | met, extracted core |
 | comparator offset σ, 50 samples, 1.62 V (mV) | ≤ 8 | 2.83 | 3.03 (own row) | 2.88 (own row) | | met (the comparator's schematic) |
 | model Monte Carlo yield, 500 samples, 1.62 V (%) | ≥ 99 (goal 99.8) | | 100 | 100 | | met, model with measured mismatch |
 | model's threshold-current error (%) | ≤ 15 | 0.41 | 0.51 | 0.41 | 0.54 | met, model against extracted core |
@@ -73,8 +77,10 @@ calibration ends one to two codes higher than before (13, 13, 16, 11).
 
 The other supply end (own rows, review R18): ss_hot on 1.98 V code 16, 259.9–267.2 mV; ss_cold
 on 1.98 V code 12, 211.7–215.3 mV; ff_cold on 1.62 V code 11, 226.8–230.4 mV, each in 43 cycles.
-Carrier reach at the supply ends (review R13): 2.21 MHz at ss_hot on 1.98 V, 5.56 MHz at ff_cold
-on 1.62 V; the 3 MHz goal of review R44 is missed at ss_hot and tt (design note 59). Not met, on
+Carrier reach at the supply ends (review R13), at tail code 20: 2.21 MHz at ss_hot on 1.98 V,
+5.56 MHz at ff_cold on 1.62 V; the 3 MHz goal of review R44 is missed at ss_hot and tt (design
+note 59). At the calibrated code the carrier sits lower, so the margin is smaller at ss_cold and
+larger at tt than at code 20. Not met, on
 signoff/pending with their figures and reasons after three recorded attempts (design note 61):
 |KVCO| at 0.9 V, held over 15 MHz/V by the span that the locked reach needs, and the bias's FM
 term, 9–14 dB above the tank's at 100 kHz (25–27 dB above before this issue); and the locked row

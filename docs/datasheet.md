@@ -30,8 +30,8 @@ The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners
 | vtune | analog in | FSK data: the varactors' gates; carrier falls as vtune rises; 0.3–1.5 V from a source of at most 10 kΩ (the benches' data source) |
 | ibias | analog in | 6 µA from vdd into the chip (the DAC's LSB); release rst_n only after it has settled |
 | clk | digital in | 5 MHz calibration clock |
-| rst_n | digital in | low resets the FSM; calibration starts 2 edges after its rise |
-| en | digital in | transmitter enable: gates the tail DAC; the FSM calibrates only while en is high |
+| rst_n | digital in | low resets the FSM; calibration starts 2 edges after its rise. The code found is kept until rst_n falls. It suits the temperature and supply at which it was found: pulse rst_n low before a transmission whenever either may have moved since the last search, since a code found cold or on a high supply leaves the tank under 150 mV hot or on a low supply |
+| en | digital in | transmitter enable: gates the tail DAC; the FSM calibrates only while en is high. After done, en only gates the tail at the kept code and does not start a new search |
 | t2 t1 t0 | digital in | static coarse trim, about 2% of the carrier a step (1.66–2.46% at the lower reading over codes, tune at each corner, CI check of commit 142487b), carrier falls as the code rises |
 | thp, thn | analog in | amplitude threshold as a differential level: thn = v(rep), thp = v(rep) + Vthr |
 | rep | analog out | the detector's replica level, for that threshold |
@@ -57,11 +57,11 @@ The bench threshold is 29 mV (benches/vthr.spice, chosen for the yield's corners
 | calibrated code | (extracted) | 13 | 13 | 16 | 11 | |
 | amplitude in the hold | least / greatest cycle peak, differential (extracted) | 238 / 242 mV | 219 / 221 mV | 243 / 250 mV | 244 / 248 mV | 150–600 mV |
 | supply power after calibration | vdd source, 6 µA bias included (extracted) | 172.1 µW | 146.1 µW | 189.9 µW | 165.4 µW | ≤ 320 µW at tt |
-| start-up | en to 90% of final amplitude (extracted) | 37 ns | 62 ns | 37 ns | 33 ns | ≤ 1 µs |
+| start-up | en to 90% of final amplitude, after 0.5 µs with en low; longer after a long power-down, within the 1 µs limit (extracted) | 37 ns | 62 ns | 37 ns | 33 ns | ≤ 1 µs |
 | comparator offset σ | 50 mismatch samples, 1.62 V, at rep's level (schematic) | 2.83 mV | 3.03 mV | 2.88 mV | | ≤ 8 mV |
-| carrier reach | best trim code's margin around 433.92 MHz, Vtune 0.3–1.5 V, worse coil end (extracted) | 2.4 MHz | 3.7 MHz | 1.8 MHz | 5.8 MHz | ≥ 0 (goal 3 MHz) |
+| carrier reach | best trim code's margin around 433.92 MHz, Vtune 0.3–1.5 V, worse coil end, at tail code 20 (extracted) | 2.4 MHz | 3.7 MHz | 1.8 MHz | 5.8 MHz | ≥ 0 (goal 3 MHz) |
 | other supply end | ss_cold and ss_hot on 1.98 V, ff_cold on 1.62 V: code, amplitude (extracted) | | 12, 212–215 mV | 16, 260–267 mV | 11, 227–230 mV | 150–600 mV |
-| carrier reach at the other supply end | (extracted) | | | 2.2 MHz | 5.6 MHz | ≥ 0 |
+| carrier reach at the other supply end | at tail code 20 (extracted) | | | 2.2 MHz | 5.6 MHz | ≥ 0 |
 | stretch: calibration at 1.5 V | code, least / greatest amplitude (extracted) | 13, 222 / 226 mV | 13, 199 / 203 mV | 16, 235 / 243 mV | 11, 220 / 223 mV | 150–600 mV |
 | stretch: amplitude spread | greatest / least hold amplitude over corners | 1.15 | | | | ≤ 2 |
 | model's threshold current error | model against transistors, code 8, bisection on ibias (extracted, model) | 0.4% | 0.5% | 0.4% | 0.5% | ≤ 15% |

@@ -213,6 +213,7 @@ signoff/pending with ci_cpu. The issue is not finished: these three are open.
 | fsk_settle_en | fsk at the four corners | 1.4 / 1.4 / 2.2 / 1.6 µs (≤ 2): **not met** at ss_hot (1.9 µs with the schematic cells); on signoff/pending, not traced |
 | CI on a small machine | the whole `.ci/run`; run folders' minutes | 205.0 CPU-minutes and 32.1 minutes wall (≤ 180 and 45): **not met**; calibrate 50.5 minutes for 11 runs and fsk 47.5 for 4, about 30% more a run with the three extracted cells; model_cal's two recorded corners cut (design notes, signoff/pending ci_cpu) |
 | a helper's observation on the sign-off's DRC | a copy of layout/munco_envdet.tcl with the p-well openings 0.1 µm inside the followers' p-tap ring, `signoff run signoff/envdet.toml --only drc` | passed: the p-tap then overlaps the n-well, which the spacing rule diff/tap.11 (0.13 µm) does not measure. Not known to be a fault of the sign-off (an overlap makes a p+ in n-well); the drawn layout keeps 0.3 µm. LVS of that copy was not run |
+| kept code, reach, start-up (issue 24) | words: rst_n, en; reach at tail code 20; start-up after 0.5 µs en low | one-off extracted runs: cold-found codes run hot on 1.62 V: 52–132 mV; ss_cold reach 1.1 MHz less at code 13 |
 
 Each bench's run folders in that check (minutes from each run folder's first to its last file,
 eight runs side by side): calibrate 11 runs 50.5, fsk 4 47.5, tune 12 25.3, yield 2 12.7,
