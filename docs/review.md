@@ -226,3 +226,10 @@ fresh clone, empty HOME, 8 cores): exit 0 ("ci: done"), SIGNOFF PASS for core, e
 SIGNOFF OPEN for munco with only the items of signoff/pending, the faults caught (3 of 3, 1 of
 1); 219.8 CPU-minutes (user) and 35.1 minutes wall, with one extra calibrate run of about 5
 CPU-minutes beside it on the machine. CI is over its CPU budget (ci_cpu open).
+
+The check of commit 95bf093 (issue 24, documents only beyond 5d07aa9; `time bash .ci/run` in a
+fresh clone, empty HOME, 8 cores, 2026-12-25, nothing else running): exit 0 ("ci: done"),
+SIGNOFF PASS for core, envdet and cmp, SIGNOFF OPEN for munco with 61 of 66 rows met and only
+the items of signoff/pending open, the faults caught (3 of 3, 1 of 1); 219.9 CPU-minutes (user)
+and 34.3 minutes wall. CI is still over its CPU budget of 180 (ci_cpu open); the wall time is
+under 45.
