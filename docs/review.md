@@ -232,4 +232,7 @@ fresh clone, empty HOME, 8 cores, 2026-12-25, nothing else running): exit 0 ("ci
 SIGNOFF PASS for core, envdet and cmp, SIGNOFF OPEN for munco with 61 of 66 rows met and only
 the items of signoff/pending open, the faults caught (3 of 3, 1 of 1); 219.9 CPU-minutes (user)
 and 34.3 minutes wall. CI is still over its CPU budget of 180 (ci_cpu open); the wall time is
-under 45.
+under 45. The check of commit d4993f3 (that paragraph and signoff/pending's text beyond 95bf093;
+`time bash .ci/run` in a fresh clone, 2026-12-25): the same verdicts, the same five rows open
+and the faults caught; 227.4 CPU-minutes (user) and 35.2 minutes wall. Over 180 CPU-minutes
+a 2-core machine would not land it inside CI's 120 minutes: ci_cpu stays open.
